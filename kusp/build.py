@@ -1,0 +1,56 @@
+from pathlib import Path
+
+from . import kit as kitmod
+from .blocks import gm_ds, quad
+from .prims import device, diff_pair, guard_ring
+
+# PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
+PRIMS = [
+    ("prim_n_ab_nf1_wmin", "nmos", dict(w="0.15u", l="0.13u", nf=1, pattern="AB", dummies=0)),
+    ("prim_n_abba_nf2", "nmos", dict(w="1u", l="0.13u", nf=2, pattern="ABBA", dummies=1)),
+    ("prim_n_abab_nf4", "nmos", dict(w="4u", l="0.13u", nf=4, pattern="ABAB", dummies=1)),
+    ("prim_n_abba_nf4_user", "nmos", dict(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1)),
+    ("prim_n_abba_nf8_w10", "nmos", dict(w="80u", l="0.13u", nf=8, pattern="ABBA", dummies=2)),
+    ("prim_n_abab_nf6_l1", "nmos", dict(w="3u", l="1u", nf=6, pattern="ABAB", dummies=2)),
+    ("prim_n_abba_nf4_lmax", "nmos", dict(w="2u", l="10u", nf=4, pattern="ABBA", dummies=0)),
+    ("prim_p_ab_nf1_wmin", "pmos", dict(w="0.15u", l="0.13u", nf=1, pattern="AB", dummies=1)),
+    ("prim_p_abba_nf4", "pmos", dict(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1)),
+    ("prim_p_abab_nf8_w10", "pmos", dict(w="80u", l="0.13u", nf=8, pattern="ABAB", dummies=2)),
+    ("prim_p_abba_nf2_d0", "pmos", dict(w="2u", l="0.5u", nf=2, pattern="ABBA", dummies=0)),
+]
+DEVICES = [
+    ("prim_n_device_nf3", "nmos", dict(w="3u", l="0.13u", nf=3)),
+    ("prim_p_device_nf1", "pmos", dict(w="10u", l="0.13u", nf=1)),
+]
+RING = {"nmos": "ptap", "pmos": "ntap"}
+
+
+def mixer_cells(kit):
+    return [gm_ds(kit=kit), quad(kit=kit)]
+
+
+def prim_cells(kit):
+    cells = []
+    for name, kind, params in PRIMS:
+        pair = diff_pair(kind=kind, name=f"{name}_pair", kit=kit, **params)
+        cells.append(guard_ring(pair, kind=RING[kind], name=name, kit=kit))
+    for name, kind, params in DEVICES:
+        unit = device(kind=kind, name=f"{name}_unit", kit=kit, **params)
+        cells.append(guard_ring(unit, kind=RING[kind], name=name, kit=kit))
+    return cells
+
+
+CONFIGURATIONS = {"mixer": mixer_cells, "prims": prim_cells}
+
+
+def build(configuration, folder, command=None):
+    """Draw every cell of a configuration into a fresh layout and write its views into folder."""
+    if configuration not in CONFIGURATIONS:
+        raise ValueError(f"no configuration {configuration!r} (one of {', '.join(CONFIGURATIONS)})")
+    kit = kitmod.Kit()
+    cells = CONFIGURATIONS[configuration](kit)
+    folder = Path(folder)
+    written = []
+    for cell in cells:
+        written.append(cell.write(folder, command or f"kusp build {configuration}"))
+    return cells, written

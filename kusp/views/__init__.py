@@ -1,0 +1,3 @@
+from . import gds, spice
+
+__all__ = ["gds", "spice"]
