@@ -34,10 +34,15 @@ class Element:
 class Component:
     """A drawn cell with named ports and the SPICE subcircuit of what it draws."""
 
-    def __init__(self, name, kit=None):
+    def __init__(self, name, kit=None, unique=False):
         self.kit = kit or kitmod.get()
         self.layout = self.kit.layout
-        if self.layout.has_cell(name):
+        if unique:
+            base, count = name, 1
+            while self.layout.has_cell(name):
+                count += 1
+                name = f"{base}_{count}"
+        elif self.layout.has_cell(name):
             raise ValueError(f"a cell named {name} exists already in this layout")
         self.name = name
         self.cell = self.layout.create_cell(name)

@@ -100,10 +100,11 @@ def device(kind="nmos", w="1u", l="0.13u", nf=1, name=None, kit=None):
     length = check_length(kit, l)
     nf = _check_count(nf, "nf", 1, MAX_FINGERS)
     finger = check_finger(kit, parse_um(w, "w") / nf, f"w {w!r} over nf={nf}")
+    unique = name is None
     name = name or f"{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}"
     row = Row(kind, finger, length)
     row.add(RowUnit("M1", "A", nf, drain="D", gate="G", source="S"))
-    return row.build(name, kit, bulk="B", below=["S", "D"], above=["G"], ports=["D", "G", "S", "B"])
+    return row.build(name, kit, bulk="B", below=["S", "D"], above=["G"], ports=["D", "G", "S", "B"], unique=unique)
 
 
 def _check_count(value, what, low, high):

@@ -55,6 +55,7 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
     length = check_length(kit, l)
     finger = check_finger(kit, parse_um(w, "w") / nf, f"w {w!r} over nf={nf}")
     nets = check_nets(nets, TERMINALS)
+    unique = name is None
     name = name or f"dp_{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}_{pattern.lower()}_d{dummies}"
 
     row = Row(kind, finger, length)
@@ -78,6 +79,6 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
 
     below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies else [])
     above = [nets["GA"], nets["GB"]]
-    comp = row.build(name, kit, bulk=nets["B"], below=below, above=above, ports=[nets[t] for t in TERMINALS])
+    comp = row.build(name, kit, bulk=nets["B"], below=below, above=above, ports=[nets[t] for t in TERMINALS], unique=unique)
     comp.info.update(kind=kind, pattern=pattern, dummies=dummies, nf=nf, w=finger * nf, l=length)
     return comp

@@ -33,7 +33,7 @@ def guard_ring(child, kind="ptap", net=None, margin="0.6u", name=None, kit=None)
     net = net or child.info.get("bulk") or default_net
     width = kit.rule("NBL_a") if kind == "ntap" else PTAP_WIDTH
 
-    comp = Component(name or f"{child.name}_{kind}", kit)
+    comp = Component(name or f"{child.name}_{kind}", kit, unique=name is None)
     comp.place(child)
     extent = child.bbox()
     inner = db.DBox(

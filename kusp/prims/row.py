@@ -37,8 +37,8 @@ class Row:
     def add(self, unit):
         self.units.append(unit)
 
-    def build(self, name, kit, bulk, below, above, ports, track_widths=None, comp=None):
-        comp = comp or Component(name, kit)
+    def build(self, name, kit, bulk, below, above, ports, track_widths=None, unique=False):
+        comp = Component(name, kit, unique=unique)
         self.draw(comp, bulk, below, above, track_widths or {})
         order = []
         for port in ports:
@@ -47,7 +47,7 @@ class Row:
         comp.ports = {net: comp.ports[net] if net in comp.ports else None for net in order}
         missing = [net for net, port in comp.ports.items() if port is None and net != bulk]
         if missing:
-            raise ValueError(f"{name}: no track for {', '.join(missing)}")
+            raise ValueError(f"{comp.name}: no track for {', '.join(missing)}")
         for net in list(comp.ports):
             if comp.ports[net] is None:
                 comp.ports[net] = Port(net, None, None)

@@ -1,0 +1,111 @@
+import pytest
+
+import kusp
+from readback import devices, gates, pin_labels, read, rings
+
+CASES = [
+    dict(kind="nmos", w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1),
+    dict(kind="nmos", w="0.15u", l="0.13u", nf=1, pattern="AB", dummies=0),
+    dict(kind="nmos", w="3u", l="1u", nf=6, pattern="ABAB", dummies=2),
+    dict(kind="pmos", w="2u", l="0.13u", nf=2, pattern="ABAB", dummies=2),
+    dict(kind="pmos", w="80u", l="0.13u", nf=8, pattern="ABBA", dummies=1),
+]
+
+
+def ringed(kit, params):
+    pair = kusp.prims.diff_pair(kit=kit, **params)
+    return kusp.prims.guard_ring(pair, kind="ptap" if params["kind"] == "nmos" else "ntap")
+
+
+@pytest.mark.parametrize("params", CASES, ids=lambda p: f"{p['kind']}-{p['pattern']}-nf{p['nf']}-d{p['dummies']}")
+def test_gates_match_netlist(kit, tmp_path, params):
+    comp = ringed(kit, params)
+    layout, top = read(comp.write(tmp_path)["gds"])
+    drawn, _ = gates(layout, top, kit)
+    listed = devices(comp)
+    assert len(drawn) == sum(fingers for *_, fingers in listed)
+    for element, finger_w, length, _ in listed:
+        assert element.model == f"sg13_lv_{params['kind']}"
+        assert length == pytest.approx(kusp.kit.parse_um(params["l"]))
+    pair_finger = kusp.kit.parse_um(params["w"]) / params["nf"]
+    assert all(finger_w == pytest.approx(pair_finger) for _, finger_w, _, _ in listed)
+    for box in drawn:
+        assert box.height() == pytest.approx(pair_finger)
+        assert box.width() == pytest.approx(kusp.kit.parse_um(params["l"]))
+
+
+@pytest.mark.parametrize("params", CASES[:1] + CASES[3:4])
+def test_counts_per_class(kit, params):
+    comp = ringed(kit, params)
+    names = [element.name for element, *_ in devices(comp)]
+    units = params["pattern"].count("A")
+    assert sum(name.startswith("XMA") for name in names) == units
+    assert sum(name.startswith("XMB") for name in names) == units
+    assert sum(name.startswith("XMD") for name in names) == 2 * params["dummies"]
+
+
+@pytest.mark.parametrize("params", CASES, ids=lambda p: f"{p['kind']}-{p['pattern']}-nf{p['nf']}")
+def test_pins_and_ring(kit, tmp_path, params):
+    comp = ringed(kit, params)
+    layout, top = read(comp.write(tmp_path)["gds"])
+    labels = pin_labels(layout, top, kit)
+    expected = {name: port.layer for name, port in comp.ports.items() if port.layer}
+    assert set(labels) == set(expected)
+    for name, layer in expected.items():
+        assert [metal for metal, _ in labels[name]] == [layer]
+    assert expected["B"] == "Metal1"
+    assert list(comp.ports) == ["DA", "DB", "GA", "GB", "S", "B"]
+
+    found = rings(layout, top, kit)
+    assert len(found) == 1, "the ring is not one closed region"
+    polygon, hole = found[0]
+    assert polygon.holes() == 1
+    _, channel = gates(layout, top, kit)
+    assert (channel - hole).is_empty(), "a device lies outside the ring"
+
+
+def test_cells_of_the_mixer(kit, tmp_path):
+    gm = kusp.blocks.gm_ds(kit=kit)
+    quad = kusp.blocks.quad(kit=kit)
+    for comp, ports, count, ring_count in (
+        (gm, ["TP", "TN", "GSP", "GSN", "GWP", "GWN", "VSS"], (8 + 8 + 2) + (4 + 4 + 2), 2),
+        (quad, ["TP", "TN", "LOP", "LON", "IFP", "IFN", "VSS"], 2 * (8 + 8 + 2), 1),
+    ):
+        layout, top = read(comp.write(tmp_path)["gds"])
+        drawn, channel = gates(layout, top, kit)
+        assert list(comp.ports) == ports
+        assert set(pin_labels(layout, top, kit)) == set(ports)
+        assert len(drawn) == count
+        found = rings(layout, top, kit)
+        assert len(found) == ring_count
+        holes = found[0][1]
+        for _, more in found[1:]:
+            holes += more
+        assert (channel - holes).is_empty()
+
+
+def test_gm_ds_drains_tied(kit):
+    gm = kusp.blocks.gm_ds(kit=kit)
+    strong, weak = gm.elements
+    assert strong.nets[:2] == weak.nets[:2] == ["TP", "TN"]
+    assert strong.nets[2:4] == ["GSP", "GSN"] and weak.nets[2:4] == ["GWP", "GWN"]
+
+
+def test_quad_cross_coupled(kit):
+    quad = kusp.blocks.quad(kit=kit)
+    core = quad.elements[0].child
+    switches = set()
+    for instance in core.elements:
+        rename = dict(zip(instance.child.ports, instance.nets))
+        for element in instance.child.elements:
+            if not element.name.startswith("XMD"):
+                switches.add(tuple(rename[net] for net in element.nets[:3]))
+    assert switches == {("IFP", "LOP", "TP"), ("IFN", "LON", "TP"), ("IFP", "LON", "TN"), ("IFN", "LOP", "TN")}
+
+
+def test_default_names_are_unique(kit):
+    first = kusp.prims.diff_pair(kit=kit)
+    second = kusp.prims.diff_pair(kit=kit)
+    assert first.name != second.name
+    with pytest.raises(ValueError, match="exists already"):
+        kusp.prims.diff_pair(name=first.name, kit=kit)
