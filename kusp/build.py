@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import kit as kitmod
 from .blocks import gm_ds, quad
-from .prims import device, diff_pair, guard_ring
+from .prims import common_centroid, device, diff_pair, guard_ring, interdigitated, mirror
 
 # PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
 PRIMS = [
@@ -22,6 +22,18 @@ DEVICES = [
     ("prim_n_device_nf3", "nmos", dict(w="3u", l="0.13u", nf=3)),
     ("prim_p_device_nf1", "pmos", dict(w="10u", l="0.13u", nf=1)),
 ]
+MIRRORS = [
+    ("prim_n_mirror_1_4", "nmos", dict(w="2u", l="0.5u", nf=2, ratio="1:4", dummies=1)),
+    ("prim_n_mirror_1_2_d0", "nmos", dict(w="4u", l="1u", nf=4, ratio="1:2", dummies=0)),
+    ("prim_p_mirror_2_4_2", "pmos", dict(w="1u", l="0.13u", nf=1, ratio="2:4:2", dummies=2)),
+]
+ARRAYS = [
+    ("prim_n_cc_abba_baab", common_centroid, "nmos", dict(w="1u", l="0.13u", nf=1, rows=("ABBA", "BAAB"), dummies=1, dummy_rows=1)),
+    ("prim_p_cc_abc_cba", common_centroid, "pmos", dict(w="2u", l="0.13u", nf=2, rows=("ABC", "CBA"), dummies=2, dummy_rows=0)),
+    ("prim_n_cc_abba_w10", common_centroid, "nmos", dict(w="80u", l="0.13u", nf=8, rows=("ABBA",), dummies=0, dummy_rows=2)),
+    ("prim_n_id_ab3", interdigitated, "nmos", dict(w="1u", l="0.13u", nf=1, classes="AB", units=3, dummies=1, dummy_rows=0)),
+    ("prim_p_id_abc2", interdigitated, "pmos", dict(w="2u", l="0.5u", nf=2, classes="ABC", units=2, dummies=1, dummy_rows=1)),
+]
 RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
@@ -37,7 +49,17 @@ def prim_cells(kit):
     for name, kind, params in DEVICES:
         unit = device(kind=kind, name=f"{name}_unit", kit=kit, **params)
         cells.append(guard_ring(unit, kind=RING[kind], name=name, kit=kit))
+    for name, kind, params in MIRRORS:
+        core = mirror(kind=kind, name=f"{name}_core", kit=kit, **params)
+        cells.append(guard_ring(core, kind=RING[kind], name=name, kit=kit))
+    for name, factory, kind, params in ARRAYS:
+        core = factory(kind=kind, name=f"{name}_core", kit=kit, **params)
+        cells.append(guard_ring(core, kind=RING[kind], name=name, kit=kit))
     return cells
+
+
+def prim_names():
+    return [entry[0] for entry in PRIMS + DEVICES + MIRRORS + ARRAYS]
 
 
 CONFIGURATIONS = {"mixer": mixer_cells, "prims": prim_cells}

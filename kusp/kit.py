@@ -78,14 +78,18 @@ class Kit:
 
     @cached_property
     def rules(self):
-        path = self.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-        return json.loads(path.read_text())["techParams"]
+        """Rule values of the kit's DRC deck, completed by those of its PCell technology file."""
+        pcells = self.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+        deck = self.klayout / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+        rules = dict(json.loads(pcells.read_text())["techParams"])
+        rules.update(json.loads(deck.read_text())["drc_rules"])
+        return rules
 
     def rule(self, name):
         """A rule value in um, such as rule('M1_b') for the Metal1 spacing."""
         try:
             return float(self.rules[name])
-        except KeyError:
+        except (KeyError, TypeError, ValueError):
             raise KitError(f"the kit states no rule {name}") from None
 
     @property

@@ -8,7 +8,7 @@ ROOT = Path(__file__).parent.parent
 
 def test_prims_cells_listed():
     config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
-    drawn = [name for name, _, _ in build.PRIMS + build.DEVICES]
+    drawn = build.prim_names()
     assert config["library"]["cells"] == drawn
     assert len(drawn) >= 10
 

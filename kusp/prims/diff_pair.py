@@ -60,7 +60,7 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
 
     row = Row(kind, finger, length)
     for index in range(dummies):
-        row.add(RowUnit(f"MDL{index + 1}", "D", 1))
+        row.add(RowUnit(f"MDL{index + 1}", "D", 1, dummy=True))
     count = {"A": 0, "B": 0}
     for letter in pattern:
         count[letter] += 1
@@ -75,7 +75,7 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
             )
         )
     for index in range(dummies):
-        row.add(RowUnit(f"MDR{index + 1}", "D", 1))
+        row.add(RowUnit(f"MDR{index + 1}", "D", 1, dummy=True))
 
     below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies else [])
     above = [nets["GA"], nets["GB"]]

@@ -9,16 +9,19 @@ from .device import Unit
 TRACK_WIDTH = 0.4
 TRACK_SPACE = 0.3
 TRACK_OVERHANG = 0.6
+STRAP_WIDTH = 0.4
+STRAP_PITCH = 1.0
 
 
 @dataclass
 class RowUnit:
     name: str
-    label: str  # device class: A, B, ... or D for a dummy
+    label: str  # device class such as A or B
     ng: int
     drain: str = None
     gate: str = None
     source: str = None
+    dummy: bool = False
 
 
 class Row:
@@ -93,7 +96,7 @@ class Row:
                     comp.rect("GatPoly", (finger.left, finger.top, finger.right, poly_y0))
             route.contacts(comp, db.DBox(left + poly_cover, cont_y, right - poly_cover, cont_y + cont))
             bar = db.DBox(left + poly_cover - m1_cover, m1_y0, right - poly_cover + m1_cover, m1_y1)
-            if spec.label == "D":
+            if spec.dummy:
                 stripe = unit.stripes[0]
                 comp.rect("Metal1", (stripe.left, stripe.top, stripe.right, m1_y1))
                 bar = db.DBox(stripe.left, m1_y0, bar.right, m1_y1)
@@ -101,36 +104,46 @@ class Row:
             bars.append(bar)
 
         # TRACKS
-        row_left = min(u.activ.left for _, u in placed) - TRACK_OVERHANG
-        row_right = max(u.activ.right for _, u in placed) + TRACK_OVERHANG
+        joins = len([net for net in _unique(above) if net in below])
+        row_left = min(u.activ.left for _, u in placed) - TRACK_OVERHANG - joins * STRAP_PITCH
+        row_right = max(u.activ.right for _, u in placed) + TRACK_OVERHANG + joins * STRAP_PITCH
         stripe_bottom = min(s.bottom for _, u in placed for s in u.stripes)
         finger_bottom = min(f.bottom for _, u in placed for f in u.fingers)
-        tracks = {}
+        below_tracks = {}
         y = min(stripe_bottom, finger_bottom) - TRACK_SPACE
         for net in _unique(below):
             width = track_widths.get(net, TRACK_WIDTH)
-            tracks[net] = db.DBox(row_left, kit.snap(y - width), row_right, kit.snap(y))
+            below_tracks[net] = db.DBox(row_left, kit.snap(y - width), row_right, kit.snap(y))
             y = kit.snap(y - width - TRACK_SPACE)
+        above_tracks = {}
         y = m1_y1 + TRACK_SPACE
         for net in _unique(above):
             width = track_widths.get(net, TRACK_WIDTH)
-            tracks[net] = db.DBox(row_left, kit.snap(y), row_right, kit.snap(y + width))
+            above_tracks[net] = db.DBox(row_left, kit.snap(y), row_right, kit.snap(y + width))
             y = kit.snap(y + width + TRACK_SPACE)
-        for net, box in tracks.items():
+        for box in list(below_tracks.values()) + list(above_tracks.values()):
             comp.rect("Metal2", box)
+
+        # A net with a track on both sides (a diode) is joined at the left end on Metal3
+        joined = [net for net in above_tracks if net in below_tracks]
+        for index, net in enumerate(joined):
+            x = row_left + (index + 0.5) * STRAP_PITCH
+            if x + STRAP_PITCH / 2 > min(u.activ.left for _, u in placed):
+                raise ValueError(f"{comp.name}: no room to join {len(joined)} nets at the row end")
+            route.riser(comp, kit.snap(x), [below_tracks[net], above_tracks[net]], STRAP_WIDTH)
 
         # STRIPES TO TRACKS
         for (spec, unit), bar in zip(placed, bars):
-            dummy = spec.label == "D"
+            dummy = spec.dummy
             for index, stripe in enumerate(unit.stripes):
                 net = bulk if dummy else (spec.source if unit.terminal(index) == "s" else spec.drain)
-                track = self._track(tracks, net, spec)
+                track = self._track(below_tracks, net, spec)
                 middle = (stripe.left + stripe.right) / 2
                 x0, x1 = kit.snap(middle - pad / 2), kit.snap(middle + pad / 2)
                 comp.rect("Metal1", (x0, track.bottom, x1, stripe.bottom))
                 route.via(comp, "Via1", db.DBox(x0, track.bottom, x1, track.top))
             if not dummy:
-                track = self._track(tracks, spec.gate, spec)
+                track = self._track(above_tracks, spec.gate, spec)
                 middle = kit.snap((bar.left + bar.right) / 2)
                 x0, x1 = kit.snap(middle - pad / 2), kit.snap(middle + pad / 2)
                 comp.rect("Metal1", (x0, bar.bottom, x1, track.top))
@@ -145,17 +158,19 @@ class Row:
 
         # DEVICES AND PORTS
         for spec, unit in placed:
-            if spec.label == "D":
+            if spec.dummy:
                 nets = [bulk, bulk, bulk, bulk]
             else:
                 nets = [spec.drain, spec.gate, spec.source, bulk]
             comp.add_device("X" + spec.name, nets, unit.model, **unit.spice_params())
-        for net, box in tracks.items():
-            if net not in comp.ports:
-                comp.add_port(net, "Metal2", box)
-        comp.rails += [(net, "Metal2", box) for net, box in tracks.items()]
+        for tracks in (below_tracks, above_tracks):
+            for net, box in tracks.items():
+                if net not in comp.ports:
+                    comp.add_port(net, "Metal2", box)
+        comp.rails += [(net, "Metal2", box) for net, box in below_tracks.items()]
+        comp.info["tracks"] = {"below": below_tracks, "above": above_tracks}
         comp.info.update(kind=self.kind, bulk=bulk)
-        comp.info["units"] = [(spec.name, spec.label, unit.activ) for spec, unit in placed]
+        comp.info["units"] = [(spec.name, "dummy" if spec.dummy else spec.label, unit.activ) for spec, unit in placed]
         return comp
 
     def _track(self, tracks, net, spec):
