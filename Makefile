@@ -2,11 +2,11 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-KUSP ?= kusp
 PYTHON ?= python3
+KUSP ?= $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
-.PHONY: all build views test unit signoff clean
+.PHONY: all build views test unit check clean
 
 all: build
 
@@ -23,17 +23,18 @@ views: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+# Own checks of every configuration, each followed by its one signoff run.
+check: build
 	@status=0; \
 	for configuration in $(CONFIGURATIONS); do \
-		signoff run signoff/$$configuration.toml || status=1; \
+		$(KUSP) check $$configuration || status=1; \
 	done; \
 	exit $$status
 
 test: build
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory check || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -10,6 +10,9 @@ def main(argv=None):
     build = commands.add_parser("build", help="draw a configuration's cells and write their views")
     build.add_argument("configuration", help="mixer or prims")
     build.add_argument("--out", help="folder for the views (default build/CONFIGURATION)")
+    check = commands.add_parser("check", help="own layout checks, then one signoff run")
+    check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
+    check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
     args = parser.parse_args(argv)
 
     try:
@@ -20,6 +23,10 @@ def main(argv=None):
             for cell, files in zip(cells, written):
                 print(f"{cell.name}: {files['gds']} {files['spice']}")
             return 0
+        if args.command == "check":
+            from .check.run import check as run_check
+
+            return run_check(args.configuration, own_only=args.own)
     except (ValueError, kitmod.KitError) as error:
         print(f"kusp: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,108 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from .. import kit as kitmod
+from . import CheckError, load, summary
+from .arrays import centroid, dummies
+from .ring import ring
+
+CHECK_NAMES = ["centroid", "dummies", "ring", "lu_b", "wide_metal"]
+
+
+def checks():
+    from .rules import lu_b, wide_metal
+
+    return {"centroid": centroid, "dummies": dummies, "ring": ring, "lu_b": lu_b, "wide_metal": wide_metal}
+
+
+def cells_of(configuration, root):
+    """(cell, GDS path or None) for every cell of signoff/NAME.toml, read as signoff reads it."""
+    path = Path(root) / "signoff" / f"{configuration}.toml"
+    if not path.is_file():
+        raise CheckError(f"no configuration {configuration}: {path} does not exist")
+    config = tomllib.loads(path.read_text())
+    library = config.get("library", {})
+    names = list(library.get("cells", []))
+    layouts = {}
+    for entry in config.get("cell", []):
+        if entry["name"] not in names:
+            names.append(entry["name"])
+        if "layout" in entry:
+            layouts[entry["name"]] = entry["layout"]
+    found = []
+    for name in names:
+        pattern = layouts.get(name, library.get("layout", ""))
+        found.append((name, Path(root) / pattern.replace("{cell}", name) if pattern else None))
+    return found
+
+
+def waivers_of(configuration, root):
+    """Waivers of signoff/NAME.own.toml, each a check, a top cell and a reason."""
+    path = Path(root) / "signoff" / f"{configuration}.own.toml"
+    if not path.is_file():
+        return []
+    entries = tomllib.loads(path.read_text()).get("waiver", [])
+    for entry in entries:
+        if set(entry) != {"check", "cell", "reason"} or entry["check"] not in CHECK_NAMES or not entry["reason"].strip():
+            raise CheckError(f"{path}: a waiver needs a known check, a cell and a reason: {entry}")
+    return entries
+
+
+def own_checks(configuration, root=".", out=None):
+    """Run every own check on every built cell of a configuration; return True when all pass."""
+    out = out or sys.stdout
+    kit = kitmod.Kit()
+    cells = cells_of(configuration, root)
+    waivers = waivers_of(configuration, root)
+    used = set()
+    passed = True
+    run_checks = checks()
+    results = {name: [] for name in run_checks}
+    checked = 0
+    for cell, path in cells:
+        if path is None:
+            print(f"{cell}: not laid out, so no own check ran on it", file=out)
+            continue
+        layout, top = load(path, cell)
+        checked += 1
+        for name, check in run_checks.items():
+            waiver = next((index for index, entry in enumerate(waivers) if entry["check"] == name and entry["cell"] == cell), None)
+            findings = check(layout, top, kit)
+            if waiver is not None:
+                used.add(waiver)
+                reason = waivers[waiver]["reason"]
+                print(f"{name}: {cell} waived, {len(findings)} finding(s): {reason}", file=out)
+                continue
+            results[name] += findings
+    if not checked:
+        print(f"{configuration}: no cell is laid out, so no own check ran", file=out)
+    for name in run_checks if checked else []:
+        for finding in results[name]:
+            print(finding.line(), file=out)
+        print(summary(name, results[name], checked), file=out)
+        passed = passed and not results[name]
+    for index, entry in enumerate(waivers):
+        if index not in used:
+            print(f"waiver: {entry['check']} on {entry['cell']} matches no checked cell, remove it", file=out)
+            passed = False
+    return passed
+
+
+def check(configuration, root=".", own_only=False):
+    """Own checks, then one signoff run whose verdict line and exit code pass through unchanged."""
+    try:
+        passed = own_checks(configuration, root)
+    except CheckError as error:
+        print(f"kusp check {configuration}: {error}")
+        print(f"kusp check {configuration}: an own check could not run, signoff not run")
+        return 1
+    if not passed:
+        print(f"kusp check {configuration}: own checks failed, signoff not run")
+        return 1
+    print(f"kusp check {configuration}: own checks passed")
+    if own_only:
+        return 0
+    sys.stdout.flush()
+    return subprocess.run(["signoff", "run", f"signoff/{configuration}.toml"], cwd=root).returncode

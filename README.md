@@ -18,11 +18,32 @@ ring.write("build/pair")   # NAME.spice and NAME.gds
 
 ```
 make        # draws every cell into build/ (kusp build mixer, kusp build prims)
-make test   # unit tests, then signoff run on each configuration, then prints signoff/pending
+make test   # unit tests, then kusp check on each configuration, then prints signoff/pending
 ```
 
 `make views` refreshes the committed SPICE views in views/ after a generator changes.
-`make test` fails when the unit tests fail or when a signoff run ends in SIGNOFF FAIL.
+`make test` fails when the unit tests fail, when an own check fails, or when a signoff run
+ends in SIGNOFF FAIL.
+
+## Own checks
+
+`kusp check NAME` runs the checks that signoff does not make on the built GDS of every cell
+of signoff/NAME.toml. They read devices and nets from the drawing itself, through a
+klayout.db extraction, and never from the generator.
+
+| Check | Rule |
+|---|---|
+| centroid | every device class of every array, dummies included, has its centroid at the array centre within one grid step |
+| dummies | every row of every array ends in a dummy at both ends |
+| ring | every guard ring is one closed loop around all the devices of its cell |
+| lu_b | every part of an N+ area outside NWell lies within 20 um of a substrate tie |
+| wide_metal | the spacing beside wide Metal1 to Metal5 and TopMetal2 lines, as the kit states it |
+
+Rows of devices that share a class form one array, and a lone device is none. A cell that
+fails a check by its design is waived in signoff/NAME.own.toml, with the reason, and every
+waiver is printed when it is used. When an own check fails or cannot run, `kusp check`
+exits 1 without starting signoff. Otherwise it runs `signoff run signoff/NAME.toml` once,
+and its last line and exit code are signoff's own.
 
 ## Sign-off
 
