@@ -11,12 +11,16 @@ CONFIGURATIONS := prims mixer
 all: build
 
 build:
+	$(KUSP) size mixer
 	$(KUSP) build mixer
 	$(KUSP) build prims
 
-# Refresh the committed SPICE views after a change to a generator; signoff's rebuilt
-# check compares them with a fresh build.
+# Refresh the committed sizing, its report and the SPICE views after a change to a
+# generator; signoff's rebuilt check compares them with a fresh build. The generators
+# read the committed sizing, so a new sizing takes a second make views to reach the cells.
 views: build
+	cp build/sizing/mixer.toml sizing/mixer.toml
+	cp build/sizing/sizing.md doc/sizing.md
 	cp build/mixer/*.spice views/
 	cp build/prims/*.spice views/prims/
 

@@ -10,6 +10,10 @@ def main(argv=None):
     build = commands.add_parser("build", help="draw a configuration's cells and write their views")
     build.add_argument("configuration", help="mixer or prims")
     build.add_argument("--out", help="folder for the views (default build/CONFIGURATION)")
+    size = commands.add_parser("size", help="hand sizing from kit DC sweeps")
+    size.add_argument("block", help="mixer")
+    size.add_argument("--out", default="build/sizing", help="folder for mixer.toml and sizing.md")
+    size.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each")
     check = commands.add_parser("check", help="own layout checks, then one signoff run")
     check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
@@ -22,6 +26,20 @@ def main(argv=None):
             cells, written = run_build(args.configuration, args.out or f"build/{args.configuration}")
             for cell, files in zip(cells, written):
                 print(f"{cell.name}: {files['gds']} {files['spice']}")
+            return 0
+        if args.command == "size":
+            from .sizing.mixer import SizingError, size as run_size
+            from .sizing.tables import TableError
+
+            if args.block != "mixer":
+                raise ValueError(f"no sizing for {args.block!r}, only for mixer")
+            try:
+                design, sizing = run_size(args.out, "signoff/mixer.limits.toml", args.workers)
+            except (SizingError, TableError) as error:
+                print(f"kusp size: {error}", file=sys.stderr)
+                return 1
+            worst = design.worst()
+            print(f"kusp size mixer: {args.out}/mixer.toml, least margin {worst.constraint} at {worst.corner} {worst.margin:+.4f} {worst.unit}")
             return 0
         if args.command == "check":
             from .check.run import check as run_check

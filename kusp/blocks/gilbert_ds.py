@@ -1,15 +1,22 @@
-import klayout.db as db
+import tomllib
+from pathlib import Path
 
 from .. import kit as kitmod
 from ..component import Component, Port
 from ..prims import diff_pair, guard_ring, route
 
-# provisional until the hand sizing gives them
-PROVISIONAL = {
-    "gm_strong": {"w": "18u", "l": "0.13u", "nf": 8},
-    "gm_weak": {"w": "6u", "l": "0.13u", "nf": 4},
-    "quad": {"w": "16u", "l": "0.13u", "nf": 8},
-}
+SIZING = Path(__file__).resolve().parents[2] / "sizing" / "mixer.toml"
+
+
+def sizing(path=SIZING):
+    """The committed result of 'kusp size mixer'."""
+    return tomllib.loads(Path(path).read_text())
+
+
+def device_size(part, path=SIZING):
+    values = sizing(path)[part]
+    return {"w": values["w"], "l": values["l"], "nf": values["nf"]}
+
 ROW_GAP = 1.0
 STRAP_WIDTH = 0.4
 
@@ -23,8 +30,8 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     Sources and bulk are VSS.
     """
     kit = kit or kitmod.get()
-    strong = dict(PROVISIONAL["gm_strong"], **(strong or {}))
-    weak = dict(PROVISIONAL["gm_weak"], **(weak or {}))
+    strong = dict(device_size("strong"), **(strong or {}))
+    weak = dict(device_size("weak"), **(weak or {}))
     sides = {"DA": "TP", "DB": "TN", "S": "VSS", "B": "VSS"}
     pair_strong = diff_pair(**strong, pattern="ABBA", dummies=1, nets=dict(sides, GA="GSP", GB="GSN"), name=f"{name}_ms", kit=kit)
     pair_weak = diff_pair(**weak, pattern="ABBA", dummies=1, nets=dict(sides, GA="GWP", GB="GWN"), name=f"{name}_mw", kit=kit)
@@ -73,7 +80,7 @@ def quad(switch=None, name="quad", kit=None):
     the LOP device of TP and the LON device of TN.
     """
     kit = kit or kitmod.get()
-    switch = dict(PROVISIONAL["quad"], **(switch or {}))
+    switch = dict(device_size("quad"), **(switch or {}))
     outputs = {"DA": "IFP", "DB": "IFN", "B": "VSS"}
     pair_p = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TP", GA="LOP", GB="LON"), name=f"{name}_p", kit=kit)
     pair_n = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TN", GA="LON", GB="LOP"), name=f"{name}_n", kit=kit)
