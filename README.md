@@ -17,13 +17,21 @@ ring.write("build/pair")   # NAME.spice and NAME.gds
 ## Commands
 
 ```
-make        # draws every cell into build/ (kusp build mixer, kusp build prims)
+make        # sizes the mixer and draws every cell into build/ (kusp size, kusp build)
 make test   # unit tests, then kusp check on each configuration, then prints signoff/pending
 ```
 
 `make views` refreshes the committed SPICE views in views/ after a generator changes.
 `make test` fails when the unit tests fail, when an own check fails, or when a signoff run
 ends in SIGNOFF FAIL.
+
+## Sizing
+
+`kusp size mixer` sweeps sg13_lv_nmos in ngspice at the corners of the specification, fits g1
+to g3 against VGS, and searches for the mixer sizing with the largest least margin. It writes
+build/sizing/mixer.toml, which the generators read once it is committed as sizing/mixer.toml,
+and the margin table doc/sizing.md. It fails and names the constraint when no point meets
+every one.
 
 ## Own checks
 
