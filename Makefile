@@ -6,7 +6,7 @@ PYTHON ?= python3
 KUSP ?= $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
-.PHONY: all build views test unit check clean
+.PHONY: all build views test unit check configurations clean
 
 all: build
 
@@ -27,8 +27,11 @@ views: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Own checks of every configuration, each followed by its one signoff run.
 check: build
+	@$(MAKE) --no-print-directory configurations
+
+# Own checks of every configuration, each followed by its one signoff run.
+configurations:
 	@status=0; \
 	for configuration in $(CONFIGURATIONS); do \
 		$(KUSP) check $$configuration || status=1; \
@@ -38,7 +41,7 @@ check: build
 test: build
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory check || status=1; \
+	$(MAKE) --no-print-directory configurations || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

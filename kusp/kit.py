@@ -2,6 +2,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import cached_property
 from pathlib import Path
@@ -149,7 +150,16 @@ def load_pcells(klayout_dir):
     if not db.Technology.has_technology(TECHNOLOGY):
         technology = db.Technology.create_technology(TECHNOLOGY)
         technology.load(str(klayout_dir / "tech" / f"{TECHNOLOGY}.lyt"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The PCell library preprocesses some modules into fixed names under the temporary
+    # folder, so builds running side by side (signoff's faults) would race; each load
+    # gets a folder of its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="kusp_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = previous
 
     if db.Library.library_by_name(PCELL_LIBRARY) is None:
         raise KitError(f"{PCELL_LIBRARY} did not load from {klayout_dir}")
