@@ -6,7 +6,7 @@ PYTHON ?= python3
 KUSP ?= $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
-.PHONY: all build views test unit check configurations clean
+.PHONY: all build views test unit trim check configurations clean
 
 all: build
 
@@ -14,6 +14,7 @@ build:
 	$(KUSP) size mixer
 	$(KUSP) build mixer
 	$(KUSP) build prims
+	$(PYTHON) -m kusp.trim build/rtl/trim_defaults.vh
 
 # Refresh the committed sizing, its report and the SPICE views after a change to a
 # generator; signoff's rebuilt check compares them with a fresh build. The generators
@@ -21,11 +22,19 @@ build:
 views: build
 	cp build/sizing/mixer.toml sizing/mixer.toml
 	cp build/sizing/sizing.md doc/sizing.md
+	cp build/sizing/sizing_params.spice benches/sizing_params.spice
+	cp build/rtl/trim_defaults.vh rtl/trim_defaults.vh
 	cp build/mixer/*.spice views/
 	cp build/prims/*.spice views/prims/
 
-unit:
+unit: trim
 	$(PYTHON) -m pytest -q tests
+
+# The trim register's Icarus bench, on the reset codes written from the committed sizing.
+trim:
+	$(PYTHON) -m kusp.trim build/rtl/trim_defaults.vh
+	iverilog -g2005 -Wall -I build/rtl -o build/rtl/trim_reg_tb.vvp rtl/trim_reg_tb.v rtl/trim_reg.v
+	vvp -n build/rtl/trim_reg_tb.vvp
 
 check: build
 	@$(MAKE) --no-print-directory configurations

@@ -33,7 +33,7 @@ The plan was then fixed, and every case is kept below with its severity, the fix
      - At the lower level the IM3 products are 70 to 90 dB below the tones, a few microvolts. The default reltol admits about 0.85 mV of error on the IF nodes, and linear resampling of a 10 ps transient adds about 20 uV at the sum product, so the slope row could not be trusted.
      - high
      - The benches run with reltol near 1e-6, vntol near 1e-9 and a fixed maximum step, and resample without linear interpolation. A floor bench replaces MS and MW by a linear VCCS, and its IM3 must lie 20 dB under the smallest IM3 measured. Row 12 extends this bench.
-     - Floor bench test. Not built yet (``mixer:spec:im3_slope*``).
+     - The floor test of the transconductor bench (gm_ds with its drains held), which showed that a maximum step is not enough: a step that follows the signal leaves IM3 near -105 dBc on a linear circuit, so the step is held fixed at 10 ps and the floor falls to about -162 dBc. The mixer's own floor bench is not built yet (``mixer:spec:im3_slope*``).
    * - 5
      - Single-tone benches used the full 1 us window and the two-tone bench took 12 runs. Every spec fault re-extracted, and ``kusp check`` re-simulated all benches on its own extraction before make test ran signoff a second time. The estimate came to 64 to 98 minutes on 2 cores.
      - high
@@ -78,7 +78,7 @@ The plan was then fixed, and every case is kept below with its severity, the fix
      - The reset value was a constant in the RTL, while the default code came from the sizing solver. If resizing moves the default from bias 8 and bleed 4 to bias 11 and bleed 2 and the RTL is not updated, the Icarus bench still reads back the reset value it expects and every ngspice bench loads the new code serially, so every row passes. A part that is never loaded then starts on the stale code, with its g3 balance and quad current off.
      - medium
      - The reset value in the RTL and the default code in the benches are both written from the solver output. The Icarus bench checks the register outputs after reset against that output.
-     - Not built yet (``kusp:trim:rtl``).
+     - The header of reset codes is written from the sizing file and compared with the committed one by signoff's rebuilt check, and the Icarus bench reads its expected reset value from the same header.
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.

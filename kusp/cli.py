@@ -14,6 +14,12 @@ def main(argv=None):
     size.add_argument("block", help="mixer")
     size.add_argument("--out", default="build/sizing", help="folder for mixer.toml and sizing.md")
     size.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each")
+    sim = commands.add_parser("sim", help="run a bench on a cell's schematic at kit corners, and print its figures")
+    sim.add_argument("cell")
+    sim.add_argument("--bench", required=True)
+    sim.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="kit corner sections, comma separated")
+    sim.add_argument("--param", action="append", default=[], help="NAME=VALUE passed to the bench, such as mw_on=0")
+    sim.add_argument("--workers", type=int)
     check = commands.add_parser("check", help="own layout checks, then one signoff run")
     check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
@@ -40,6 +46,22 @@ def main(argv=None):
                 return 1
             worst = design.worst()
             print(f"kusp size mixer: {args.out}/mixer.toml, least margin {worst.constraint} at {worst.corner} {worst.margin:+.4f} {worst.unit}")
+            return 0
+        if args.command == "sim":
+            from .sim import SimError, simulate, table
+
+            params = {}
+            for item in args.param:
+                name, equals, value = item.partition("=")
+                if not equals or not name or not value:
+                    raise ValueError(f"--param {item!r} is not NAME=VALUE")
+                params[name] = value
+            try:
+                results = simulate(args.cell, args.bench, args.corners.split(","), params=params, workers=args.workers)
+            except SimError as error:
+                print(f"kusp sim: {error}", file=sys.stderr)
+                return 1
+            print(table(results))
             return 0
         if args.command == "check":
             from .check.run import check as run_check

@@ -1,0 +1,117 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SECTIONS = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff", "mos_sf": "sf", "mos_fs": "fs"}
+RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+CAP_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+RUN_TIMEOUT = 3600
+
+
+class SimError(Exception):
+    pass
+
+
+def corner_of(name, limits):
+    """Conditions of a kit corner section: the specification's corner of that process, or typical conditions."""
+    if name not in SECTIONS:
+        raise SimError(f"unknown corner {name!r} (one of {', '.join(SECTIONS)})")
+    process = SECTIONS[name]
+    for corner in limits["corner"]:
+        if corner["process"] == process:
+            return dict(corner, section=name)
+    return {"name": process, "process": process, "vdd": 1.2, "temp": 27, "section": name}
+
+
+def assemble(root, cell, bench, corner, params):
+    """The bench deck for one corner: title, kit sections, conditions, the cell's netlist, then the bench."""
+    deck = Path(root) / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        known = sorted(path.stem for path in (Path(root) / "benches").glob("*.sp"))
+        raise SimError(f"unknown bench {bench!r} (one of {', '.join(known)})")
+    netlist = Path(root) / "views" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise SimError(f"no cell {cell!r}: {netlist} does not exist")
+    title, *body = deck.read_text().splitlines()
+    body = [line.replace("$ROOT", str(Path(root).resolve())) for line in body if not line.lower().startswith(".param vdd")]
+    overrides = "".join(f" {key}={value}" for key, value in params.items())
+    lines = [
+        title,
+        f".lib cornerMOSlv.lib {corner['section']}",
+        f".lib cornerRES.lib {RES_SECTIONS[corner.get('res')]}",
+        f".lib cornerCAP.lib {CAP_SECTIONS[corner.get('cap')]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".include {netlist.resolve()}",
+        *body,
+    ]
+    text = "\n".join(lines) + "\n"
+    if overrides:
+        text = text.replace("\n.control", f"\n.param{overrides}\n.control", 1)
+    return text
+
+
+def figures_of(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run_one(root, cell, bench, corner, params, folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder.resolve()))
+    kit_root = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    shutil.copy(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(assemble(root, cell, bench, corner, params))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    if result.returncode != 0 or errors:
+        raise SimError(f"{corner['section']}: ngspice failed in {folder}: {errors[0] if errors else f'exit {result.returncode}'}")
+    figures = figures_of(log)
+    post = Path(root) / "benches" / f"{bench}_post.py"
+    if post.is_file():
+        done = subprocess.run([sys.executable, str(post)], cwd=root, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+        (folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SimError(f"{corner['section']}: {post.name} failed in {folder}: {done.stderr.strip()}")
+        figures.update(figures_of(done.stdout))
+    if not figures:
+        raise SimError(f"{corner['section']}: the bench printed no figure, see {folder / 'run.log'}")
+    return figures
+
+
+def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None):
+    """Every corner of a bench on a cell's schematic, one ngspice thread a run, in parallel."""
+    limits = tomllib.loads((Path(root) / "signoff" / "mixer.limits.toml").read_text())
+    chosen = [corner_of(name, limits) for name in corners]
+    params = dict(params or {})
+    label = tag or "_".join(f"{key}{value}" for key, value in params.items()) or "default"
+    folders = [Path(root) / "build" / "sim" / cell / bench / label / corner["section"] for corner in chosen]
+    with ThreadPoolExecutor(max_workers=workers or min(len(chosen), os.cpu_count() or 1)) as pool:
+        results = list(pool.map(lambda item: run_one(root, cell, bench, item[0], params, item[1]), zip(chosen, folders)))
+    return dict(zip(corners, results))
+
+
+def table(results):
+    corners = list(results)
+    names = list(dict.fromkeys(name for figures in results.values() for name in figures))
+    width = max([len(name) for name in names] + [6])
+    lines = [f"{'figure':<{width}}  " + "  ".join(f"{corner:>12}" for corner in corners)]
+    for name in names:
+        cells = [f"{results[corner][name]:>12.5g}" if name in results[corner] else f"{'':>12}" for corner in corners]
+        lines.append(f"{name:<{width}}  " + "  ".join(cells))
+    return "\n".join(lines)

@@ -1,0 +1,47 @@
+import pytest
+
+from kusp.cli import main
+from kusp.sim import SimError, corner_of, figures_of, simulate
+
+
+def test_unknown_bench(capsys):
+    assert main(["sim", "gm_ds", "--bench", "nobench", "--corners", "mos_tt"]) == 1
+    assert "unknown bench 'nobench'" in capsys.readouterr().err
+
+
+def test_unknown_corner(capsys):
+    assert main(["sim", "gm_ds", "--bench", "gm_twotone", "--corners", "mos_nokit"]) == 1
+    assert "unknown corner 'mos_nokit'" in capsys.readouterr().err
+
+
+def test_missing_cell(capsys):
+    assert main(["sim", "nocell", "--bench", "gm_twotone", "--corners", "mos_tt"]) == 1
+    assert "no cell 'nocell'" in capsys.readouterr().err
+
+
+def test_bad_param(capsys):
+    assert main(["sim", "gm_ds", "--bench", "gm_twotone", "--param", "mw_on"]) == 2
+
+
+def test_corner_conditions():
+    limits = {"corner": [{"name": "ss_hot", "process": "ss", "vdd": 1.14, "temp": 85, "res": "wcs", "cap": "wcs"}]}
+    assert corner_of("mos_ss", limits)["temp"] == 85
+    assert corner_of("mos_sf", limits)["temp"] == 27
+    with pytest.raises(SimError):
+        corner_of("mos_nokit", limits)
+
+
+def test_figures_parse_only_numbers():
+    found = figures_of("tail_ma = 0.99\nnote = text\niip3_dbm = -1.5e+00\n  x=  3\n")
+    assert found == {"tail_ma": 0.99, "iip3_dbm": -1.5, "x": 3.0}
+
+
+def test_failed_run_is_an_error(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "views").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "mixer.limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    (tmp_path / "views" / "cell.spice").write_text(".subckt cell a\nR1 a 0 1k\n.ends cell\n")
+    (tmp_path / "benches" / "broken.sp").write_text("broken\nX1 a cell\nQ9 nothing here\n.end\n")
+    with pytest.raises(SimError):
+        simulate("cell", "broken", ["mos_tt"], root=tmp_path)

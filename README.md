@@ -33,6 +33,15 @@ build/sizing/mixer.toml, which the generators read once it is committed as sizin
 and the margin table doc/sizing.md. It fails and names the constraint when no point meets
 every one.
 
+## Benches and the trim register
+
+`kusp sim CELL --bench NAME --corners mos_tt,mos_ss,mos_ff` assembles benches/NAME.sp with
+the kit's corner sections, runs one ngspice thread per corner in parallel under build/sim/,
+and prints every figure per corner. It judges nothing against limits. benches/spectrum.py
+takes the coherent spectrum of a waveform. The trim register (rtl/trim_reg.v) resets to the
+codes of the sizing, and `make trim` runs its Icarus bench; benches/trim.sp runs it inside
+ngspice through d_cosim with a Verilator model that is built under build/.
+
 ## Own checks
 
 `kusp check NAME` runs the checks that signoff does not make on the built GDS of every cell
@@ -64,7 +73,7 @@ is not met or not built yet, and no release is cut while it holds a row.
 ## Tools
 
 The project needs these on PATH, all of them installed on the machine rather than by the
-project: `signoff`, ngspice, KLayout, Magic and netgen, with the IHP SG13G2 kit under
+project: `signoff`, ngspice, KLayout, Magic, netgen, Icarus Verilog and Verilator, with the IHP SG13G2 kit under
 $PDK_ROOT. PDK must be ihp-sg13g2 (the Makefile sets it), because the machine default of
 sky130A breaks the kit's .spiceinit. The Python package needs klayout, numpy and psutil
 from PyPI, and .ci/run installs them in a venv.
