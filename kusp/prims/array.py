@@ -5,6 +5,7 @@ from ..component import Component
 from ..kit import parse_um
 from . import route
 from .device import _check_count, _tag, check_finger, check_kind, check_length
+from .diff_pair import check_nets
 from .row import Row, RowUnit
 
 MAX_ROWS = 8
@@ -86,11 +87,7 @@ def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
     finger = check_finger(kit, parse_um(w, "w") / nf, f"w {w!r} over nf={nf}")
     letters = sorted(set("".join(pattern)))
     terminals = [f"{side}{letter}" for letter in letters for side in "DG"] + ["S", "B"]
-    nets = dict(nets or {})
-    unknown = set(nets) - set(terminals)
-    if unknown:
-        raise ValueError(f"nets names unknown terminals {', '.join(sorted(unknown))}")
-    nets = {terminal: nets.get(terminal, terminal) for terminal in terminals}
+    nets = check_nets(nets, terminals)
     unique = name is None
     shape = "_".join(row.lower() for row in pattern)
     name = name or f"{tag}_{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}_{shape}_d{dummies}_r{dummy_rows}"

@@ -1,6 +1,7 @@
 from .. import kit as kitmod
 from ..kit import parse_um
 from .device import _check_count, _tag, check_finger, check_kind, check_length
+from .diff_pair import check_nets
 from .row import Row, RowUnit
 
 MAX_UNITS = 32
@@ -64,11 +65,7 @@ def mirror(w="2u", l="0.5u", nf=2, ratio="1:4", dummies=1, kind="nmos", nets=Non
     order = symmetric_order(counts, f"ratio {ratio!r}")
     outputs = ["OUT"] if len(counts) == 2 else [f"OUT{index}" for index in range(1, len(counts))]
     terminals = ["IN"] + outputs + ["S", "B"]
-    nets = dict(nets or {})
-    unknown = set(nets) - set(terminals)
-    if unknown:
-        raise ValueError(f"nets names unknown terminals {', '.join(sorted(unknown))}")
-    nets = {terminal: nets.get(terminal, terminal) for terminal in terminals}
+    nets = check_nets(nets, terminals)
     unique = name is None
     tag = "_".join(str(count) for count in counts)
     name = name or f"mirror_{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}_r{tag}_d{dummies}"
