@@ -87,7 +87,15 @@ def test_stale_waiver_fails(tmp_path, kit, capsys):
     project(tmp_path, kit, waivers=waiver)
     built(tmp_path, kit)
     assert not own_checks("case", tmp_path)
-    assert "matches no checked cell" in capsys.readouterr().out
+    assert "waives no finding" in capsys.readouterr().out
+
+
+def test_waiver_with_nothing_to_waive_fails(tmp_path, kit, capsys):
+    waiver = '[[waiver]]\ncheck = "dummies"\ncell = "case"\nreason = "drawn without dummies"\n'
+    project(tmp_path, kit, waivers=waiver)
+    built(tmp_path, kit, dummies=1)
+    assert not own_checks("case", tmp_path)
+    assert "waiver: dummies on case waives no finding" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize(

@@ -70,7 +70,7 @@ def own_checks(configuration, root=".", out=None):
         for name, check in run_checks.items():
             waiver = next((index for index, entry in enumerate(waivers) if entry["check"] == name and entry["cell"] == cell), None)
             findings = check(layout, top, kit)
-            if waiver is not None:
+            if waiver is not None and findings:
                 used.add(waiver)
                 reason = waivers[waiver]["reason"]
                 print(f"{name}: {cell} waived, {len(findings)} finding(s): {reason}", file=out)
@@ -85,7 +85,7 @@ def own_checks(configuration, root=".", out=None):
         passed = passed and not results[name]
     for index, entry in enumerate(waivers):
         if index not in used:
-            print(f"waiver: {entry['check']} on {entry['cell']} matches no checked cell, remove it", file=out)
+            print(f"waiver: {entry['check']} on {entry['cell']} waives no finding of a checked cell, remove it", file=out)
             passed = False
     return passed
 
