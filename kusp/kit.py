@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import sys
@@ -134,6 +135,14 @@ class Kit:
     def snap(self, value):
         step = self.grid
         return round(round(value / step) * step, 6)
+
+    def snap_down(self, value):
+        step = self.grid
+        return round(math.floor(value / step + 1e-6) * step, 6)
+
+    def snap_up(self, value):
+        step = self.grid
+        return round(math.ceil(value / step - 1e-6) * step, 6)
 
 
 _LOADED = {}

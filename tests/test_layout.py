@@ -109,3 +109,20 @@ def test_default_names_are_unique(kit):
     assert first.name != second.name
     with pytest.raises(ValueError, match="exists already"):
         kusp.prims.diff_pair(name=first.name, kit=kit)
+
+
+# One-finger dummies whose gate is narrower than a contact, at lengths off the 10 nm grid
+@pytest.mark.parametrize(
+    "factory, params",
+    [
+        (kusp.prims.diff_pair, dict(kind="pmos", w="15.04u", l="0.275u", nf=8, pattern="ABBAABBA", dummies=1)),
+        (kusp.prims.common_centroid, dict(kind="pmos", w="2.1u", l="0.195u", nf=7, rows=("AB", "BA"), dummies=1, dummy_rows=1)),
+    ],
+    ids=["pair-l0p275", "cc-l0p195"],
+)
+def test_short_gate_bars_hold_a_contact(kit, tmp_path, factory, params):
+    core = factory(kit=kit, **params)
+    comp = kusp.prims.guard_ring(core, kind="ntap")
+    layout, top = read(comp.write(tmp_path)["gds"])
+    drawn, _ = gates(layout, top, kit)
+    assert len(drawn) == sum(fingers for *_, fingers in devices(comp))

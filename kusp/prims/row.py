@@ -87,9 +87,11 @@ class Row:
             left = unit.fingers[0].left
             right = unit.fingers[-1].right
             least = cont + 2 * poly_cover
+            # A short gate widens outward to the grid, because a bar rounded to the nearest
+            # grid point can end up 5 nm short of one contact.
             if right - left < least:
                 middle = (left + right) / 2
-                left, right = kit.snap(middle - least / 2), kit.snap(middle + least / 2)
+                left, right = kit.snap_down(middle - least / 2), kit.snap_up(middle + least / 2)
             comp.rect("GatPoly", (left, poly_y0, right, poly_y1))
             for finger in unit.fingers:
                 if finger.top < poly_y0:
