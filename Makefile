@@ -2,19 +2,46 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-PYTHON ?= python3
-KUSP ?= $(PYTHON) -m kusp.cli
+# The project's Python environment. Signoff's faults rebuild with python3 -m kusp.cli, so
+# the venv's bin comes first on PATH for every recipe.
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
+
+SOURCES := $(shell find kusp -name '*.py') pyproject.toml
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py signoff/mixer.limits.toml
 
 .PHONY: all build views test unit trim check configurations clean
 
 all: build
 
-build:
+# ENVIRONMENT
+$(VENV)/stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+# BUILD
+# Each step reruns only when its inputs change; signoff's rebuilt check still compares
+# the results with the committed views on every run.
+build: build/sizing/mixer.toml build/mixer/stamp build/prims/stamp build/rtl/trim_defaults.vh
+
+build/sizing/mixer.toml: $(SIZING_SOURCES) $(VENV)/stamp
 	$(KUSP) size mixer
+
+build/mixer/stamp: $(SOURCES) sizing/mixer.toml $(VENV)/stamp
 	$(KUSP) build mixer
+	touch $@
+
+build/prims/stamp: $(SOURCES) $(VENV)/stamp
 	$(KUSP) build prims
-	$(PYTHON) -m kusp.trim build/rtl/trim_defaults.vh
+	touch $@
+
+build/rtl/trim_defaults.vh: kusp/trim.py sizing/mixer.toml $(VENV)/stamp
+	$(PYTHON) -m kusp.trim $@
 
 # Refresh the committed sizing, its report and the SPICE views after a change to a
 # generator; signoff's rebuilt check compares them with a fresh build. The generators
@@ -27,12 +54,12 @@ views: build
 	cp build/mixer/*.spice views/
 	cp build/prims/*.spice views/prims/
 
+# TESTS
 unit: trim
 	$(PYTHON) -m pytest -q tests
 
 # The trim register's Icarus bench, on the reset codes written from the committed sizing.
-trim:
-	$(PYTHON) -m kusp.trim build/rtl/trim_defaults.vh
+trim: build/rtl/trim_defaults.vh
 	iverilog -g2005 -Wall -I build/rtl -o build/rtl/trim_reg_tb.vvp rtl/trim_reg_tb.v rtl/trim_reg.v
 	vvp -n build/rtl/trim_reg_tb.vvp
 

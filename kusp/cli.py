@@ -1,7 +1,10 @@
 import argparse
+import os
 import sys
+from pathlib import Path
 
 from . import kit as kitmod
+from .project import ProjectError, root_of
 
 
 def main(argv=None):
@@ -12,7 +15,7 @@ def main(argv=None):
     build.add_argument("--out", help="folder for the views (default build/CONFIGURATION)")
     size = commands.add_parser("size", help="hand sizing from kit DC sweeps")
     size.add_argument("block", help="mixer")
-    size.add_argument("--out", default="build/sizing", help="folder for mixer.toml and sizing.md")
+    size.add_argument("--out", help="folder for mixer.toml and sizing.md (default build/sizing)")
     size.add_argument("--workers", type=int, help="parallel ngspice runs, one thread each")
     sim = commands.add_parser("sim", help="run a bench on a cell's schematic at kit corners, and print its figures")
     sim.add_argument("cell")
@@ -25,6 +28,24 @@ def main(argv=None):
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
     args = parser.parse_args(argv)
 
+    # Every command works from the project's root, so paths given by the user are taken
+    # from where the command was typed before the folder changes.
+    out = getattr(args, "out", None)
+    if out:
+        args.out = str(Path(out).resolve())
+    typed_in = os.getcwd()
+    try:
+        os.chdir(root_of())
+    except ProjectError as error:
+        print(f"kusp: {error}", file=sys.stderr)
+        return 2
+    try:
+        return run(args)
+    finally:
+        os.chdir(typed_in)
+
+
+def run(args):
     try:
         if args.command == "build":
             from .build import build as run_build
@@ -40,7 +61,8 @@ def main(argv=None):
             if args.block != "mixer":
                 raise ValueError(f"no sizing for {args.block!r}, only for mixer")
             try:
-                design, sizing = run_size(args.out, "signoff/mixer.limits.toml", args.workers)
+                args.out = args.out or "build/sizing"
+                design, sizing = run_size(args.out, "signoff/mixer.limits.toml", args.workers, out=sys.stdout)
             except (SizingError, TableError) as error:
                 print(f"kusp size: {error}", file=sys.stderr)
                 return 1
@@ -57,7 +79,7 @@ def main(argv=None):
                     raise ValueError(f"--param {item!r} is not NAME=VALUE")
                 params[name] = value
             try:
-                results = simulate(args.cell, args.bench, args.corners.split(","), params=params, workers=args.workers)
+                results = simulate(args.cell, args.bench, args.corners.split(","), params=params, workers=args.workers, out=sys.stdout)
             except SimError as error:
                 print(f"kusp sim: {error}", file=sys.stderr)
                 return 1

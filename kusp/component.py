@@ -50,6 +50,7 @@ class Component:
         self.elements = []
         self.rails = []  # (net, metal, box) that a guard ring may strap to
         self.info = {}
+        self.ring = None  # "ptap" or "ntap" where this cell's ring ties the bulk of all it holds
 
     # DRAWING
 
@@ -116,12 +117,28 @@ class Component:
 
         return spice.text(self, command)
 
+    def untied(self):
+        """Cells under this one that draw devices whose bulk no ring ties."""
+        if self.ring:
+            return []
+        found = [self.name] if any(element.child is None for element in self.elements) else []
+        for element in self.elements:
+            if element.child is not None:
+                found += [name for name in element.child.untied() if name not in found]
+        return found
+
     # VIEWS
 
     def write(self, folder, command=None):
-        """Write NAME.spice and NAME.gds into folder."""
+        """Write NAME.spice and NAME.gds into folder; a cell whose devices have no body tie is refused."""
         from .views import gds, spice
 
+        untied = self.untied()
+        if untied:
+            raise ValueError(
+                f"{self.name} has no body tie for the devices of {', '.join(untied)}, so it is neither DRC- nor "
+                f"LVS-clean alone; draw it inside kusp.prims.guard_ring before writing it"
+            )
         folder = Path(folder)
         return {
             "spice": spice.write(self, folder / f"{self.name}.spice", command),

@@ -7,6 +7,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .progress import Progress
+
 SECTIONS = {"mos_tt": "tt", "mos_ss": "ss", "mos_ff": "ff", "mos_sf": "sf", "mos_fs": "fs"}
 RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
@@ -66,7 +68,7 @@ def figures_of(text):
     return found
 
 
-def run_one(root, cell, bench, corner, params, folder):
+def run_one(root, bench, deck, corner, folder):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -74,7 +76,7 @@ def run_one(root, cell, bench, corner, params, folder):
     env = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder.resolve()))
     kit_root = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shutil.copy(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(assemble(root, cell, bench, corner, params))
+    (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -94,15 +96,28 @@ def run_one(root, cell, bench, corner, params, folder):
     return figures
 
 
-def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None):
-    """Every corner of a bench on a cell's schematic, one ngspice thread a run, in parallel."""
+def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None, out=None):
+    """Every corner of a bench on a cell's schematic, one ngspice thread a run, in parallel.
+
+    Every deck is assembled before any run folder is made, so a refused call writes nothing.
+    """
     limits = tomllib.loads((Path(root) / "signoff" / "mixer.limits.toml").read_text())
     chosen = [corner_of(name, limits) for name in corners]
     params = dict(params or {})
+    decks = [assemble(root, cell, bench, corner, params) for corner in chosen]
     label = tag or "_".join(f"{key}{value}" for key, value in params.items()) or "default"
     folders = [Path(root) / "build" / "sim" / cell / bench / label / corner["section"] for corner in chosen]
+    progress = Progress(f"kusp sim {cell} {bench}", len(chosen), out) if out else None
+
+    def one(item):
+        corner, deck, folder = item
+        figures = run_one(root, bench, deck, corner, folder)
+        if progress:
+            progress.done(corner["section"])
+        return figures
+
     with ThreadPoolExecutor(max_workers=workers or min(len(chosen), os.cpu_count() or 1)) as pool:
-        results = list(pool.map(lambda item: run_one(root, cell, bench, item[0], params, item[1]), zip(chosen, folders)))
+        results = list(pool.map(one, zip(chosen, decks, folders)))
     return dict(zip(corners, results))
 
 

@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import pytest
 
@@ -89,8 +90,9 @@ def test_missing_kit_root(tmp_path):
         kusp.kit.Kit(root=tmp_path / "nothing")
 
 
-def test_cli_rejects_configuration(capsys):
+def test_cli_rejects_configuration(capsys, monkeypatch):
     from kusp.cli import main
 
+    monkeypatch.chdir(Path(__file__).parent)
     assert main(["build", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err

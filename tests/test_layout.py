@@ -126,3 +126,29 @@ def test_short_gate_bars_hold_a_contact(kit, tmp_path, factory, params):
     layout, top = read(comp.write(tmp_path)["gds"])
     drawn, _ = gates(layout, top, kit)
     assert len(drawn) == sum(fingers for *_, fingers in devices(comp))
+
+
+# A BARE CELL IS NOT WRITTEN ALONE
+@pytest.mark.parametrize(
+    "factory, params",
+    [
+        (kusp.prims.diff_pair, dict(kind="nmos", dummies=1)),
+        (kusp.prims.diff_pair, dict(kind="pmos", dummies=0)),
+        (kusp.prims.device, dict(kind="nmos")),
+        (kusp.prims.mirror, dict(kind="pmos")),
+        (kusp.prims.common_centroid, dict(kind="nmos")),
+    ],
+    ids=["pair-nmos", "pair-pmos", "device", "mirror", "cc"],
+)
+def test_bare_cell_is_refused(kit, tmp_path, factory, params):
+    core = factory(kit=kit, **params)
+    with pytest.raises(ValueError, match="guard_ring"):
+        core.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_ring_ties_what_it_holds(kit):
+    pair = kusp.prims.diff_pair(kit=kit)
+    assert pair.untied() == [pair.name]
+    assert kusp.prims.guard_ring(pair).untied() == []
+    assert kusp.blocks.gm_ds(kit=kit).untied() == []

@@ -167,3 +167,29 @@ def test_missing_top_cell(kit, tmp_path):
     layout, _ = row_cell(kit, tmp_path, "DABBAD")
     with pytest.raises(CheckError, match="no cell named nothere"):
         load(tmp_path / "case_ring.gds", "nothere")
+
+
+# A CELL WITHOUT A RING
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_ring_reports_a_cell_without_a_ring(kit, tmp_path, kind):
+    from kusp.views import gds
+
+    pair = kusp.prims.diff_pair(kind=kind, name=f"bare_{kind}", kit=kit)
+    layout, top = load(gds.write(pair, tmp_path / "bare.gds"), pair.name)
+    findings = ring(layout, top, kit)
+    assert len(findings) == 1
+    assert "10 gate(s) lie inside no ring" in findings[0].text
+
+
+def test_ring_reports_a_pair_beside_its_ring(kit, tmp_path):
+    from kusp.views import gds
+
+    inside = kusp.prims.guard_ring(kusp.prims.diff_pair(kit=kit), kind="ptap")
+    outside = kusp.prims.diff_pair(kit=kit, nf=2, pattern="AB", dummies=0)
+    comp = Component("beside", kit)
+    comp.place(inside)
+    comp.place(outside, x=inside.bbox().right + 5.0)
+    layout, top = load(gds.write(comp, tmp_path / "beside.gds"), "beside")
+    findings = ring(layout, top, kit)
+    assert [finding.cell for finding in findings] == ["beside"]
+    assert "4 gate(s) lie inside no ring" in findings[0].text

@@ -1,3 +1,8 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from kusp.cli import main
@@ -45,3 +50,42 @@ def test_failed_run_is_an_error(tmp_path):
     (tmp_path / "benches" / "broken.sp").write_text("broken\nX1 a cell\nQ9 nothing here\n.end\n")
     with pytest.raises(SimError):
         simulate("cell", "broken", ["mos_tt"], root=tmp_path)
+
+
+# WHERE KUSP IS TYPED
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def kusp_in(folder, *words):
+    return subprocess.run([sys.executable, "-m", "kusp.cli", *words], cwd=folder, capture_output=True, text=True)
+
+
+def test_sim_from_a_sub_folder():
+    done = kusp_in(ROOT / "tests" / "cases", "sim", "gm_ds", "--bench", "nobench", "--corners", "mos_tt")
+    assert done.returncode == 1
+    assert "unknown bench 'nobench'" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def test_outside_the_project(tmp_path):
+    done = kusp_in(tmp_path, "sim", "gm_ds", "--bench", "gm_twotone")
+    assert done.returncode == 2
+    assert done.stderr.strip().splitlines() == [f"kusp: {tmp_path.resolve()} is not inside a kusp project (no folder above it holds pyproject.toml, signoff/ and benches/)"]
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize(
+    "words, folder",
+    [
+        (["gm_ds", "--bench", "nobench"], "gm_ds/nobench"),
+        (["nocell", "--bench", "gm_twotone"], "nocell"),
+        (["gm_ds", "--bench", "gm_twotone", "--corners", "mos_tt,mos_nokit"], "gm_ds/gm_twotone/default/mos_tt"),
+    ],
+    ids=["bench", "cell", "corner"],
+)
+def test_refused_run_writes_no_folder(words, folder):
+    run_folder = ROOT / "build" / "sim" / folder
+    if run_folder.exists():
+        shutil.rmtree(run_folder)
+    assert main(["sim", *words]) == 1
+    assert not run_folder.exists()

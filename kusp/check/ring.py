@@ -5,10 +5,12 @@ from .extract import device_cells, own
 
 
 def ring(layout, top, kit):
-    """Every cell that draws tie Activ of its own around devices holds one closed ring, and every device lies inside it."""
+    """Every cell that draws tie Activ of its own around devices holds one closed ring, every device
+    lies inside it, and no device of the top cell lies outside every ring."""
     findings = []
     units = device_cells(layout, kit)
     gated = _cells_with_gates(layout, units)
+    covered = {}  # cell index -> what its ring covers, in its own frame
     for index in [top.cell_index()] + list(top.called_cells()):
         cell = layout.cell(index)
         if index in units:
@@ -27,13 +29,33 @@ def ring(layout, top, kit):
             findings.append(
                 Finding("ring", cell.name, centre.x, centre.y, f"the ring is {len(pieces)} piece(s) with {holes} hole(s), not one closed loop")
             )
+            # reported once here, not again as devices without a ring
+            covered[index] = db.Region(ties.bbox())
             continue
         hole = db.Region(db.Polygon(list(closed[0].each_point_hole(0))))
         outside = channel - hole
+        covered[index] = hole + outside
         for polygon in outside.each_merged():
             place = polygon.bbox().to_dtype(layout.dbu).center()
             findings.append(Finding("ring", cell.name, place.x, place.y, "a device lies outside the ring"))
+
+    # DEVICES IN NO RING
+    inside = _placed(layout, top, covered, db.ICplxTrans())
+    bare = list((_gates(layout, top, kit) - inside).each_merged())
+    if bare:
+        place = bare[0].bbox().to_dtype(layout.dbu).center()
+        findings.append(Finding("ring", top.name, place.x, place.y, f"{len(bare)} gate(s) lie inside no ring, so nothing ties their body"))
     return findings
+
+
+def _placed(layout, cell, covered, trans):
+    """The regions of covered, for cell and every cell under it, in the frame that trans maps to."""
+    region = covered[cell.cell_index()].transformed(trans) if cell.cell_index() in covered else db.Region()
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        for each in instance.cell_inst.each_cplx_trans():
+            region += _placed(layout, child, covered, trans * each)
+    return region
 
 
 def _cells_with_gates(layout, units):

@@ -91,6 +91,7 @@ def guard_ring(child, kind="ptap", net=None, margin="0.6u", name=None, kit=None)
     comp.rails = [(n, layer, box) for n, layer, box in child.rails]
     comp.info.update(child.info)
     comp.info.update(ring_kind=kind, ring_net=net, ring_inner=inner, ring_outer=outer, ring_child=child.name)
+    comp.ring = kind
     return comp
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..progress import Progress
 from .tables import TableError, TableSpec, device_tables, rppd_ohms
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
@@ -143,7 +144,7 @@ class Data:
     side: dict = field(default_factory=dict)  # (side corner, v_tail) -> DeviceTable at VDS = v_tail
 
 
-def measure(corners, folder, workers=None):
+def measure(corners, folder, workers=None, out=None):
     specs = []
     for corner in corners:
         section = SECTIONS[corner.process]
@@ -153,7 +154,8 @@ def measure(corners, folder, workers=None):
     for _, section, temp in SIDE_CORNERS:
         for v_tail in GRID["v_tail"]:
             specs.append(TableSpec(section, temp, vds=v_tail, w=24.0, ng=8))
-    tables = device_tables(specs, Path(folder) / "tables", workers)
+    progress = Progress("kusp size: sweep", len(specs) + 2 * len(corners), out) if out else None
+    tables = device_tables(specs, Path(folder) / "tables", workers, progress)
     strong, quad, side = {}, {}, {}
     index = 0
     for corner in corners:
@@ -167,10 +169,13 @@ def measure(corners, folder, workers=None):
             index += 1
     load = {}
     for corner in corners:
-        short = rppd_ohms(RES_SECTIONS[corner.res], corner.temp, LOAD_WIDTH, 4 * LOAD_WIDTH, Path(folder) / "short")
-        long = rppd_ohms(RES_SECTIONS[corner.res], corner.temp, LOAD_WIDTH, 8 * LOAD_WIDTH, Path(folder) / "long")
-        per_square = (long - short) / 4
-        load[corner.name] = (per_square, short - 4 * per_square)
+        ohms = {}
+        for label, squares in (("short", 4), ("long", 8)):
+            ohms[label] = rppd_ohms(RES_SECTIONS[corner.res], corner.temp, LOAD_WIDTH, squares * LOAD_WIDTH, Path(folder) / label)
+            if progress:
+                progress.done(f"rppd of {squares} squares at {corner.name}")
+        per_square = (ohms["long"] - ohms["short"]) / 4
+        load[corner.name] = (per_square, ohms["short"] - 4 * per_square)
     return Data(corners, strong, quad, load, side)
 
 
@@ -309,11 +314,15 @@ def evaluate(design, data, limits):
     return design
 
 
-def solve(data, limits=None):
+def solve(data, limits=None, out=None):
     """The grid point whose worst scaled margin is largest; fails, naming the binding constraint, when none meets all."""
     limits = limits or Limits()
     best = None
-    for point in itertools.product(*GRID.values()):
+    total = math.prod(len(values) for values in GRID.values())
+    progress = Progress("kusp size: grid", 10, out) if out else None
+    for index, point in enumerate(itertools.product(*GRID.values())):
+        if progress and index and index % (total // 10) == 0:
+            progress.done(f"{index} of {total} points")
         design = Design(*point)
         try:
             evaluate(design, data, limits)
@@ -499,11 +508,11 @@ def bench_params(sizing, command):
     return "\n".join(lines) + "\n"
 
 
-def size(folder, limits_file, workers=None, command="kusp size mixer"):
-    """Measure, solve and write folder/mixer.toml and folder/sizing.md."""
+def size(folder, limits_file, workers=None, command="kusp size mixer", out=None):
+    """Measure, solve and write folder/mixer.toml and folder/sizing.md; out, where given, gets a line per finished step."""
     folder = Path(folder)
-    data = measure(corners_of(limits_file), folder / "runs", workers)
-    design = check(refine(solve(data), data, Limits()))
+    data = measure(corners_of(limits_file), folder / "runs", workers, out)
+    design = check(refine(solve(data, out=out), data, Limits()))
     sizing = result(design, data)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "mixer.toml").write_text(toml_text(sizing, command))

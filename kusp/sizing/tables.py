@@ -137,14 +137,17 @@ def read_table(path, spec):
     return DeviceTable(spec, vgs, **columns)
 
 
-def device_tables(specs, folder, workers=None):
+def device_tables(specs, folder, workers=None, progress=None):
     """Device tables for every spec, one ngspice run folder each, in parallel, in the order given."""
     folder = Path(folder)
 
     def one(spec):
         run = folder / spec.tag
         simulate(device_deck(spec, "table.txt"), run)
-        return read_table(run / "table.txt", spec)
+        table = read_table(run / "table.txt", spec)
+        if progress:
+            progress.done(f"table {spec.tag}")
+        return table
 
     with ThreadPoolExecutor(max_workers=workers or min(4, os.cpu_count() or 1)) as pool:
         return list(pool.map(one, specs))
