@@ -17,13 +17,31 @@ ring.write("build/pair")   # NAME.spice and NAME.gds
 ## Commands
 
 ```
-make        # sizes the mixer and draws every cell into build/ (kusp size, kusp build)
+make        # makes the Python environment .venv once, sizes the mixer and draws every cell into build/
 make test   # unit tests, then kusp check on each configuration, then prints signoff/pending
 ```
 
-`make views` refreshes the committed SPICE views in views/ after a generator changes.
-`make test` fails when the unit tests fail, when an own check fails, or when a signoff run
-ends in SIGNOFF FAIL.
+On a fresh clone these two commands do all the set-up. The first `make` creates .venv and
+installs kusp into it in editable form with its test extras (klayout, numpy, psutil, pytest
+from PyPI), then runs `kusp size mixer` and `kusp build` for every configuration. Both steps
+are done once: make reruns the sizing only when the sizing code or the limits change, and
+redraws a configuration only when kusp's sources or the committed sizing change. The times
+of each are given at the end of this file.
+
+To type `kusp` yourself, put the environment's bin on PATH:
+
+```
+export PATH=$PWD/.venv/bin:$PATH
+kusp sim gm_ds --bench gm_twotone --corners mos_tt
+```
+
+`kusp` works from any folder of the project, and refuses to run outside one. `make views`
+refreshes the committed SPICE views in views/ after a generator changes. `make test` fails
+when the unit tests fail, when an own check fails, or when a signoff run ends in
+SIGNOFF FAIL.
+
+A primitive drawn on its own has no body tie, so `write()` refuses it and names
+`guard_ring`. Draw it inside a ring, or place it in a block whose ring holds it.
 
 ## Sizing
 
@@ -76,4 +94,18 @@ The project needs these on PATH, all of them installed on the machine rather tha
 project: `signoff`, ngspice, KLayout, Magic, netgen, Icarus Verilog and Verilator, with the IHP SG13G2 kit under
 $PDK_ROOT. PDK must be ihp-sg13g2 (the Makefile sets it), because the machine default of
 sky130A breaks the kit's .spiceinit. The Python package needs klayout, numpy and psutil
-from PyPI, and .ci/run installs them in a venv.
+from PyPI, and the Makefile installs them in .venv.
+
+## Times
+
+Measured on a clean clone with an empty HOME on an 8-core machine (the set-up run of the
+repairs after the first review):
+
+| Command | Wall time |
+|---|---|
+| first `make` (venv, sizing, every cell drawn) | 69 s |
+| `make test` after it | 92 s |
+| a second `make test`, nothing changed | 89 s |
+
+Most of `make test` is the unit tests (about 70 s) and the two signoff runs. Before make
+skipped unchanged steps, every `make test` sized and drew again and took 2 min 25 s.
