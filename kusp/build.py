@@ -17,6 +17,7 @@ PRIMS = [
     ("prim_p_abba_nf4", "pmos", dict(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1)),
     ("prim_p_abab_nf8_w10", "pmos", dict(w="80u", l="0.13u", nf=8, pattern="ABAB", dummies=2)),
     ("prim_p_abba_nf2_d0", "pmos", dict(w="2u", l="0.5u", nf=2, pattern="ABBA", dummies=0)),
+    ("prim_p_abba2_l0p275", "pmos", dict(w="15.04u", l="0.275u", nf=8, pattern="ABBAABBA", dummies=1)),
 ]
 DEVICES = [
     ("prim_n_device_nf3", "nmos", dict(w="3u", l="0.13u", nf=3)),
@@ -33,6 +34,8 @@ ARRAYS = [
     ("prim_n_cc_abba_w10", common_centroid, "nmos", dict(w="80u", l="0.13u", nf=8, rows=("ABBA",), dummies=0, dummy_rows=2)),
     ("prim_n_id_ab3", interdigitated, "nmos", dict(w="1u", l="0.13u", nf=1, classes="AB", units=3, dummies=1, dummy_rows=0)),
     ("prim_p_id_abc2", interdigitated, "pmos", dict(w="2u", l="0.5u", nf=2, classes="ABC", units=2, dummies=1, dummy_rows=1)),
+    ("prim_p_cc_ab_ba_l0p195", common_centroid, "pmos", dict(w="2.1u", l="0.195u", nf=7, rows=("AB", "BA"), dummies=1, dummy_rows=1)),
+    ("prim_n_cc_ab_ba_short", common_centroid, "nmos", dict(w="0.15u", l="0.13u", nf=1, rows=("AB", "BA"), dummies=0, dummy_rows=0)),
 ]
 RING = {"nmos": "ptap", "pmos": "ntap"}
 

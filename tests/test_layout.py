@@ -152,3 +152,33 @@ def test_ring_ties_what_it_holds(kit):
     assert pair.untied() == [pair.name]
     assert kusp.prims.guard_ring(pair).untied() == []
     assert kusp.blocks.gm_ds(kit=kit).untied() == []
+
+
+# ARRAYS OF FEW NARROW UNITS IN SEVERAL ROWS
+@pytest.mark.parametrize("rows", [("A", "A"), ("AB", "BA"), ("ABC", "CBA"), ("ABCD", "DCBA")])
+def test_short_rows_fit_their_straps(kit, tmp_path, rows):
+    core = kusp.prims.common_centroid(kit=kit, w="0.15u", nf=1, rows=rows, dummies=0, dummy_rows=0)
+    comp = kusp.prims.guard_ring(core, kind="ptap")
+    layout, top = read(comp.write(tmp_path)["gds"])
+    assert set(pin_labels(layout, top, kit)) == {name for name, port in comp.ports.items() if port.layer}
+
+
+# LATCH-UP REACH OF A RING
+@pytest.mark.parametrize("kind, ring, rule", [("nmos", "ptap", "LU.b"), ("pmos", "ntap", "LU.a")])
+def test_array_too_large_for_its_ring(kit, kind, ring, rule):
+    core = kusp.prims.interdigitated(kit=kit, w="5u", l="2u", nf=1, classes="AB", units=8, dummies=0, dummy_rows=2, kind=kind)
+    with pytest.raises(ValueError, match=f"23.21 um inside its {ring} ring, past the 20 um of {rule}"):
+        kusp.prims.guard_ring(core, kind=ring)
+
+
+@pytest.mark.parametrize("half, refused", [(19.995, False), (20.005, True)])
+def test_reach_just_inside_and_past(half, refused):
+    import klayout.db as db
+
+    from kusp.prims.guard_ring import LATCHUP_REACH_UM, farthest_from_ring
+
+    inner = db.DBox(0, 0, 100, 2 * half)
+    boxes = [db.DBox(40, half - 0.1, 60, half + 0.1), db.DBox(0.5, 0.5, 1, 1)]
+    assert farthest_from_ring(boxes, inner) == pytest.approx(half)
+    assert farthest_from_ring(list(reversed(boxes)), inner) == pytest.approx(half)
+    assert (farthest_from_ring(boxes, inner) > LATCHUP_REACH_UM) is refused

@@ -94,7 +94,15 @@ def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
     comp = Component(name, kit, unique=unique)
 
     # ROWS
+    # Nets in more than one row are joined by Metal3 straps over the tracks, so the tracks are
+    # made long enough for all of them even where the row itself is short.
     columns = len(pattern[0])
+    in_rows = {}
+    for text in pattern:
+        for letter in set(text):
+            in_rows[letter] = in_rows.get(letter, 0) + 1
+    shared_count = sum(2 for letter in letters if in_rows[letter] > 1) + (1 if len(pattern) > 1 else 0)
+    span = (shared_count + 1) * (STRAP_WIDTH + STRAP_SPACE) + STRAP_SPACE
     texts = [None] * dummy_rows + pattern + [None] * dummy_rows
     rows = []
     count = {letter: 0 for letter in letters}
@@ -120,7 +128,7 @@ def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
             below.append(nets["B"])
         above = [nets["G" + letter] for letter in present]
         ports = [nets[t] for t in ["D" + x for x in present] + ["G" + x for x in present]] + ([nets["S"]] if present else []) + [nets["B"]]
-        rows.append(row.build(f"{comp.name}_r{index}", kit, bulk=nets["B"], below=below, above=above, ports=ports))
+        rows.append(row.build(f"{comp.name}_r{index}", kit, bulk=nets["B"], below=below, above=above, ports=ports, span=span))
 
     # STACK AT ONE PITCH
     top = max(row.bbox().top for row in rows)

@@ -8,6 +8,8 @@ from . import route
 KINDS = {"ptap": ("ptap1", "nmos", "VSS"), "ntap": ("ntap1", "pmos", "VDD")}
 PTAP_WIDTH = 1.0
 MAX_MARGIN_UM = 20.0
+LATCHUP_REACH_UM = 20.0  # LU.a and LU.b: every part of a device's diffusion this close to a tie
+LATCHUP_RULES = {"ptap": "LU.b", "ntap": "LU.a"}
 
 
 def guard_ring(child, kind="ptap", net=None, margin="0.6u", name=None, kit=None):
@@ -40,6 +42,12 @@ def guard_ring(child, kind="ptap", net=None, margin="0.6u", name=None, kit=None)
         kit.snap(extent.left - gap), kit.snap(extent.bottom - gap), kit.snap(extent.right + gap), kit.snap(extent.top + gap)
     )
     outer = inner.enlarged(width, width)
+    reach = farthest_from_ring(_activ_boxes(child), inner)
+    if reach > LATCHUP_REACH_UM + 1e-9:
+        raise ValueError(
+            f"{child.name}: a device lies {reach:.2f} um inside its {kind} ring, past the {LATCHUP_REACH_UM:g} um of "
+            f"{LATCHUP_RULES[kind]}; draw fewer rows or units, or narrower units, or split the array"
+        )
 
     # BARS
     # The side bars stop one contact space short of the top and bottom bars, because the
@@ -118,3 +126,19 @@ def _metal_inset(comp, bar):
     if activ.empty() or metal.empty():
         raise kitmod.KitError(f"{bar.name} drew no Activ or no Metal1")
     return round(min(metal.left - activ.left, metal.bottom - activ.bottom, activ.right - metal.right, activ.top - metal.top), 6)
+
+
+def farthest_from_ring(boxes, inner):
+    """The largest distance from any point of the boxes to the nearest side of the ring's inner edge."""
+    centre = inner.center()
+    farthest = 0.0
+    for box in boxes:
+        x = min(max(centre.x, box.left), box.right)
+        y = min(max(centre.y, box.bottom), box.top)
+        farthest = max(farthest, min(x - inner.left, inner.right - x, y - inner.bottom, inner.top - y))
+    return farthest
+
+
+def _activ_boxes(child):
+    index = child.layer("Activ")
+    return [item.shape().dbbox().transformed(item.dtrans()) for item in child.cell.begin_shapes_rec(index)]

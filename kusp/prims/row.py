@@ -40,9 +40,9 @@ class Row:
     def add(self, unit):
         self.units.append(unit)
 
-    def build(self, name, kit, bulk, below, above, ports, track_widths=None, unique=False):
+    def build(self, name, kit, bulk, below, above, ports, track_widths=None, unique=False, span=0.0):
         comp = Component(name, kit, unique=unique)
-        self.draw(comp, bulk, below, above, track_widths or {})
+        self.draw(comp, bulk, below, above, track_widths or {}, span)
         order = []
         for port in ports:
             if port not in order:
@@ -58,7 +58,8 @@ class Row:
 
     # DRAWING
 
-    def draw(self, comp, bulk, below, above, track_widths):
+    def draw(self, comp, bulk, below, above, track_widths, span=0.0):
+        """Draw the row; span is the least length of its tracks, centred on the row."""
         kit = comp.kit
         gap = kit.rule("Act_b")
         pad = route.min_via_pad(kit)
@@ -109,6 +110,9 @@ class Row:
         joins = len([net for net in _unique(above) if net in below])
         row_left = min(u.activ.left for _, u in placed) - TRACK_OVERHANG - joins * STRAP_PITCH
         row_right = max(u.activ.right for _, u in placed) + TRACK_OVERHANG + joins * STRAP_PITCH
+        if row_right - row_left < span:
+            middle = (row_left + row_right) / 2
+            row_left, row_right = kit.snap_down(middle - span / 2), kit.snap_up(middle + span / 2)
         stripe_bottom = min(s.bottom for _, u in placed for s in u.stripes)
         finger_bottom = min(f.bottom for _, u in placed for f in u.fingers)
         below_tracks = {}
