@@ -27,7 +27,7 @@ $(VENV)/stamp: pyproject.toml
 # BUILD
 # Each step reruns only when its inputs change; signoff's rebuilt check still compares
 # the results with the committed views on every run.
-build: build/sizing/mixer.toml build/mixer/stamp build/prims/stamp build/rtl/trim_defaults.vh
+build: build/sizing/mixer.toml build/mixer/stamp build/prims/stamp build/rtl/trim_defaults.vh build/rtl/model/trim_reg.so
 
 build/sizing/mixer.toml: $(SIZING_SOURCES) $(VENV)/stamp
 	$(KUSP) size mixer
@@ -42,6 +42,10 @@ build/prims/stamp: $(SOURCES) $(VENV)/stamp
 
 build/rtl/trim_defaults.vh: kusp/trim.py sizing/mixer.toml $(VENV)/stamp
 	$(PYTHON) -m kusp.trim $@
+
+# The register's Verilator model for d_cosim, which the mixer's benches load their trim through.
+build/rtl/model/trim_reg.so: rtl/trim_reg.v kusp/trim.py sizing/mixer.toml $(VENV)/stamp
+	$(PYTHON) -m kusp.trim --model build/rtl/model
 
 # Refresh the committed sizing, its report and the SPICE views after a change to a
 # generator; signoff's rebuilt check compares them with a fresh build. The generators

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import kit as kitmod
-from .blocks import gm_ds, quad
+from .blocks import gilbert_ds, gm_ds, quad
 from .prims import common_centroid, device, diff_pair, guard_ring, interdigitated, mirror
 
 # PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
@@ -41,7 +41,7 @@ RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
 def mixer_cells(kit):
-    return [gm_ds(kit=kit), quad(kit=kit)]
+    return [gm_ds(kit=kit), quad(kit=kit), gilbert_ds(kit=kit)]
 
 
 def prim_cells(kit):

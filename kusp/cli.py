@@ -52,7 +52,7 @@ def run(args):
 
             cells, written = run_build(args.configuration, args.out or f"build/{args.configuration}")
             for cell, files in zip(cells, written):
-                print(f"{cell.name}: {files['gds']} {files['spice']}")
+                print(f"{cell.name}: {' '.join(str(path) for path in files.values())}")
             return 0
         if args.command == "size":
             from .sizing.mixer import SizingError, size as run_size

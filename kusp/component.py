@@ -34,9 +34,19 @@ class Element:
 class Component:
     """A drawn cell with named ports and the SPICE subcircuit of what it draws."""
 
-    def __init__(self, name, kit=None, unique=False):
+    def __init__(self, name, kit=None, unique=False, drawn=True):
         self.kit = kit or kitmod.get()
         self.layout = self.kit.layout
+        self.drawn = drawn
+        if not drawn:
+            self.name = name
+            self.cell = None
+            self.ports = {}
+            self.elements = []
+            self.rails = []
+            self.info = {}
+            self.ring = None
+            return
         if unique:
             base, count = name, 1
             while self.layout.has_cell(name):
@@ -130,9 +140,13 @@ class Component:
     # VIEWS
 
     def write(self, folder, command=None):
-        """Write NAME.spice and NAME.gds into folder; a cell whose devices have no body tie is refused."""
+        """Write NAME.spice and NAME.gds into folder (a schematic alone writes NAME.spice); a cell whose
+        devices have no body tie is refused."""
         from .views import gds, spice
 
+        folder = Path(folder)
+        if not self.drawn:
+            return {"spice": spice.write(self, folder / f"{self.name}.spice", command)}
         untied = self.untied()
         if untied:
             raise ValueError(

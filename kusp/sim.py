@@ -31,28 +31,51 @@ def corner_of(name, limits):
     return {"name": process, "process": process, "vdd": 1.2, "temp": 27, "section": name}
 
 
-def assemble(root, cell, bench, corner, params):
-    """The bench deck for one corner: title, kit sections, conditions, the cell's netlist, then the bench."""
-    deck = Path(root) / "benches" / f"{bench}.sp"
-    if not deck.is_file():
-        known = sorted(path.stem for path in (Path(root) / "benches").glob("*.sp"))
-        raise SimError(f"unknown bench {bench!r} (one of {', '.join(known)})")
-    netlist = Path(root) / "views" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise SimError(f"no cell {cell!r}: {netlist} does not exist")
-    title, *body = deck.read_text().splitlines()
-    body = [line.replace("$ROOT", str(Path(root).resolve())) for line in body if not line.lower().startswith(".param vdd")]
-    overrides = "".join(f" {key}={value}" for key, value in params.items())
-    lines = [
-        title,
+def header(corner):
+    """Kit sections and conditions of one corner, as signoff heads a deck."""
+    return [
         f".lib cornerMOSlv.lib {corner['section']}",
         f".lib cornerRES.lib {RES_SECTIONS[corner.get('res')]}",
         f".lib cornerCAP.lib {CAP_SECTIONS[corner.get('cap')]}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        f".include {netlist.resolve()}",
-        *body,
     ]
+
+
+def bench_kind(root, bench):
+    """'deck' for benches/NAME.sp, 'command' for a script benches/NAME.py that writes its own decks."""
+    folder = Path(root) / "benches"
+    if (folder / f"{bench}.sp").is_file():
+        return "deck"
+    if (folder / f"{bench}.py").is_file() and not bench.endswith("_post"):
+        return "command"
+    known = sorted(path.stem for path in folder.glob("*.sp")) + sorted(
+        path.stem for path in folder.glob("*.py") if not path.stem.endswith("_post") and path.stem != "spectrum"
+    )
+    raise SimError(f"unknown bench {bench!r} (one of {', '.join(known)})")
+
+
+def netlist_of(root, cell):
+    netlist = Path(root) / "views" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise SimError(f"no cell {cell!r}: {netlist} does not exist")
+    return netlist
+
+
+def assemble(root, cell, bench, corner, params):
+    """The bench deck for one corner: title, kit sections, conditions, the cell's netlist, then the bench.
+
+    A command bench gets the header alone, since it writes its own decks around the netlist.
+    """
+    kind = bench_kind(root, bench)
+    netlist = netlist_of(root, cell)
+    if kind == "command":
+        return "\n".join(header(corner)) + "\n"
+    deck = Path(root) / "benches" / f"{bench}.sp"
+    title, *body = deck.read_text().splitlines()
+    body = [line.replace("$ROOT", str(Path(root).resolve())) for line in body if not line.lower().startswith(".param vdd")]
+    overrides = "".join(f" {key}={value}" for key, value in params.items())
+    lines = [title, *header(corner), f".include {netlist.resolve()}", *body]
     text = "\n".join(lines) + "\n"
     if overrides:
         text = text.replace("\n.control", f"\n.param{overrides}\n.control", 1)
@@ -68,7 +91,30 @@ def figures_of(text):
     return found
 
 
-def run_one(root, bench, deck, corner, folder):
+def run_command(root, cell, bench, deck, corner, params, folder, env):
+    """A command bench, run from the project's root with signoff's environment."""
+    (folder / "header.spice").write_text(deck)
+    env.update(
+        SIGNOFF_HEADER=str((folder / "header.spice").resolve()),
+        SIGNOFF_NETLIST=str(netlist_of(root, cell).resolve()),
+        SIGNOFF_CORNER=corner["name"],
+        SIGNOFF_PROCESS=corner["process"],
+        SIGNOFF_VDD=str(corner["vdd"]),
+        SIGNOFF_TEMP=str(corner["temp"]),
+    )
+    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+    script = Path(root) / "benches" / f"{bench}.py"
+    done = subprocess.run([sys.executable, str(script)], cwd=root, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimError(f"{corner['section']}: {script.name} failed in {folder}: {done.stderr.strip()}")
+    figures = figures_of(done.stdout)
+    if not figures:
+        raise SimError(f"{corner['section']}: the bench printed no figure, see {folder / 'run.log'}")
+    return figures
+
+
+def run_one(root, cell, bench, deck, corner, params, folder):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -76,6 +122,8 @@ def run_one(root, bench, deck, corner, folder):
     env = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder.resolve()))
     kit_root = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shutil.copy(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if bench_kind(root, bench) == "command":
+        return run_command(root, cell, bench, deck, corner, params, folder, env)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     log = result.stdout + result.stderr
@@ -111,7 +159,7 @@ def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None
 
     def one(item):
         corner, deck, folder = item
-        figures = run_one(root, bench, deck, corner, folder)
+        figures = run_one(root, cell, bench, deck, corner, params, folder)
         if progress:
             progress.done(corner["section"])
         return figures

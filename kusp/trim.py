@@ -199,11 +199,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kusp.trim", description="defaults header of the trim register")
     parser.add_argument("out", help="header to write, such as rtl/trim_defaults.vh")
     parser.add_argument("--vectors", action="store_true", help="write the d_source vectors of benches/trim.sp instead")
+    parser.add_argument("--model", action="store_true", help="build the register's d_cosim model into the folder out instead")
     parser.add_argument("--sizing", default=SIZING, help="sizing file (default sizing/mixer.toml)")
     args = parser.parse_args(argv)
 
     try:
-        if args.vectors:
+        if args.model:
+            build_model(args.out)
+        elif args.vectors:
             Path(args.out).write_text(vectors_text())
         else:
             write_header(args.out, args.sizing)

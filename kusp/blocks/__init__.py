@@ -1,3 +1,4 @@
 from .gilbert_ds import gm_ds, quad
+from .mixer import gilbert_ds
 
-__all__ = ["gm_ds", "quad"]
+__all__ = ["gilbert_ds", "gm_ds", "quad"]

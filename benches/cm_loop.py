@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from kusp.loopgain import LoopError, margins, probe_run_loop_gain  # noqa: E402
+
+SENSE = "CMS"
+BROKEN = "CMS_LOOP"
+
+DECK = """cm_loop: the mixer's common-mode loop broken by a loop probe at its amplifier's input
+.include {header}
+.include {netlist}
+Xdut VDD 0 VDDL RFP RFN LOP LON IFP IFN IREF TRIM_BIAS3 TRIM_BIAS2 TRIM_BIAS1 TRIM_BIAS0 TRIM_BLEED2 TRIM_BLEED1 TRIM_BLEED0 mixer
+
+* SUPPLIES, REFERENCE, SOURCES AT REST AND LOADS
+VDD VDD 0 {{vdd}}
+VDDL VDDL 0 {{vdd}}
+IREF IREF 0 20u
+RRFP RFP 0 50
+RRFN RFN 0 50
+RLOP LOP 0 50
+RLON LON 0 50
+CIFP IFP 0 2p
+CIFN IFN 0 2p
+
+* TRIM AT THE REGISTER'S RESET CODE
+* An AC run has no time in which to shift a code in, so the pins are held at the default
+* code that the register resets to.
+{trim}
+
+.control
+set num_threads=1
+ac dec 20 1k 10G
+wrdata voltage.ac v(xdut.{sense}) v(xdut.{broken})
+alter v.xdut.vprobe acmag = 0
+alter i.xdut.iprobe acmag = 1
+ac dec 20 1k 10G
+wrdata current.ac i(v.xdut.vprobe)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def broken(netlist, cell="mixer"):
+    """The netlist with the common-mode amplifier's input moved off the sense node onto a probe."""
+    lines = netlist.splitlines()
+    inside = False
+    moved = 0
+    out = []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            out.append(f"VPROBE {BROKEN} {SENSE} DC 0 AC 1")
+            out.append(f"IPROBE 0 {SENSE} DC 0 AC 0")
+            inside = False
+        elif inside and len(words) > 4 and words[0][0] in "XxMm" and words[2] == SENSE and any(word.startswith("sg13_lv_") for word in words):
+            words[2] = BROKEN
+            line = " ".join(words)
+            moved += 1
+        out.append(line)
+    if moved != 1:
+        raise BenchError(f"{moved} devices of {cell} have their gate on {SENSE}, where the loop needs exactly one")
+    return "\n".join(out) + "\n"
+
+
+def trim_lines(vdd, bias, bleed):
+    bits = [("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)]
+    lines = []
+    for name, code, width in bits:
+        for bit in range(width):
+            lines.append(f"V{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1):g}")
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
+    bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        (folder / "broken.spice").write_text(broken(netlist))
+        deck = DECK.format(
+            header=os.environ["SIGNOFF_HEADER"], netlist=folder / "broken.spice", trim=trim_lines(vdd, bias, bleed), sense=SENSE.lower(), broken=BROKEN.lower()
+        )
+        (folder / "cm_loop.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "cm_loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        (folder / "cm_loop.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise BenchError(f"ngspice exited {run.returncode}, see {folder / 'cm_loop.log'}")
+        frequency, loop = probe_run_loop_gain(folder / "voltage.ac", folder / "current.ac")
+        found = margins(frequency, loop)
+    except (BenchError, LoopError, OSError, KeyError) as error:
+        print(f"cm_loop: {error}", file=sys.stderr)
+        return 2
+    print(f"pm_deg = {found.pm_deg:.6g}")
+    print(f"dc_gain_db = {found.dc_gain_db:.6g}")
+    print(f"unity_mhz = {found.unity_hz / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

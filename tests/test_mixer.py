@@ -1,0 +1,84 @@
+import re
+from pathlib import Path
+
+import pytest
+
+import kusp
+from kusp.blocks.mixer import PORTS, SizingFileError, defaults
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+
+
+# ARGUMENTS
+@pytest.mark.parametrize(
+    "arguments, words",
+    [
+        (dict(gm_strong={"w": "12q"}), "strong w '12q'"),
+        (dict(gm_strong={"w": "200u"}), "strong w '200u' over nf=8"),
+        (dict(gm_weak={"l": "0.1u"}), "'0.1u' is below"),
+        (dict(gm_strong={"nf": 0}), "strong nf 0"),
+        (dict(gm_strong={"width": "12u"}), "strong has unknown keys width"),
+        (dict(gm_strong={"current_ua": 961}), "not a whole number of 5 uA units"),
+        (dict(gm_weak={"nf": 2}), "weak nf=2 must be 4"),
+        (dict(bleed={"base_ua": 310}), "bleed base_ua 310"),
+        (dict(bleed={"base_ua": 1000}), "leaves the quad no current"),
+        (dict(bleed="375u"), "bleed must be a dict"),
+        (dict(coupling={"strong_ff": -3}), "coupling strong_ff -3"),
+        (dict(load={"ohms": 30, "w": "2u"}), "load ohms 30 is too low"),
+        (dict(loop={"cm_ratio": [4, 3]}), "loop cm_ratio 3"),
+        (dict(mixer_gain=3), "no section 'mixer_gain'"),
+    ],
+)
+def test_bad_argument_is_named(kit, arguments, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        kusp.blocks.gilbert_ds(kit=kit, **arguments)
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        ("[strong\nw = ", "is not TOML"),
+        ('[strong]\nw = "12u"\n[weak]\nw = "7.44u"\n', "has no [quad] section"),
+    ],
+)
+def test_garbled_sizing_file(kit, tmp_path, text, words):
+    path = tmp_path / "mixer.toml"
+    path.write_text(text)
+    with pytest.raises(SizingFileError, match=re.escape(words)):
+        kusp.blocks.gilbert_ds(sizing=path, kit=kit)
+
+
+def test_missing_sizing_file(kit, tmp_path):
+    with pytest.raises(SizingFileError, match="no sizing file"):
+        kusp.blocks.gilbert_ds(sizing=tmp_path / "none.toml", kit=kit)
+
+
+def test_devices_follow_the_committed_sizing(kit):
+    sized = defaults()
+    assert sized["strong"]["w"] == "12u" and sized["quad"]["w"] == "24u"
+    mixer = kusp.blocks.gilbert_ds(gm_strong={"w": "16u"}, kit=kit)
+    line = next(element.line() for element in mixer.elements if element.name == "XMSP")
+    assert line == "XMSP TP GSP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8"
+
+
+# VIEW
+def test_write_gives_the_schematic_alone(kit, tmp_path):
+    written = kusp.blocks.gilbert_ds(kit=kit).write(tmp_path)
+    assert list(written) == ["spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mixer.spice"]
+
+
+def test_view_holds_only_kit_devices():
+    lines = (ROOT / "views" / "mixer.spice").read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(".subckt mixer ")))
+    assert lines[start].split()[2:] == PORTS
+    body = lines[start + 1 : lines.index(".ends mixer")]
+    assert len(body) > 100
+    for line in body:
+        words = line.split()
+        assert words[0].startswith("X"), line
+        model = next(word for word in reversed(words) if "=" not in word)
+        assert model in KIT_DEVICES, line
+    mirrors = [line for line in body if re.search(r"\bm=", line)]
+    assert mirrors == []
