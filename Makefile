@@ -11,9 +11,9 @@ KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
 SOURCES := $(shell find kusp -name '*.py') pyproject.toml
-SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py signoff/mixer.limits.toml
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md)
 
-.PHONY: all build views test unit trim check configurations clean
+.PHONY: all build views codes test unit trim check configurations clean
 
 all: build
 
@@ -57,6 +57,11 @@ views: build
 	cp build/rtl/trim_defaults.vh rtl/trim_defaults.vh
 	cp build/mixer/*.spice views/
 	cp build/prims/*.spice views/prims/
+
+# The supply and cm_loop benches at the trim codes' ends and at two crossings, outside CI
+# (about 4 minutes on 8 cores). Its table enters the sizing report at the next make views.
+codes: build
+	$(PYTHON) -m kusp.codes sizing/codes_ends.md
 
 # TESTS
 unit: trim

@@ -47,6 +47,16 @@ atoanalog [bias3 bias2 bias1 bias0 bleed2 bleed1 bleed0]
 .options reltol=1e-4
 .control
 set num_threads=1
+
+* BIAS WITHOUT LO
+* The sources start at zero, so the operating point is the bias at the register's reset code.
+op
+let tail_op = v(xdut.TP)
+let tail_error_mv = 1000 * (v(xdut.TP) - v(xdut.VTREF))
+echo "tail_op_v = $&tail_op"
+echo "tail_error_mv = $&tail_error_mv"
+
+* LO RUNNING
 tran 5p 180n 0 10p
 let idd = -i(VDD) - i(VDDL)
 meas tran idd_a avg idd from=160n to=180n
@@ -54,7 +64,6 @@ meas tran iddl_a avg i(VDDL) from=160n to=180n
 meas tran ifcm avg v(IFP) from=160n to=180n
 meas tran ifcm_n avg v(IFN) from=160n to=180n
 meas tran tail avg v(xdut.TP) from=160n to=180n
-meas tran tail_ref avg v(xdut.VTREF) from=160n to=180n
 meas tran cm_ref avg v(xdut.VCMREF) from=160n to=180n
 let ms = v(xdut.TP) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
 let quad = v(IFP) - v(xdut.TP) - @n.xdut.xqpp.nsg13_lv_nmos[vdss]
@@ -65,13 +74,11 @@ meas tran inj_room min inj from=160n to=180n
 let idd_ma = 1000 * idd_a
 let quad_share_pct = -100 * iddl_a / idd_a
 let if_cm_v = (ifcm + ifcm_n) / 2
-let tail_error_mv = 1000 * (tail - tail_ref)
 let if_cm_error_mv = 1000 * (if_cm_v - cm_ref)
 echo "idd_ma = $&idd_ma"
 echo "quad_share_pct = $&quad_share_pct"
 echo "if_cm_v = $&if_cm_v"
 echo "tail_v = $&tail"
-echo "tail_error_mv = $&tail_error_mv"
 echo "if_cm_error_mv = $&if_cm_error_mv"
 let code_bias = 8 * (v(TRIM_BIAS3) gt 0.6) + 4 * (v(TRIM_BIAS2) gt 0.6) + 2 * (v(TRIM_BIAS1) gt 0.6) + (v(TRIM_BIAS0) gt 0.6)
 let code_bleed = 4 * (v(TRIM_BLEED2) gt 0.6) + 2 * (v(TRIM_BLEED1) gt 0.6) + (v(TRIM_BLEED0) gt 0.6)

@@ -4,6 +4,7 @@ Design review
 Before design work started, the plan for the mixer was reviewed by reviewers who had no part in writing it.
 Concrete failing cases were worked through the plan at the worst corners, with real loads, and its budgets were recomputed.
 The plan was then fixed, and every case is kept below with its severity, the fix and the test or run that covers it.
+Rows 14 to 24 come from two later reviews: one of gain and linearity after the first sizing, and one of the study point B1 at the trim codes' ends and the corners outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +80,61 @@ The plan was then fixed, and every case is kept below with its severity, the fix
      - medium
      - The reset value in the RTL and the default code in the benches are both written from the solver output. The Icarus bench checks the register outputs after reset against that output.
      - The header of reset codes is written from the sizing file and compared with the committed one by signoff's rebuilt check, and the Icarus bench reads its expected reset value from the same header.
+   * - 14
+     - The sizing model predicted 9.0 / 8.8 / 8.8 dB of gain at tt / ss_hot / ff_cold, while a simplified mixer built at the same sizes gave 3.2 / 2.7 / 3.3 dB. The model took the coupling divider from the operating-point gate capacitance (0.9) where AC gives 0.75 for MS and 0.65 for MW, and it left out the Miller effect, the output conductance of MS, the soft switching of a sine LO and the output resistance of the quad. With the measured dividers the g3 balance at tt is off by 0.37.
+     - high
+     - The design is closed on the mixer's own benches. The model stays as a first guess, printed beside the bench figures, and the divider measured by AC enters the gain and, cubed, the g3 balance.
+     - The conv bench on the mixer's schematic at three corners (``gain/schematic``), and ``tests/test_mixer_benches.py``, which holds the bench's gain against a small-signal estimate with the quad held in one state. The model beside the bench and the gain crosscheck come with the re-sizing (``kusp:crosscheck:gain``).
+   * - 15
+     - When the quad sets the linearity, gain times the input intercept voltage is bounded by the DC drop across the load. With 1.5 dB of gain and 1 dB of IIP3 kept for the layout the specification needs 1.90 V differential, while the first sizing gives 1.09 to 1.15 V at ss_hot. Every lever on the transconductor side trades 0.8 to 1.2 dB of IIP3 for each dB of gain.
+     - high
+     - The LO reaches the quad gates at about 0.23 V per side, and PMOS devices from VDDL inject part of the quad current into the IF nodes, so that the load carries less DC and the IF common mode can rise. The mixer is built at the study point B1 (coupling 300 and 100 fF, quad about 615 uA a side, load 999 ohm, injection 960u by 1u per side).
+     - The conv and supply benches on the schematic. The two-tone bench that judges IIP3 comes with the re-sizing (``mixer:spec:iip3*``).
+   * - 16
+     - The IM3 products were traced mainly to the split of the RF current at the MS drain between the quad's input conductance and the MS output conductance plus the tail capacitance, not to the quad's own steering, so a wider quad gains as much in steering as it loses in the split.
+     - high
+     - The IM3 sources are split on the schematic (ideal quad, then ideal tail) before levers are chosen, and the tail capacitance is kept small in the layout.
+     - Not run yet; the split study comes with the two-tone bench (``mixer:spec:iip3*``).
+   * - 17
+     - With the quad current fixed from IREF, the load resistor's spread from 817 to 1005 ohm moves the load drop, and about 0.19 V of quad headroom goes unused at ff_cold.
+     - high
+     - A common-mode loop holds the IF common mode at a reference, so the drop follows the headroom at every corner.
+     - The supply bench prints the IF common mode and its error against the reference at every corner.
+   * - 18
+     - Undivided, the 0 dBm LO puts the quad 0.22 V into triode at its peak at ss_hot. With 0.115 V per side the window was only 7% each way, inside the spread of the MIM and the gate capacitance.
+     - high
+     - The LO is divided by a series MIM into a shunt MIM several times the quad's gate capacitance (390 fF into 300 fF), so that the gate capacitance hardly enters the ratio.
+     - The supply bench prints the least VDS above VDSAT of the quad with the LO running. The two-tone headroom figures and the crossings run come later (``mixer:spec:iip3*``, ``kusp:corners:crossings``).
+   * - 19
+     - At the upper two-tone level the tail node dips at each LO crossing while the MS VDSAT rises, which leaves MS 0.066 to 0.072 V above VDSAT against the 0.1 V required.
+     - medium
+     - The two-tone levels may move down (the upper level may be anything up to -20 dBm), and the RF peak is counted in the MS headroom.
+     - The two-tone bench's headroom figures, which come with the re-sizing (``mixer:spec:iip3*``).
+   * - 20
+     - With the injection in place, a doubled bleed device takes 750 of the 1000 uA per side and the VDDL share stays near 26%, above the 20% row, so the bleed fault would pass the row that the plan named for it.
+     - medium
+     - The design is not weakened to catch the fault. It is held against the row that it really breaks, and the record says which row and why.
+     - The ``bleed_doubled`` fault comes with the re-sizing (``kusp:fault:bleed_doubled``).
+   * - 21
+     - The trim codes move the quad current while a mirrored injection stays where it is, so the IF common mode moves by the difference times the load. At bleed code 0 the quad enters triode at the LO peak at ss_hot, and at bleed code 7 or MW code 15 the injection or the quad is left within 0.04 V of VDSAT.
+     - high
+     - The common-mode loop of row 17 drives the injection's gates, and its stability is checked by a loop probe at every corner and at the codes' ends.
+     - The cm_loop bench at three corners (``cm_loop_pm``, held in ``tests/test_mixer_benches.py`` until the layout makes the row binding) and the codes' ends table of the sizing report.
+   * - 22
+     - The bias law was judged at the CI corners only, where process and temperature move the g3 zero in opposite directions. At ss -40 C and ff 85 C the zero lies 164 mV apart, and a constant VGS puts the injection or the quad into triode there.
+     - high
+     - The law is chosen over ss and ff at both temperature ends and at sf and fs. The MS bias is a constant-density replica whose drain is held near the tail voltage, and the loop of row 17 follows whatever current it gives.
+     - The codes' ends table includes ss -40 C 1.14 V and ff 85 C 1.14 V. The crossings run is not made yet (``kusp:corners:crossings``).
+   * - 23
+     - The VLO_CM replica stack carried the MS current instead of the quad current, so its quad unit ran at 1.6 times the real density and set VLO_CM 28 to 46 mV high, which left the quad with 0.009 V at ss_hot and -0.002 V at ff 85 C 1.14 V.
+     - high
+     - The replica's quad unit carries an eighth of a side's quad current through MS, MW and bleed units on the same bias lines and trim codes, and load and injection replicas hold its drain at the IF common mode. An amplifier sets VLO_CM so that the replica's tail sits at its reference.
+     - The supply bench prints the tail node against its reference from the operating point, and the tail with the LO running.
+   * - 24
+     - Switching MW off at code 0 also takes 39 uA from the quad, so the IF common mode rises and the injection falls under 0.1 V of room, where it becomes the main IM3 source and mixes output effects into the DS gain. The injection's reference also sat on VDDL, so VDDL read 7% above the quad current.
+     - medium
+     - The loop holds the common mode in both runs, the bench prints the common mode and the rooms of both runs, and the loop's bias comes from VDD.
+     - The loop's amplifiers and references are on VDD in the schematic. The MW-off run comes with the two-tone bench (``kusp:stretch:ds_iip3_gain``).
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.

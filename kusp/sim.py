@@ -21,14 +21,24 @@ class SimError(Exception):
 
 
 def corner_of(name, limits):
-    """Conditions of a kit corner section: the specification's corner of that process, or typical conditions."""
-    if name not in SECTIONS:
-        raise SimError(f"unknown corner {name!r} (one of {', '.join(SECTIONS)})")
-    process = SECTIONS[name]
-    for corner in limits["corner"]:
-        if corner["process"] == process:
-            return dict(corner, section=name)
-    return {"name": process, "process": process, "vdd": 1.2, "temp": 27, "section": name}
+    """Conditions of a kit corner section: the specification's corner of that process, or typical conditions.
+
+    SECTION:TEMP:VDD, such as mos_ss:-40:1.14, keeps the section's resistors and capacitors and
+    sets the temperature and supply.
+    """
+    section, *conditions = name.split(":")
+    if section not in SECTIONS or len(conditions) not in (0, 2):
+        raise SimError(f"unknown corner {name!r} (one of {', '.join(SECTIONS)}, or SECTION:TEMP:VDD)")
+    process = SECTIONS[section]
+    found = next((dict(corner) for corner in limits["corner"] if corner["process"] == process), None)
+    found = found or {"name": process, "process": process, "vdd": 1.2, "temp": 27}
+    if conditions:
+        try:
+            temp, vdd = float(conditions[0]), float(conditions[1])
+        except ValueError:
+            raise SimError(f"corner {name!r}: temperature and supply must be numbers") from None
+        found.update(name=f"{process}_{conditions[0]}c_{conditions[1]}v", temp=temp, vdd=vdd)
+    return dict(found, section=section, label=name)
 
 
 def header(corner):
@@ -107,10 +117,10 @@ def run_command(root, cell, bench, deck, corner, params, folder, env):
     done = subprocess.run([sys.executable, str(script)], cwd=root, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise SimError(f"{corner['section']}: {script.name} failed in {folder}: {done.stderr.strip()}")
+        raise SimError(f"{corner['label']}: {script.name} failed in {folder}: {done.stderr.strip()}")
     figures = figures_of(done.stdout)
     if not figures:
-        raise SimError(f"{corner['section']}: the bench printed no figure, see {folder / 'run.log'}")
+        raise SimError(f"{corner['label']}: the bench printed no figure, see {folder / 'run.log'}")
     return figures
 
 
@@ -130,17 +140,17 @@ def run_one(root, cell, bench, deck, corner, params, folder):
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
     if result.returncode != 0 or errors:
-        raise SimError(f"{corner['section']}: ngspice failed in {folder}: {errors[0] if errors else f'exit {result.returncode}'}")
+        raise SimError(f"{corner['label']}: ngspice failed in {folder}: {errors[0] if errors else f'exit {result.returncode}'}")
     figures = figures_of(log)
     post = Path(root) / "benches" / f"{bench}_post.py"
     if post.is_file():
         done = subprocess.run([sys.executable, str(post)], cwd=root, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
         (folder / "post.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
-            raise SimError(f"{corner['section']}: {post.name} failed in {folder}: {done.stderr.strip()}")
+            raise SimError(f"{corner['label']}: {post.name} failed in {folder}: {done.stderr.strip()}")
         figures.update(figures_of(done.stdout))
     if not figures:
-        raise SimError(f"{corner['section']}: the bench printed no figure, see {folder / 'run.log'}")
+        raise SimError(f"{corner['label']}: the bench printed no figure, see {folder / 'run.log'}")
     return figures
 
 
@@ -154,14 +164,14 @@ def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None
     params = dict(params or {})
     decks = [assemble(root, cell, bench, corner, params) for corner in chosen]
     label = tag or "_".join(f"{key}{value}" for key, value in params.items()) or "default"
-    folders = [Path(root) / "build" / "sim" / cell / bench / label / corner["section"] for corner in chosen]
+    folders = [Path(root) / "build" / "sim" / cell / bench / label / corner["label"].replace(":", "_") for corner in chosen]
     progress = Progress(f"kusp sim {cell} {bench}", len(chosen), out) if out else None
 
     def one(item):
         corner, deck, folder = item
         figures = run_one(root, cell, bench, deck, corner, params, folder)
         if progress:
-            progress.done(corner["section"])
+            progress.done(corner["label"])
         return figures
 
     with ThreadPoolExecutor(max_workers=workers or min(len(chosen), os.cpu_count() or 1)) as pool:

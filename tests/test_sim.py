@@ -36,6 +36,16 @@ def test_corner_conditions():
         corner_of("mos_nokit", limits)
 
 
+def test_crossing_corner():
+    limits = {"corner": [{"name": "ss_hot", "process": "ss", "vdd": 1.14, "temp": 85, "res": "wcs", "cap": "wcs"}]}
+    cold = corner_of("mos_ss:-40:1.14", limits)
+    assert (cold["temp"], cold["vdd"], cold["res"], cold["section"]) == (-40.0, 1.14, "wcs", "mos_ss")
+    assert corner_of("mos_ss", limits)["temp"] == 85
+    for name in ("mos_ss:cold:1.14", "mos_ss:-40", "mos_nokit:-40:1.14"):
+        with pytest.raises(SimError, match="corner"):
+            corner_of(name, limits)
+
+
 def test_figures_parse_only_numbers():
     found = figures_of("tail_ma = 0.99\nnote = text\niip3_dbm = -1.5e+00\n  x=  3\n")
     assert found == {"tail_ma": 0.99, "iip3_dbm": -1.5, "x": 3.0}

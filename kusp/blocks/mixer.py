@@ -23,7 +23,7 @@ B1 = {
     "lo": {"series_ff": 390, "shunt_ff": 300, "bias_kohm": 20},
     "load": {"ohms": 999, "w": "2u"},
     "injection": {"w": "960u", "l": "1u", "nf": 96},
-    "loop": {"sense_kohm": 50, "tail_ratio": [1, 3], "cm_ratio": [3, 4]},
+    "loop": {"sense_kohm": 50, "tail_ratio": [3, 8], "cm_ratio": [3, 4]},
 }
 
 # BIAS UNITS
@@ -209,7 +209,7 @@ def _circuit(build, kit, values):
     build.unit("PBB", "VBB", "VBB", "VDD", "pmos", BLEED_UNIT, 1)
 
     # VOLTAGE REFERENCES, FRACTIONS OF VDD
-    build.chain("RT", "VDD", {tail_bottom - tail_top: "VTREF"}, tail_bottom, 2 * DIVIDER_UNIT_OHMS)
+    build.chain("RT", "VDD", {tail_bottom - tail_top: "VTREF"}, tail_bottom, DIVIDER_UNIT_OHMS)
     build.chain("RC", "VDD", {cm_bottom - cm_top: "VCMREF"}, cm_bottom, DIVIDER_UNIT_OHMS)
 
     # MS BIAS

@@ -10,6 +10,7 @@ from ..progress import Progress
 from .tables import TableError, TableSpec, device_tables, rppd_ohms
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+CODES_ENDS = Path(__file__).resolve().parents[2] / "sizing" / "codes_ends.md"
 RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_FACTOR = {None: 1.0, "wcs": 1.1, "bcs": 0.9}
 
@@ -486,7 +487,40 @@ def report(design, sizing, command):
         lines.append(f"| {constraint} | {sense} {' or '.join(limits)} {first.unit} | " + " | ".join(cells) + " |")
     worst = design.worst()
     lines += ["", f"The least scaled margin is {worst.constraint} at {worst.corner}, {worst.margin:+.4f} {worst.unit}.", ""]
+    lines += circuit_section()
     return "\n".join(lines)
+
+
+def circuit_section(codes=CODES_ENDS):
+    """The mixer's schematic as gilbert_ds draws it, and the codes' ends table where it was made."""
+    from ..blocks.mixer import B1, SIZED
+
+    lines = [
+        "## The mixer's circuit",
+        "",
+        "The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing. Its",
+        "coupling, LO divider, bleed, load, injection and common-mode loop start at the study point B1, which",
+        "this model does not describe, so the bleed, load, coupling and LO level above are the model's own",
+        "and not the circuit's. The circuit's figures come from its benches.",
+        "",
+        "The first run of the codes' ends, with the tail reference at a third of VDD, left MS 0.074 to",
+        "0.078 V above VDSAT at ff 85 C 1.14 V at every code, and 0.098 V at ss_hot with bleed code 0 and",
+        "MW code 15. The DAC spans were kept and the circuit was mended instead: the tail reference was",
+        "raised to 3/8 of VDD, which the quad's room allowed. The table below is the run after that change.",
+        "",
+        "| Section | Value |",
+        "|---|---|",
+    ]
+    for section, items in B1.items():
+        if section in SIZED:
+            continue
+        lines.append(f"| {section} | " + ", ".join(f"{key} {value}" for key, value in items.items()) + " |")
+    lines.append("")
+    if Path(codes).is_file():
+        lines += Path(codes).read_text().rstrip("\n").splitlines() + [""]
+    else:
+        lines += ["The codes' ends table is not made yet (`make codes`).", ""]
+    return lines
 
 
 def bench_params(sizing, command):

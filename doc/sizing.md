@@ -44,3 +44,80 @@ over the quad current.
 | quad_headroom | at least 0.1 V | 0.203 (+0.103) | 0.108 (+0.008) | 0.302 (+0.202) |  |  |
 
 The least scaled margin is ms_headroom at ss_hot, +0.0069 V.
+
+## The mixer's circuit
+
+The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing. Its
+coupling, LO divider, bleed, load, injection and common-mode loop start at the study point B1, which
+this model does not describe, so the bleed, load, coupling and LO level above are the model's own
+and not the circuit's. The circuit's figures come from its benches.
+
+The first run of the codes' ends, with the tail reference at a third of VDD, left MS 0.074 to
+0.078 V above VDSAT at ff 85 C 1.14 V at every code, and 0.098 V at ss_hot with bleed code 0 and
+MW code 15. The DAC spans were kept and the circuit was mended instead: the tail reference was
+raised to 3/8 of VDD, which the quad's room allowed. The table below is the run after that change.
+
+| Section | Value |
+|---|---|
+| bleed | base_ua 300, step_ua 20, code 4 |
+| coupling | strong_ff 300, weak_ff 100, strong_kohm 10, weak_kohm 20 |
+| lo | series_ff 390, shunt_ff 300, bias_kohm 20 |
+| load | ohms 999, w 2u |
+| injection | w 960u, l 1u, nf 96 |
+| loop | sense_kohm 50, tail_ratio [3, 8], cm_ratio [3, 4] |
+
+### Trim codes' ends
+
+Made by `python3 -m kusp.codes sizing/codes_ends.md`: the supply bench with the LO running and the cm_loop bench, at
+the DAC codes 0, default and full scale. Rooms are the least VDS above VDSAT over the
+last 20 ns; a room under 0.1 V or a margin under 50 degrees is marked with an asterisk.
+
+| corner | bias | bleed | supply mA | quad share % | IF CM V | MS room V | quad room V | injection room V | loop margin deg |
+|---|---|---|---|---|---|---|---|---|---|
+| mos_tt | 0 | 0 | 2.385 | 54.0 | 0.906 | 0.172 | 0.157 | 0.157 | 79.8 |
+| mos_tt | 8 | 0 | 2.488 | 55.3 | 0.905 | 0.170 | 0.156 | 0.155 | 79.4 |
+| mos_tt | 15 | 0 | 2.572 | 56.2 | 0.904 | 0.169 | 0.154 | 0.153 | 79.1 |
+| mos_tt | 0 | 4 | 2.397 | 46.8 | 0.907 | 0.179 | 0.172 | 0.161 | 80.7 |
+| mos_tt | 8 | 4 | 2.500 | 48.3 | 0.906 | 0.176 | 0.170 | 0.159 | 80.1 |
+| mos_tt | 15 | 4 | 2.583 | 49.4 | 0.905 | 0.175 | 0.168 | 0.157 | 79.7 |
+| mos_tt | 0 | 7 | 2.408 | 41.4 | 0.910 | 0.183 | 0.185 | 0.162 | 81.6 |
+| mos_tt | 8 | 7 | 2.510 | 43.2 | 0.907 | 0.180 | 0.183 | 0.162 | 80.8 |
+| mos_tt | 15 | 7 | 2.592 | 44.4 | 0.906 | 0.179 | 0.180 | 0.161 | 80.3 |
+| mos_ss | 0 | 0 | 2.324 | 55.3 | 0.862 | 0.137 | 0.136 | 0.116 | 81.1 |
+| mos_ss | 8 | 0 | 2.402 | 56.3 | 0.861 | 0.133 | 0.136 | 0.114 | 80.9 |
+| mos_ss | 15 | 0 | 2.451 | 56.8 | 0.860 | 0.131 | 0.137 | 0.113 | 80.8 |
+| mos_ss | 0 | 4 | 2.334 | 48.6 | 0.866 | 0.153 | 0.144 | 0.117 | 81.7 |
+| mos_ss | 8 | 4 | 2.413 | 49.7 | 0.863 | 0.149 | 0.145 | 0.118 | 81.4 |
+| mos_ss | 15 | 4 | 2.462 | 50.4 | 0.862 | 0.147 | 0.145 | 0.117 | 81.3 |
+| mos_ss | 0 | 7 | 2.342 | 43.8 | 0.871 | 0.164 | 0.152 | 0.114 | 82.4 |
+| mos_ss | 8 | 7 | 2.421 | 45.0 | 0.867 | 0.160 | 0.151 | 0.117 | 82.0 |
+| mos_ss | 15 | 7 | 2.470 | 45.7 | 0.865 | 0.158 | 0.151 | 0.118 | 81.7 |
+| mos_ff | 0 | 0 | 2.429 | 51.9 | 0.950 | 0.201 | 0.192 | 0.202 | 78.7 |
+| mos_ff | 8 | 0 | 2.544 | 53.4 | 0.949 | 0.200 | 0.190 | 0.199 | 78.1 |
+| mos_ff | 15 | 0 | 2.637 | 54.4 | 0.949 | 0.199 | 0.188 | 0.197 | 77.7 |
+| mos_ff | 0 | 4 | 2.441 | 44.2 | 0.951 | 0.206 | 0.206 | 0.207 | 80.1 |
+| mos_ff | 8 | 4 | 2.555 | 46.0 | 0.950 | 0.204 | 0.203 | 0.204 | 79.2 |
+| mos_ff | 15 | 4 | 2.648 | 47.3 | 0.950 | 0.203 | 0.201 | 0.202 | 78.6 |
+| mos_ff | 0 | 7 | 2.452 | 38.4 | 0.953 | 0.210 | 0.219 | 0.210 | 82.2 |
+| mos_ff | 8 | 7 | 2.565 | 40.5 | 0.951 | 0.207 | 0.215 | 0.208 | 80.6 |
+| mos_ff | 15 | 7 | 2.657 | 42.0 | 0.950 | 0.205 | 0.213 | 0.206 | 79.7 |
+| mos_ss:-40:1.14 | 0 | 0 | 2.303 | 55.7 | 0.858 | 0.132 | 0.184 | 0.165 | 75.6 |
+| mos_ss:-40:1.14 | 8 | 0 | 2.325 | 56.0 | 0.858 | 0.131 | 0.184 | 0.165 | 75.6 |
+| mos_ss:-40:1.14 | 15 | 0 | 2.345 | 56.2 | 0.858 | 0.130 | 0.184 | 0.164 | 75.5 |
+| mos_ss:-40:1.14 | 0 | 4 | 2.311 | 49.8 | 0.859 | 0.146 | 0.192 | 0.169 | 76.3 |
+| mos_ss:-40:1.14 | 8 | 4 | 2.333 | 50.0 | 0.859 | 0.145 | 0.192 | 0.169 | 76.2 |
+| mos_ss:-40:1.14 | 15 | 4 | 2.353 | 50.3 | 0.859 | 0.145 | 0.193 | 0.168 | 76.1 |
+| mos_ss:-40:1.14 | 0 | 7 | 2.317 | 45.9 | 0.860 | 0.155 | 0.197 | 0.171 | 77.0 |
+| mos_ss:-40:1.14 | 8 | 7 | 2.339 | 46.1 | 0.860 | 0.154 | 0.198 | 0.171 | 76.8 |
+| mos_ss:-40:1.14 | 15 | 7 | 2.359 | 46.4 | 0.860 | 0.154 | 0.198 | 0.171 | 76.7 |
+| mos_ff:85:1.14 | 0 | 0 | 2.416 | 53.5 | 0.863 | 0.127 | 0.127 | 0.121 | 83.1 |
+| mos_ff:85:1.14 | 8 | 0 | 2.530 | 54.9 | 0.861 | 0.126 | 0.123 | 0.119 | 82.6 |
+| mos_ff:85:1.14 | 15 | 0 | 2.619 | 55.9 | 0.859 | 0.125 | 0.121 | 0.117 | 82.3 |
+| mos_ff:85:1.14 | 0 | 4 | 2.432 | 46.1 | 0.868 | 0.130 | 0.141 | 0.121 | 84.1 |
+| mos_ff:85:1.14 | 8 | 4 | 2.544 | 47.9 | 0.864 | 0.128 | 0.137 | 0.122 | 83.4 |
+| mos_ff:85:1.14 | 15 | 4 | 2.633 | 49.1 | 0.862 | 0.128 | 0.134 | 0.121 | 83.0 |
+| mos_ff:85:1.14 | 0 | 7 | 2.446 | 40.7 | 0.874 | 0.131 | 0.157 | 0.117 | 85.2 |
+| mos_ff:85:1.14 | 8 | 7 | 2.557 | 42.7 | 0.868 | 0.129 | 0.151 | 0.121 | 84.2 |
+| mos_ff:85:1.14 | 15 | 7 | 2.645 | 44.0 | 0.865 | 0.129 | 0.147 | 0.122 | 83.7 |
+
+The least room is 0.113 V, at mos_ss with bias 15 and bleed 0.
