@@ -39,11 +39,17 @@ def test_bad_argument_is_named(kit, arguments, words):
     "text, words",
     [
         ("[strong\nw = ", "is not TOML"),
-        ('[strong]\nw = "12u"\n[weak]\nw = "7.44u"\n', "has no [quad] section"),
+        ('[strong]\nw = "12u"\n[weak]\nw = "7.44u"\n', "has no l, nf, current_ua in [strong]"),
+        (None, "has no [circuit.lo] section"),
+        (None, "has no [quad] section"),
     ],
 )
 def test_garbled_sizing_file(kit, tmp_path, text, words):
     path = tmp_path / "mixer.toml"
+    if text is None:
+        section = re.search(r"\[(\S+)\]", words).group(1)
+        kept = [block for block in (ROOT / "sizing" / "mixer.toml").read_text().split("\n\n") if not block.startswith(f"[{section}]")]
+        text = "\n\n".join(kept)
     path.write_text(text)
     with pytest.raises(SizingFileError, match=re.escape(words)):
         kusp.blocks.gilbert_ds(sizing=path, kit=kit)
@@ -54,9 +60,14 @@ def test_missing_sizing_file(kit, tmp_path):
         kusp.blocks.gilbert_ds(sizing=tmp_path / "none.toml", kit=kit)
 
 
-def test_devices_follow_the_committed_sizing(kit):
+def test_every_section_follows_the_committed_sizing(kit):
+    import tomllib
+
+    committed = tomllib.loads((ROOT / "sizing" / "mixer.toml").read_text())
     sized = defaults()
-    assert sized["strong"]["w"] == "12u" and sized["quad"]["w"] == "24u"
+    assert sized["strong"]["w"] == committed["strong"]["w"] and sized["quad"]["w"] == committed["quad"]["w"]
+    assert sized["load"]["ohms"] == committed["circuit"]["load"]["ohms"]
+    assert sized["loop"]["tail_ratio"] == committed["circuit"]["loop"]["tail_ratio"]
     mixer = kusp.blocks.gilbert_ds(gm_strong={"w": "16u"}, kit=kit)
     line = next(element.line() for element in mixer.elements if element.name == "XMSP")
     assert line == "XMSP TP GSP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8"

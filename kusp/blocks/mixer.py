@@ -11,20 +11,20 @@ PORTS = [
     "TRIM_BIAS3", "TRIM_BIAS2", "TRIM_BIAS1", "TRIM_BIAS0", "TRIM_BLEED2", "TRIM_BLEED1", "TRIM_BLEED0",
 ]  # fmt: skip
 
-# The study point B1 of the architecture's gain and linearity section, with the bias
-# circuits drawn around it. The device sections are replaced by those of the committed
-# sizing; kusp size does not write the others yet.
-B1 = {
-    "strong": {"w": "12u", "l": "0.13u", "nf": 8, "current_ua": 960},
-    "weak": {"w": "7.44u", "l": "0.13u", "nf": 4, "unit_ua": 5, "code": 8},
-    "bleed": {"base_ua": 300, "step_ua": 20, "code": 4},
-    "quad": {"w": "24u", "l": "0.13u", "nf": 8},
-    "coupling": {"strong_ff": 300, "weak_ff": 100, "strong_kohm": 10, "weak_kohm": 20},
-    "lo": {"series_ff": 390, "shunt_ff": 300, "bias_kohm": 20},
-    "load": {"ohms": 999, "w": "2u"},
-    "injection": {"w": "960u", "l": "1u", "nf": 96},
-    "loop": {"sense_kohm": 50, "tail_ratio": [3, 8], "cm_ratio": [3, 4]},
+# Keys that the generator reads from each section of the sizing file; the device sections
+# stand at the top level and the others under [circuit].
+SCHEMA = {
+    "strong": ("w", "l", "nf", "current_ua"),
+    "weak": ("w", "l", "nf", "unit_ua", "code"),
+    "quad": ("w", "l", "nf"),
+    "coupling": ("strong_ff", "weak_ff", "strong_kohm", "weak_kohm"),
+    "lo": ("series_ff", "shunt_ff", "bias_kohm"),
+    "bleed": ("base_ua", "step_ua", "code"),
+    "load": ("ohms", "w"),
+    "injection": ("w", "l", "nf"),
+    "loop": ("sense_kohm", "tail_ratio", "cm_ratio"),
 }
+SIZED = ("strong", "weak", "quad")
 
 # BIAS UNITS
 REFERENCE_UA = 20  # sunk from IREF by the bench
@@ -49,10 +49,7 @@ class SizingFileError(ValueError):
 
 
 def defaults(path=SIZING):
-    """B1, with the device sections that kusp size writes (strong, weak, quad) taken from a sizing file."""
-    values = {section: dict(items) for section, items in B1.items()}
-    if path is None:
-        return values
+    """Every section of the mixer from a sizing file, as kusp size writes it."""
     path = Path(path)
     if not path.is_file():
         raise SizingFileError(f"no sizing file {path}")
@@ -60,10 +57,16 @@ def defaults(path=SIZING):
         given = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingFileError(f"{path} is not TOML: {error}") from None
-    for section in SIZED:
-        if section not in given or not isinstance(given[section], dict):
-            raise SizingFileError(f"{path} has no [{section}] section")
-        values[section].update({key: value for key, value in given[section].items() if key in values[section]})
+    values = {}
+    for section, keys in SCHEMA.items():
+        items = given.get(section) if section in SIZED else given.get("circuit", {}).get(section)
+        name = section if section in SIZED else f"circuit.{section}"
+        if not isinstance(items, dict):
+            raise SizingFileError(f"{path} has no [{name}] section")
+        missing = [key for key in keys if key not in items]
+        if missing:
+            raise SizingFileError(f"{path} has no {', '.join(missing)} in [{name}]")
+        values[section] = {key: items[key] for key in keys}
     return values
 
 
@@ -153,8 +156,8 @@ def gilbert_ds(gm_strong=None, gm_weak=None, bleed=None, sizing=None, name="mixe
     gm_strong, gm_weak and bleed update the strong, weak and bleed sections of the design,
     and sections such as quad=..., coupling=..., lo=..., load=..., injection=... or loop=...
     update the others; each is a dict of sizes (strings such as "12u") and currents (uA).
-    sizing is the sizing file whose strong, weak and quad sections are read first (default
-    sizing/mixer.toml). write() gives NAME.spice; the layout is not drawn yet.
+    Every section defaults from the sizing file (sizing/mixer.toml unless sizing names
+    another). write() gives NAME.spice; the layout is not drawn yet.
     """
     kit = kit or kitmod.get()
     values = defaults(SIZING if sizing is None else sizing)

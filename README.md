@@ -43,22 +43,58 @@ SIGNOFF FAIL.
 A primitive drawn on its own has no body tie, so `write()` refuses it and names
 `guard_ring`. Draw it inside a ring, or place it in a block whose ring holds it.
 
+## The mixer
+
+`kusp.blocks.gilbert_ds()` returns the whole mixer as a schematic of kit devices
+(sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim), and `write()` gives mixer.spice; the layout
+follows. Every argument defaults from sizing/mixer.toml, and a dict updates one section:
+
+```python
+mix = kusp.blocks.gilbert_ds(gm_strong={"w": "14u"}, bleed={"code": 5})
+mix.write("build/mine")   # build/mine/mixer.spice
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply and ground |
+| VDDL | supply | 1.2 V supply of the IF loads and the injection |
+| RFP, RFN | input | RF, AC-coupled |
+| LOP, LON | input | LO, AC-coupled through the on-chip divider |
+| IFP, IFN | output | IF, DC-coupled, common mode held by a loop |
+| IREF | input | 20 uA sunk from the pin by the bench |
+| TRIM_BIAS3 to TRIM_BIAS0 | input | MW bias code, 1.2 V logic; code 0 turns MW off |
+| TRIM_BLEED2 to TRIM_BLEED0 | input | bleed current code, 1.2 V logic |
+
 ## Sizing
 
 `kusp size mixer` sweeps sg13_lv_nmos in ngspice at the corners of the specification, fits g1
 to g3 against VGS, and searches for the mixer sizing with the largest least margin. It writes
 build/sizing/mixer.toml, which the generators read once it is committed as sizing/mixer.toml,
 and the margin table doc/sizing.md. It fails and names the constraint when no point meets
-every one.
+every one. The model gives the device sizes. The [circuit] sections (coupling, LO divider,
+bleed, load, injection and common-mode loop) start at the study point B1 of the architecture,
+because the model does not describe the injection and the loop.
 
 ## Benches and the trim register
 
 `kusp sim CELL --bench NAME --corners mos_tt,mos_ss,mos_ff` assembles benches/NAME.sp with
 the kit's corner sections, runs one ngspice thread per corner in parallel under build/sim/,
-and prints every figure per corner. It judges nothing against limits. benches/spectrum.py
-takes the coherent spectrum of a waveform. The trim register (rtl/trim_reg.v) resets to the
-codes of the sizing, and `make trim` runs its Icarus bench; benches/trim.sp runs it inside
-ngspice through d_cosim with a Verilator model that is built under build/.
+and prints every figure per corner. A bench written as a script (benches/NAME.py) gets the
+environment that signoff gives it. A corner can also be SECTION:TEMP:VDD, such as
+mos_ss:-40:1.14, and `--param trim_bias=0` sets a bench parameter. It judges nothing against
+limits. benches/spectrum.py takes the coherent spectrum of a waveform.
+
+| Bench | What it prints |
+|---|---|
+| supply | supply current and quad share with the LO running, IF common mode, tail error, least VDS above VDSAT of MS, quad and injection |
+| conv | conversion gain at 2.41 GHz and its change at 1.41 and 3.61 GHz, LO-to-IF isolation |
+| cm_loop | phase margin, DC loop gain and unity frequency of the IF common-mode loop, by a loop probe |
+
+The trim register (rtl/trim_reg.v) resets to the codes of the sizing, and `make trim` runs
+its Icarus bench. The supply and conv benches load their code serially into the register
+through d_cosim, with a Verilator model that make builds under build/rtl/model. `make codes`
+runs the supply and cm_loop benches at the DAC codes' ends at three corners and two crossings
+(about 4 minutes on 8 cores), outside CI, and its table enters the sizing report.
 
 ## Own checks
 

@@ -47,10 +47,11 @@ The least scaled margin is ms_headroom at ss_hot, +0.0069 V.
 
 ## The mixer's circuit
 
-The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing. Its
-coupling, LO divider, bleed, load, injection and common-mode loop start at the study point B1, which
-this model does not describe, so the bleed, load, coupling and LO level above are the model's own
-and not the circuit's. The circuit's figures come from its benches.
+The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing, and its
+coupling, LO divider, bleed, load, injection and common-mode loop from the [circuit] sections of
+the sizing file, which start at the study point B1. This model does not describe the injection or
+the loop, so the bleed, load, coupling and LO level of the design table are the model's own and not
+the circuit's. The circuit's figures come from its benches.
 
 The first run of the codes' ends, with the tail reference at a third of VDD, left MS 0.074 to
 0.078 V above VDSAT at ff 85 C 1.14 V at every code, and 0.098 V at ss_hot with bleed code 0 and
@@ -59,9 +60,9 @@ raised to 3/8 of VDD, which the quad's room allowed. The table below is the run 
 
 | Section | Value |
 |---|---|
-| bleed | base_ua 300, step_ua 20, code 4 |
 | coupling | strong_ff 300, weak_ff 100, strong_kohm 10, weak_kohm 20 |
 | lo | series_ff 390, shunt_ff 300, bias_kohm 20 |
+| bleed | base_ua 300, step_ua 20, code 4, codes 8 |
 | load | ohms 999, w 2u |
 | injection | w 960u, l 1u, nf 96 |
 | loop | sense_kohm 50, tail_ratio [3, 8], cm_ratio [3, 4] |
