@@ -14,6 +14,7 @@ RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 RUN_TIMEOUT = 3600
+ALIASES = {"iip3": "twotone"}  # the user's names for benches
 
 
 class SimError(Exception):
@@ -159,6 +160,7 @@ def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None
 
     Every deck is assembled before any run folder is made, so a refused call writes nothing.
     """
+    bench = ALIASES.get(bench, bench)
     limits = tomllib.loads((Path(root) / "signoff" / "mixer.limits.toml").read_text())
     chosen = [corner_of(name, limits) for name in corners]
     params = dict(params or {})

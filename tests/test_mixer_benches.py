@@ -133,9 +133,14 @@ def ac_estimate(folder):
     return 20 * math.log10(abs(2 / math.pi * quad_diff / 2 * z_diff / rf_pins))
 
 
-def test_conv_gain_against_small_signal_estimate(tmp_path):
+@pytest.fixture(scope="module")
+def bench_gain(tmp_path_factory):
+    return conv_tran(run_folder(tmp_path_factory.mktemp("conv")))
+
+
+def test_conv_gain_against_small_signal_estimate(tmp_path, bench_gain):
     folder = run_folder(tmp_path)
-    bench = conv_tran(folder)
+    bench = bench_gain
     estimate = ac_estimate(folder)
     # A sine LO of 0.23 V per side steers the quad more softly than the square wave of the
     # estimate, so the bench sits up to about 2 dB under it; a factor of 2 is 6 dB.
@@ -149,3 +154,12 @@ def test_cm_loop_margin_at_the_corners(corner):
 
     figures = simulate("mixer", "cm_loop", [corner], root=ROOT, tag="test")[corner]
     assert figures["pm_deg"] >= 50
+
+
+# THE GAIN CROSSCHECK ON THE MIXER
+def test_gain_crosscheck_at_tt(tmp_path, bench_gain):
+    from kusp.crosscheck import compare, estimate
+
+    found = estimate(ROOT / "views" / "mixer.spice", tmp_path, os.environ["PDK_ROOT"])
+    assert 0.5 < found.share <= 1.0 and 0.5 < found.divider_ms < 1.0
+    assert abs(compare(found.gain_db, bench_gain)) <= 1.5
