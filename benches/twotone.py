@@ -12,7 +12,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from spectrum import SpectrumError, amplitudes, read_wave  # noqa: E402
 
 SOURCE_OHMS = 100.0
-START, STOP = 0.2e-6, 1.2e-6  # 1 us, whole periods of every tone and of the 1 MHz spacing
+# The window is 1 us, whole periods of every tone and of the 1 MHz spacing. It starts 0.5 us
+# in, because at ss_hot the bias and the common-mode loop are still settling at 0.2 us, and
+# the slow drift of the gain that leaks into the IM3 bins halved the lower level's IIP3.
+START, STOP = 0.5e-6, 1.5e-6
 TONES = {"im3_low": 9e6, "tone_low": 10e6, "tone_high": 11e6, "im3_high": 12e6}
 TYPICAL = "tt"
 FLOOR = 1e-9  # IM3 under -180 dBc is numerical noise, not a product
@@ -50,18 +53,18 @@ RLON lon LON 50
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 trtol=1e9
 .control
 set num_threads=1
-tran 10p 1.2u 0.19u 10p
+tran 10p 1.5u 0.49u 10p
 let vif = v(IFP) - v(IFN)
 wrdata if.wave vif
 let ms = v(xdut.TP) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
 let quad = v(IFP) - v(xdut.TP) - @n.xdut.xqpp.nsg13_lv_nmos[vdss]
 let inj = v(VDDL) - v(IFP) - @n.xdut.xpip.nsg13_lv_pmos[vdss]
 let quad_current = -i(VDDL)
-meas tran ms_room min ms from=0.2u to=1.2u
-meas tran quad_room min quad from=0.2u to=1.2u
-meas tran inj_room min inj from=0.2u to=1.2u
-meas tran quad_least min quad_current from=0.2u to=1.2u
-meas tran if_cm avg v(IFP) from=0.2u to=1.2u
+meas tran ms_room min ms from=0.5u to=1.5u
+meas tran quad_room min quad from=0.5u to=1.5u
+meas tran inj_room min inj from=0.5u to=1.5u
+meas tran quad_least min quad_current from=0.5u to=1.5u
+meas tran if_cm avg v(IFP) from=0.5u to=1.5u
 .endc
 .end
 """

@@ -12,7 +12,7 @@ import twotone  # noqa: E402
 
 def wave(path, amplitudes):
     """A coherent IF wave over the window, of the given amplitudes at 9 to 12 MHz."""
-    time = np.arange(0.19e-6, 1.2e-6 + 1e-15, 10e-12)
+    time = np.arange(0.49e-6, 1.5e-6 + 1e-15, 10e-12)
     values = sum(amplitude * np.cos(2 * math.pi * frequency * time) for frequency, amplitude in amplitudes.items())
     path.write_text("".join(f"{t:.12e} {v:.12e}\n" for t, v in zip(time, values)))
     return path

@@ -11,6 +11,7 @@ from .tables import TableError, TableSpec, device_tables, rppd_ohms
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 CODES_ENDS = Path(__file__).resolve().parents[2] / "sizing" / "codes_ends.md"
+STUDIES = Path(__file__).resolve().parents[2] / "sizing" / "two_tone_studies.md"
 RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_FACTOR = {None: 1.0, "wcs": 1.1, "bcs": 0.9}
 
@@ -514,7 +515,7 @@ def report(design, sizing, command):
     return "\n".join(lines)
 
 
-def circuit_section(sizing, codes=CODES_ENDS):
+def circuit_section(sizing, codes=CODES_ENDS, studies=STUDIES):
     """The mixer's schematic as gilbert_ds draws it, and the codes' ends table where it was made."""
     lines = [
         "## The mixer's circuit",
@@ -540,6 +541,8 @@ def circuit_section(sizing, codes=CODES_ENDS):
         lines += Path(codes).read_text().rstrip("\n").splitlines() + [""]
     else:
         lines += ["The codes' ends table is not made yet (`make codes`).", ""]
+    if Path(studies).is_file():
+        lines += Path(studies).read_text().rstrip("\n").splitlines() + [""]
     return lines
 
 

@@ -143,5 +143,10 @@ repairs after the first review):
 | `make test` after it | 92 s |
 | a second `make test`, nothing changed | 89 s |
 
-Most of `make test` is the unit tests (about 70 s) and the two signoff runs. Before make
-skipped unchanged steps, every `make test` sized and drew again and took 2 min 25 s.
+Most of `make test` is the unit tests and the two signoff runs. Before make skipped unchanged
+steps, every `make test` sized and drew again and took 2 min 25 s.
+
+Since the mixer's benches came in, the mixer's signoff run dominates. Its twotone bench makes
+seven runs of 1.5 us at a fixed 10 ps step, about 100 CPU minutes, which an 8-core machine
+spreads over about 16 minutes. On 2 cores CI would take longer than its 60 minutes, and a
+20 ps step with reltol 1e-5 moved the IIP3 at ff_cold by 1.2 dB, so the step was kept.
