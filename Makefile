@@ -11,9 +11,9 @@ KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
 SOURCES := $(shell find kusp -name '*.py') pyproject.toml
-SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md)
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md)
 
-.PHONY: all build views codes test unit trim check configurations clean
+.PHONY: all build views codes split test unit trim check configurations clean
 
 all: build
 
@@ -62,6 +62,11 @@ views: build
 # (about 4 minutes on 8 cores). Its table enters the sizing report at the next make views.
 codes: build
 	$(PYTHON) -m kusp.codes sizing/codes_ends.md
+
+# The IM3 split study (whole circuit, ideal quad, ideal tail) at tt, ss_hot and ff_cold, outside
+# CI (about 25 minutes on 8 cores). Its table enters the sizing report at the next make views.
+split: build
+	$(PYTHON) -m kusp.split sizing/im3_split.md
 
 # TESTS
 unit: trim

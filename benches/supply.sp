@@ -57,6 +57,8 @@ echo "tail_op_v = $&tail_op"
 echo "tail_error_mv = $&tail_error_mv"
 
 * LO RUNNING
+* A device's VDSAT is a vector over time only when it is saved before the run.
+save all @n.xdut.xmsp.nsg13_lv_nmos[vdss] @n.xdut.xmsn.nsg13_lv_nmos[vdss] @n.xdut.xqpp.nsg13_lv_nmos[vdss] @n.xdut.xqpn.nsg13_lv_nmos[vdss] @n.xdut.xqnp.nsg13_lv_nmos[vdss] @n.xdut.xqnn.nsg13_lv_nmos[vdss] @n.xdut.xpip.nsg13_lv_pmos[vdss] @n.xdut.xpin.nsg13_lv_pmos[vdss]
 tran 5p 180n 0 10p
 let idd = -i(VDD) - i(VDDL)
 meas tran idd_a avg idd from=160n to=180n
@@ -65,12 +67,28 @@ meas tran ifcm avg v(IFP) from=160n to=180n
 meas tran ifcm_n avg v(IFN) from=160n to=180n
 meas tran tail avg v(xdut.TP) from=160n to=180n
 meas tran cm_ref avg v(xdut.VCMREF) from=160n to=180n
-let ms = v(xdut.TP) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
-let quad = v(IFP) - v(xdut.TP) - @n.xdut.xqpp.nsg13_lv_nmos[vdss]
-let inj = v(VDDL) - v(IFP) - @n.xdut.xpip.nsg13_lv_pmos[vdss]
-meas tran ms_room min ms from=160n to=180n
-meas tran quad_room min quad from=160n to=180n
-meas tran inj_room min inj from=160n to=180n
+* Rooms: VDS less VDSAT of each device of MS, the quad and the injection, least of each kind.
+let r_xmsp = v(xdut.TP) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
+let r_xmsn = v(xdut.TN) - @n.xdut.xmsn.nsg13_lv_nmos[vdss]
+let r_xqpp = v(IFP) - v(xdut.TP) - @n.xdut.xqpp.nsg13_lv_nmos[vdss]
+let r_xqpn = v(IFN) - v(xdut.TP) - @n.xdut.xqpn.nsg13_lv_nmos[vdss]
+let r_xqnp = v(IFP) - v(xdut.TN) - @n.xdut.xqnp.nsg13_lv_nmos[vdss]
+let r_xqnn = v(IFN) - v(xdut.TN) - @n.xdut.xqnn.nsg13_lv_nmos[vdss]
+let r_xpip = v(VDDL) - v(IFP) - @n.xdut.xpip.nsg13_lv_pmos[vdss]
+let r_xpin = v(VDDL) - v(IFN) - @n.xdut.xpin.nsg13_lv_pmos[vdss]
+meas tran room_xmsp min r_xmsp from=160n to=180n
+meas tran room_xmsn min r_xmsn from=160n to=180n
+meas tran room_xqpp min r_xqpp from=160n to=180n
+meas tran room_xqpn min r_xqpn from=160n to=180n
+meas tran room_xqnp min r_xqnp from=160n to=180n
+meas tran room_xqnn min r_xqnn from=160n to=180n
+meas tran room_xpip min r_xpip from=160n to=180n
+meas tran room_xpin min r_xpin from=160n to=180n
+let ms_room = (room_xmsp - (room_xmsp - room_xmsn) * (room_xmsn lt room_xmsp))
+let quad_pair_p = (room_xqpp - (room_xqpp - room_xqpn) * (room_xqpn lt room_xqpp))
+let quad_pair_n = (room_xqnp - (room_xqnp - room_xqnn) * (room_xqnn lt room_xqnp))
+let quad_room = (quad_pair_p - (quad_pair_p - quad_pair_n) * (quad_pair_n lt quad_pair_p))
+let inj_room = (room_xpip - (room_xpip - room_xpin) * (room_xpin lt room_xpip))
 let idd_ma = 1000 * idd_a
 let quad_share_pct = -100 * iddl_a / idd_a
 let if_cm_v = (ifcm + ifcm_n) / 2

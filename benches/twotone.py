@@ -53,21 +53,51 @@ RLON lon LON 50
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 trtol=1e9
 .control
 set num_threads=1
+{rooms_save}
 tran 10p 1.5u 0.49u 10p
 let vif = v(IFP) - v(IFN)
 wrdata if.wave vif
-let ms = v(xdut.TP) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
-let quad = v(IFP) - v(xdut.TP) - @n.xdut.xqpp.nsg13_lv_nmos[vdss]
-let inj = v(VDDL) - v(IFP) - @n.xdut.xpip.nsg13_lv_pmos[vdss]
 let quad_current = -i(VDDL)
-meas tran ms_room min ms from=0.5u to=1.5u
-meas tran quad_room min quad from=0.5u to=1.5u
-meas tran inj_room min inj from=0.5u to=1.5u
+{rooms_meas}
 meas tran quad_least min quad_current from=0.5u to=1.5u
 meas tran if_cm avg v(IFP) from=0.5u to=1.5u
 .endc
 .end
 """
+
+
+# VDS less VDSAT of every device of MS, the quad and the injection: (kind, instance, model, drain, source)
+ROOMS = [
+    ("ms", "xmsp", "nsg13_lv_nmos", "xdut.TP", "0"),
+    ("ms", "xmsn", "nsg13_lv_nmos", "xdut.TN", "0"),
+    ("quad", "xqpp", "nsg13_lv_nmos", "IFP", "xdut.TP"),
+    ("quad", "xqpn", "nsg13_lv_nmos", "IFN", "xdut.TP"),
+    ("quad", "xqnp", "nsg13_lv_nmos", "IFP", "xdut.TN"),
+    ("quad", "xqnn", "nsg13_lv_nmos", "IFN", "xdut.TN"),
+    ("inj", "xpip", "nsg13_lv_pmos", "VDDL", "IFP"),
+    ("inj", "xpin", "nsg13_lv_pmos", "VDDL", "IFN"),
+]
+
+
+def rooms_control(start=START, stop=STOP):
+    """Save lines and measures of the rooms. A device's VDSAT is a vector over time only when it
+    is saved before the run; unsaved, ngspice holds the last point's value alone."""
+    parameters = [f"@n.xdut.{name}.{model}[vdss]" for _, name, model, _, _ in ROOMS]
+    save = "save all " + " ".join(parameters)
+    measures = []
+    for (kind, name, _, high, low), parameter in zip(ROOMS, parameters):
+        low_v = "0" if low == "0" else f"v({low})"
+        measures += [f"let room_{name} = v({high}) - {low_v} - {parameter}", f"meas tran room_{name} min room_{name} from={start:g} to={stop:g}"]
+    return save, "\n".join(measures)
+
+
+def least_rooms(log):
+    """The least room of each kind over its devices, from a run's log."""
+    found = {}
+    for kind, name, _, _, _ in ROOMS:
+        value = measured(log, f"room_{name}")
+        found[f"{kind}_room"] = min(found.get(f"{kind}_room", value), value)
+    return found
 
 
 class BenchError(Exception):
@@ -136,14 +166,15 @@ def main():
     def one(item):
         name, (dbm, code) = item
         amplitude = amplitude_of(dbm)
-        text = DECK.format(run=name, dbm=dbm, amplitude=amplitude, negative=-amplitude, trim_bias=code, **common)
+        save, measures = rooms_control()
+        text = DECK.format(run=name, dbm=dbm, amplitude=amplitude, negative=-amplitude, trim_bias=code, rooms_save=save, rooms_meas=measures, **common)
         return name, run(folder, name, text)
 
     try:
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             done = dict(pool.map(one, runs.items()))
         results = {name: level(path, path / "if.wave", runs[name][0]) for name, (path, _) in done.items()}
-        rooms = {name: {key: measured(log, key) for key in ("ms_room", "quad_room", "inj_room", "quad_least", "if_cm")} for name, (_, log) in done.items()}
+        rooms = {name: dict(least_rooms(log), **{key: measured(log, key) for key in ("quad_least", "if_cm")}) for name, (_, log) in done.items()}
     except (BenchError, SpectrumError, OSError, KeyError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 2

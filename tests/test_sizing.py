@@ -169,3 +169,17 @@ def test_density_outside_sweep(data):
     table = data.strong[("tt", 0.4)]
     with pytest.raises(TableError, match="outside"):
         table.vgs_for_density(1.0)
+
+
+def test_tail_intercept_by_hand():
+    from kusp.sizing.mixer import SizingError, tail_iip3_dbm
+
+    # g1 10 mS, g3 -0.1 A/V^3: A^2 = 4/3 * 0.1 V^2, A^2 / 200 ohm = 0.667 mW, -1.76 dBm
+    assert tail_iip3_dbm(10e-3, -0.1) == pytest.approx(-1.761, abs=0.005)
+    # either sign of g3, and a doubled g3 costs 3 dB, a doubled g1 gains 3 dB
+    assert tail_iip3_dbm(10e-3, 0.1) == pytest.approx(tail_iip3_dbm(10e-3, -0.1))
+    assert tail_iip3_dbm(10e-3, -0.2) == pytest.approx(-1.761 - 3.010, abs=0.005)
+    assert tail_iip3_dbm(20e-3, -0.1) == pytest.approx(-1.761 + 3.010, abs=0.005)
+    assert tail_iip3_dbm(10e-3, 0.0) == float("inf")
+    with pytest.raises(SizingError, match="not positive"):
+        tail_iip3_dbm(0.0, -0.1)

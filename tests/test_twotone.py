@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -41,3 +43,51 @@ def test_a_run_without_im3_is_refused(tmp_path):
     path = wave(tmp_path / "if.wave", {10e6: 0.02, 11e6: 0.02})
     with pytest.raises(twotone.BenchError, match="no tone or no IM3"):
         twotone.level(tmp_path, path, -40)
+
+
+def room_log(values):
+    return "".join(f"room_{name}          =  {value:.4e} at=  5.1e-07\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
+def test_least_room_of_each_kind_in_both_orders(first, second):
+    values = {name: 0.3 for _, name, _, _, _ in twotone.ROOMS}
+    values.update(xmsp=first, xmsn=second, xqpp=first, xqnn=second, xpip=second, xpin=first)
+    found = twotone.least_rooms(room_log(values))
+    assert found == {"ms_room": pytest.approx(0.08), "quad_room": pytest.approx(0.08), "inj_room": pytest.approx(0.08)}
+
+
+def test_a_missing_room_voids_the_run():
+    values = {name: 0.3 for _, name, _, _, _ in twotone.ROOMS}
+    del values["xqnp"]
+    with pytest.raises(twotone.BenchError, match="no room_xqnp"):
+        twotone.least_rooms(room_log(values))
+
+
+def saved_before_run(text):
+    """Device parameters that a control block reads, and those saved before its tran line."""
+    read = set(re.findall(r"@n\.[\w.]+\[\w+\]", text))
+    before = text[: text.index("\ntran ")]
+    saved = set(word for line in before.splitlines() if line.startswith("save ") for word in line.split()[1:])
+    return read, saved
+
+
+def test_every_vdsat_the_benches_read_is_saved_over_time():
+    # Unsaved, ngspice keeps a device parameter's last point only, and a room taken from it
+    # misses the LO's swing of VDSAT (at ss_hot the quad room read 0.145 V so, and 0.088 V saved).
+    save, measures = twotone.rooms_control()
+    for text in (save + "\ntran 10p 1u\n" + measures, (ROOT / "benches" / "supply.sp").read_text()):
+        read, saved = saved_before_run(text)
+        assert read and read <= saved
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
+def test_supply_bench_takes_the_least_room_in_both_orders(tmp_path, first, second):
+    lines = [line for line in (ROOT / "benches" / "supply.sp").read_text().splitlines() if line.startswith("let ") and "_room =" in line or line.startswith("let quad_pair")]
+    names = {f"room_{name}": (first if index % 2 == 0 else second) for index, (_, name, _, _, _) in enumerate(twotone.ROOMS)}
+    deck = ["least room", ".control", *[f"let {name} = {value}" for name, value in names.items()], *lines]
+    deck += [f'echo "{kind} = $&{kind}"' for kind in ("ms_room", "quad_room", "inj_room")] + [".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = {line.split()[0]: float(line.split()[2]) for line in done.stdout.splitlines() if line.split()[:1] and line.split()[0].endswith("_room")}
+    assert found == {"ms_room": pytest.approx(0.08), "quad_room": pytest.approx(0.08), "inj_room": pytest.approx(0.08)}

@@ -11,7 +11,9 @@ from .tables import TableError, TableSpec, device_tables, rppd_ohms
 
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 CODES_ENDS = Path(__file__).resolve().parents[2] / "sizing" / "codes_ends.md"
-STUDIES = Path(__file__).resolve().parents[2] / "sizing" / "two_tone_studies.md"
+# Study records included in the report in this order: hand-written records of named runs, and
+# the IM3 split that python3 -m kusp.split writes.
+STUDIES = tuple(Path(__file__).resolve().parents[2] / "sizing" / name for name in ("two_tone_studies.md", "im3_split.md", "attempts.md"))
 RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_FACTOR = {None: 1.0, "wcs": 1.1, "bcs": 0.9}
 
@@ -197,6 +199,21 @@ def measure(corners, folder, workers=None, out=None):
 # EVALUATION
 
 
+def tail_iip3_dbm(g1, g3, source_ohms=100.0):
+    """The transconductor's own input intercept, in dBm available from the differential source.
+
+    With i = g1 v + g3 v^3 per side at the RF pin, two tones of peak A each give IM3 equal to the
+    fundamental at A^2 = 4/3 g1 / |g3|; the pin is taken as open circuit, as the bench's tone level.
+    The quad, the output and the source's loading are not in it.
+    """
+    if g1 <= 0:
+        raise SizingError(f"g1 {g1:g} S is not positive")
+    if g3 == 0:
+        return math.inf
+    peak_squared = 4 / 3 * g1 / abs(g3)
+    return 10 * math.log10(peak_squared / (2 * source_ohms) / 1e-3)
+
+
 def evaluate(design, data, limits):
     """Margins of one design at every corner; fills the weak device and LO level from the typical corner."""
     tt = data.corners[0].name
@@ -244,7 +261,9 @@ def evaluate(design, data, limits):
         coupling = DIVIDER_TARGET / (1 - DIVIDER_TARGET) * strong_tt.at("cgg", vgs_tt) * scale_strong * CAP_FACTOR[corner.cap]
         coupling_weak = DIVIDER_TARGET / (1 - DIVIDER_TARGET) * strong_tt.at("cgg", strong_tt.vgs[peak]) * scale_weak
         coupling_weak *= CAP_FACTOR[corner.cap]
-        gm_in = gm * coupling / (coupling + cgg) + gm_weak * coupling_weak / (coupling_weak + cgg_weak)
+        divider, divider_weak = coupling / (coupling + cgg), coupling_weak / (coupling_weak + cgg_weak)
+        gm_in = gm * divider + gm_weak * divider_weak
+        g3_in = g3_strong * divider**3 + g3_weak * divider_weak**3
         quad_scale = design.w_quad / quad.spec.w
         quad_density = i_quad / design.w_quad
         vgs_full = quad.vgs_for_density(quad_density)
@@ -254,7 +273,7 @@ def evaluate(design, data, limits):
         tail = complex(gds, 2 * math.pi * RF_HZ * tail_f)
         share = abs(1 / (1 + tail / gm_quad))
         per_square, contact = data.load[corner.name]
-        state[corner.name] = dict(gm_in=gm_in, share=share, per_square=per_square, contact=contact)
+        state[corner.name] = dict(gm_in=gm_in, share=share, per_square=per_square, contact=contact, iip3_dbm=tail_iip3_dbm(gm_in, g3_in))
 
         # CURRENTS
         i_rf = gm_in * share * rf_peak
@@ -511,6 +530,21 @@ def report(design, sizing, command):
         lines.append(f"| {constraint} | {sense} {' or '.join(limits)} {first.unit} | " + " | ".join(cells) + " |")
     worst = design.worst()
     lines += ["", f"The least scaled margin is {worst.constraint} at {worst.corner}, {worst.margin:+.4f} {worst.unit}.", ""]
+    state_names = [name for name in names if name in design.state]
+    lines += [
+        "## The model's figures",
+        "",
+        "The model's conversion gain, (2/pi) gm RL with its own divider and tail share, and the",
+        "transconductor's own intercept from g1 and the residual g3 of MS and MW, each device's term",
+        "taken through its divider (g3 through the divider cubed). The quad and the output are not",
+        "in the intercept. The benches' figures stand beside these in the attempts below.",
+        "",
+        "| Figure | " + " | ".join(state_names) + " |",
+        "|---|" + "---|" * len(state_names),
+        "| gain dB | " + " | ".join(f"{design.state[name]['gain_db']:.2f}" for name in state_names) + " |",
+        "| transconductor IIP3 dBm | " + " | ".join(f"{design.state[name]['iip3_dbm']:+.2f}" for name in state_names) + " |",
+        "",
+    ]
     lines += circuit_section(sizing)
     return "\n".join(lines)
 
@@ -541,8 +575,9 @@ def circuit_section(sizing, codes=CODES_ENDS, studies=STUDIES):
         lines += Path(codes).read_text().rstrip("\n").splitlines() + [""]
     else:
         lines += ["The codes' ends table is not made yet (`make codes`).", ""]
-    if Path(studies).is_file():
-        lines += Path(studies).read_text().rstrip("\n").splitlines() + [""]
+    for study in studies:
+        if Path(study).is_file():
+            lines += Path(study).read_text().rstrip("\n").splitlines() + [""]
     return lines
 
 

@@ -45,6 +45,18 @@ over the quad current.
 
 The least scaled margin is ms_headroom at ss_hot, +0.0069 V.
 
+## The model's figures
+
+The model's conversion gain, (2/pi) gm RL with its own divider and tail share, and the
+transconductor's own intercept from g1 and the residual g3 of MS and MW, each device's term
+taken through its divider (g3 through the divider cubed). The quad and the output are not
+in the intercept. The benches' figures stand beside these in the attempts below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain dB | 9.00 | 8.84 | 8.81 |
+| transconductor IIP3 dBm | +42.27 | +15.96 | +13.70 |
+
 ## The mixer's circuit
 
 The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing, and its
@@ -145,3 +157,24 @@ later window met both rows: at ss_hot the bias and the common-mode loop were sti
 at 0.2 us, and the drift of the gain during the window leaked into the IM3 bins. The twotone
 bench now starts its window at 0.5 us. The rooms at the upper level (-30 dBm) stay under
 0.1 V for the quad and the injection at ss_hot, which the re-sizing has to answer.
+
+The rooms of this table took each device's VDSAT at the run's last time point only: ngspice
+keeps a device parameter over time only when it is saved before the run, and these runs did
+not save it. The twotone and supply benches now save it and take the least room over the
+window and over every device of a kind. With the LO alone (the supply bench at ss_hot), the
+quad's room read 0.145 V the old way and reads 0.088 V now, since the quad's VDSAT is largest
+at the LO peak; the room columns above are kept as they were run, and are too high for the quad.
+
+### IM3 split
+
+Made by `python3 -m kusp.split sizing/im3_split.md`: the twotone deck at -30 dBm a tone, at the default trim codes, on the
+whole circuit, with an ideal quad (tail nodes held at their average with the LO running, their currents
+steered by the LO's sign) and with an ideal tail (MS and MW linear about the operating point
+that the ideal-quad run averaged). IIP3 at this one level; the ideal elements live in the
+study's decks only.
+
+| corner | tail held at V | whole dBm | ideal quad dBm | ideal tail dBm | fundamental, ideal quad over whole dB | fundamental, ideal tail over whole dB | larger IM3 source | the parts' IM3 |
+|---|---|---|---|---|---|---|---|---|
+| mos_tt | 0.525 | -0.33 | +0.87 | -2.33 | +3.29 | +0.68 | quad and output | opposed |
+| mos_ss | 0.501 | +0.22 | -1.98 | +2.56 | +3.99 | +0.67 | tail | opposed |
+| mos_ff | 0.549 | -1.82 | +3.05 | -3.62 | +2.49 | +0.70 | quad and output | opposed |

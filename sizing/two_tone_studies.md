@@ -20,3 +20,10 @@ later window met both rows: at ss_hot the bias and the common-mode loop were sti
 at 0.2 us, and the drift of the gain during the window leaked into the IM3 bins. The twotone
 bench now starts its window at 0.5 us. The rooms at the upper level (-30 dBm) stay under
 0.1 V for the quad and the injection at ss_hot, which the re-sizing has to answer.
+
+The rooms of this table took each device's VDSAT at the run's last time point only: ngspice
+keeps a device parameter over time only when it is saved before the run, and these runs did
+not save it. The twotone and supply benches now save it and take the least room over the
+window and over every device of a kind. With the LO alone (the supply bench at ss_hot), the
+quad's room read 0.145 V the old way and reads 0.088 V now, since the quad's VDSAT is largest
+at the LO peak; the room columns above are kept as they were run, and are too high for the quad.
