@@ -19,7 +19,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - The plan assumed a quad VGS of 0.55 V, but with body effect an 8 um unit at 0.25 mA needs 0.65 to 0.70 V over the CI corners. With VLO_CM at 0.9 V the MS drains then sit at 0.20 to 0.25 V, at the edge of triode, where MS loses current and its g3 grows several times. Moving VLO_CM up to 1.07 V leaves only 0.10 V across the quad at the IF trough, and a 0 dBm LO (0.45 V peak per side at the high-impedance gates) lifts them to about 1.5 V.
      - high
      - VLO_CM is set by a replica stack of a quad unit on an MS unit. The quad is made wider and the load drop smaller, and an on-chip LO divider is available as an option. The sizing must keep MS and the quad 0.1 V above VDSAT over the whole LO period at every corner.
-     - ``tests/test_sizing.py::test_extreme_corners`` holds the sizing model's MS and quad headroom to 0.1 V at ss_hot and ff_cold, and the sizing report prints the margins per corner. The twotone bench that prints the least VDS minus VDSAT of MS and of the quad on the mixer is not built yet (``mixer:spec:iip3*``).
+     - ``tests/test_sizing.py::test_extreme_corners`` holds the sizing model's MS and quad headroom to 0.1 V at ss_hot and ff_cold, and the sizing report prints the margins per corner. The twotone bench prints the least VDS minus VDSAT of MS, the quad and the injection at the upper level on the mixer, read over time (``iip3/schematic`` and the attempts in the sizing report).
    * - 2
      - The g3 zero was located at VDS = 0.4 V, while the circuit holds the MS drain at 0.25 V, where the zero moves from 38.6 to 25.7 uA/um. Over the CI corners the zero spreads from 26.8 to 49.7 uA/um while its VGS moves by no more than 12 mV, so a current-density bias leaves MS below its zero at ff_cold, where no MW code can cancel it. The starting table was also inconsistent, because 0.8 V on 24 um draws 2.1 mA per side and breaks the supply row.
      - high
@@ -49,7 +49,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - The independent checks would fail a correct design. The (2/pi) gm RL estimate left out the coupling divider (-0.4 dB) and the RF current lost in the MS output conductance and the tail capacitance (-1.3 to -2.4 dB), against a 1.5 dB window. The IIP3 fit at VDS = 0.4 V with MW off gave a3 near zero (+16 dBm), while the mixer's IIP3 is set by the quad. The device gm cannot be read on the renumbered netlist that signoff simulates.
      - medium
      - The gain estimate carries both factors, taken from the operating point of the schematic. The IIP3 check compares the transconductor alone, at a fixed drain voltage, with the fit at the same VDS, at the default code and at code 0.
-     - Crosscheck tests, each with a planted factor-of-2 case. Not built yet (``kusp:crosscheck:gain``, ``kusp:crosscheck:iip3``).
+     - Crosscheck tests, each with a planted factor-of-2 case: the gain crosscheck (``tests/test_crosscheck.py``, and ``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt`` against the conv bench). The IIP3 crosscheck is not built yet (``kusp:crosscheck:iip3``).
    * - 8
      - On the extracted netlist there was no way to obtain the quad share, since the devices are renumbered there and the load resistance changes from corner to corner.
      - medium
@@ -84,17 +84,17 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - The sizing model predicted 9.0 / 8.8 / 8.8 dB of gain at tt / ss_hot / ff_cold, while a simplified mixer built at the same sizes gave 3.2 / 2.7 / 3.3 dB. The model took the coupling divider from the operating-point gate capacitance (0.9) where AC gives 0.75 for MS and 0.65 for MW, and it left out the Miller effect, the output conductance of MS, the soft switching of a sine LO and the output resistance of the quad. With the measured dividers the g3 balance at tt is off by 0.37.
      - high
      - The design is closed on the mixer's own benches. The model stays as a first guess, printed beside the bench figures, and the divider measured by AC enters the gain and, cubed, the g3 balance.
-     - The conv bench on the mixer's schematic at three corners (``gain/schematic``), and ``tests/test_mixer_benches.py``, which holds the bench's gain against a small-signal estimate with the quad held in one state. The model beside the bench and the gain crosscheck come with the re-sizing (``kusp:crosscheck:gain``).
+     - The conv bench on the mixer's schematic at three corners (``gain/schematic``), and ``tests/test_mixer_benches.py``, which holds the bench's gain against a small-signal estimate with the quad held in one state. The sizing report prints the model's gain and transconductor intercept per corner beside the benches' figures, and the gain crosscheck (``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt``) holds (2/pi) gm RL, with the AC dividers and the share from the operating point, within 1.5 dB of the conv bench at tt.
    * - 15
      - When the quad sets the linearity, gain times the input intercept voltage is bounded by the DC drop across the load. With 1.5 dB of gain and 1 dB of IIP3 kept for the layout the specification needs 1.90 V differential, while the first sizing gives 1.09 to 1.15 V at ss_hot. Every lever on the transconductor side trades 0.8 to 1.2 dB of IIP3 for each dB of gain.
      - high
      - The LO reaches the quad gates at about 0.23 V per side, and PMOS devices from VDDL inject part of the quad current into the IF nodes, so that the load carries less DC and the IF common mode can rise. The mixer is built at the study point B1 (coupling 300 and 100 fF, quad about 615 uA a side, load 999 ohm, injection 960u by 1u per side).
-     - The conv and supply benches on the schematic. The two-tone bench that judges IIP3 comes with the re-sizing (``mixer:spec:iip3*``).
+     - The conv, supply and twotone benches on the schematic at three corners, and the three re-sizing attempts in the sizing report, which show the layout's margins out of reach together with this bias (gain at ss_hot and IIP3 at ff_cold stay short of them, ``mixer:spec:gain``, ``mixer:spec:iip3``).
    * - 16
      - The IM3 products were traced mainly to the split of the RF current at the MS drain between the quad's input conductance and the MS output conductance plus the tail capacitance, not to the quad's own steering, so a wider quad gains as much in steering as it loses in the split.
      - high
      - The IM3 sources are split on the schematic (ideal quad, then ideal tail) before levers are chosen, and the tail capacitance is kept small in the layout.
-     - Not run yet; the split study comes with the two-tone bench (``mixer:spec:iip3*``).
+     - The IM3 split study (``make split``) at three corners, its table in the sizing report: the quad and the output set the IM3 at tt and ff_cold, the tail at ss_hot, and the two partly cancel.
    * - 17
      - With the quad current fixed from IREF, the load resistor's spread from 817 to 1005 ohm moves the load drop, and about 0.19 V of quad headroom goes unused at ff_cold.
      - high
@@ -104,17 +104,17 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - Undivided, the 0 dBm LO puts the quad 0.22 V into triode at its peak at ss_hot. With 0.115 V per side the window was only 7% each way, inside the spread of the MIM and the gate capacitance.
      - high
      - The LO is divided by a series MIM into a shunt MIM several times the quad's gate capacitance (390 fF into 300 fF), so that the gate capacitance hardly enters the ratio.
-     - The supply bench prints the least VDS above VDSAT of the quad with the LO running. The two-tone headroom figures and the crossings run come later (``mixer:spec:iip3*``, ``kusp:corners:crossings``).
+     - The supply bench prints the least VDS above VDSAT of the quad with the LO running. The twotone bench prints the rooms at the upper level at three corners. The crossings run is not made yet (``kusp:corners:crossings``).
    * - 19
      - At the upper two-tone level the tail node dips at each LO crossing while the MS VDSAT rises, which leaves MS 0.066 to 0.072 V above VDSAT against the 0.1 V required.
      - medium
      - The two-tone levels may move down (the upper level may be anything up to -20 dBm), and the RF peak is counted in the MS headroom.
-     - The two-tone bench's headroom figures, which come with the re-sizing (``mixer:spec:iip3*``).
+     - The twotone bench counts the RF peak in the MS room at the upper level; the levels stay at -30 and -40 dBm, where MS keeps over 0.1 V at three corners (the attempts in the sizing report).
    * - 20
      - With the injection in place, a doubled bleed device takes 750 of the 1000 uA per side and the VDDL share stays near 26%, above the 20% row, so the bleed fault would pass the row that the plan named for it.
      - medium
      - The design is not weakened to catch the fault. It is held against the row that it really breaks, and the record says which row and why.
-     - The ``bleed_doubled`` fault comes with the re-sizing (``kusp:fault:bleed_doubled``).
+     - The ``bleed_doubled`` fault in ``signoff/mixer.toml``, held against the quad share, which it breaks at ff_cold; the sizing report says why.
    * - 21
      - The trim codes move the quad current while a mirrored injection stays where it is, so the IF common mode moves by the difference times the load. At bleed code 0 the quad enters triode at the LO peak at ss_hot, and at bleed code 7 or MW code 15 the injection or the quad is left within 0.04 V of VDSAT.
      - high
@@ -134,7 +134,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - Switching MW off at code 0 also takes 39 uA from the quad, so the IF common mode rises and the injection falls under 0.1 V of room, where it becomes the main IM3 source and mixes output effects into the DS gain. The injection's reference also sat on VDDL, so VDDL read 7% above the quad current.
      - medium
      - The loop holds the common mode in both runs, the bench prints the common mode and the rooms of both runs, and the loop's bias comes from VDD.
-     - The loop's amplifiers and references are on VDD in the schematic. The MW-off run comes with the two-tone bench (``kusp:stretch:ds_iip3_gain``).
+     - The loop's amplifiers and references are on VDD in the schematic. The twotone bench's MW-off run at tt prints the IF common mode and the rooms of both runs (``ds_iip3_gain``, a stretch row that the design misses).
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.

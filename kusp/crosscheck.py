@@ -11,12 +11,14 @@ WINDOW_DB = 1.5
 RF_HZ = 2.41e9
 IF_HZ = 10e6
 OPERATING_POINT = ("gm_ms", "gm_mw", "divider_ms", "divider_mw", "share", "z_if")
+STEER_V = 0.23  # the LO's peak at the quad gates, per side
+GATE_BIAS = {"XRLBP": "GLP", "XRLBN": "GLN"}  # the LO gates' bias resistors from VLOCM
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 HEADER = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n"
 PINS = "VDD 0 VDDL RFP RFN LOP LON IFP IFN IREF TRIM_BIAS3 TRIM_BIAS2 TRIM_BIAS1 TRIM_BIAS0 TRIM_BLEED2 TRIM_BLEED1 TRIM_BLEED0"
 
-DECK = """gain crosscheck: operating point and small-signal terms of the mixer at tt, LO at rest
+DECK = """gain crosscheck: operating point and small-signal terms of the mixer at tt, quad held in one state
 .include header.spice
 .include probed.spice
 Xdut {pins} mixer
@@ -90,10 +92,14 @@ class Estimate:
         return 20 * math.log10(self.gain)
 
 
-def probed(netlist):
-    """The mixer with an ammeter between the tail node TP and the sources of its two quad switches."""
+def probed(netlist, steer_v=STEER_V):
+    """The mixer with an ammeter between the tail node TP and the sources of its two quad
+    switches, and the quad held in one state: the LO gates' bias lines offset by +-steer_v, so
+    that XQPP and XQNN carry the tail currents as at the LO's positive peak, which is the
+    state the hard-switching (2/pi) formula assumes."""
     lines = []
     moved = 0
+    steered = 0
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0] in ("XQPP", "XQPN"):
@@ -102,11 +108,19 @@ def probed(netlist):
             words[3] = "TP_QUAD"
             line = " ".join(words)
             moved += 1
+        elif words and words[0] in GATE_BIAS:
+            if words[1:3] != ["VLOCM", GATE_BIAS[words[0]]]:
+                raise CrossCheckError(f"{words[0]} does not bias {GATE_BIAS[words[0]]} from VLOCM")
+            words[1] = f"VLOCM_{words[0][-1]}"
+            line = " ".join(words)
+            steered += 1
         elif words[:2] == [".ends", "mixer"]:
-            lines.append("VQUAD TP TP_QUAD 0")
+            lines += ["VQUAD TP TP_QUAD 0", f"VSTEERP VLOCM_P VLOCM {steer_v:g}", f"VSTEERN VLOCM_N VLOCM {-steer_v:g}"]
         lines.append(line)
     if moved != 2:
         raise CrossCheckError(f"found {moved} of the two quad switches on TP")
+    if steered != 2:
+        raise CrossCheckError(f"found {steered} of the two LO gate bias resistors")
     return "\n".join(lines) + "\n"
 
 

@@ -94,11 +94,17 @@ def assemble(root, cell, bench, corner, params):
 
 
 def figures_of(text):
+    """NAME = VALUE lines of a bench's output; a name printed more than once (the twotone
+    bench's iip3_dbm, once a level) keeps every value, in order, as a list."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            name, value = match.group(1), float(match.group(2))
+            if name in found:
+                found[name] = (found[name] if isinstance(found[name], list) else [found[name]]) + [value]
+            else:
+                found[name] = value
     return found
 
 
@@ -181,12 +187,16 @@ def simulate(cell, bench, corners, root=".", params=None, workers=None, tag=None
     return dict(zip(corners, results))
 
 
+def cell(value):
+    return " / ".join(f"{item:.5g}" for item in value) if isinstance(value, list) else f"{value:.5g}"
+
+
 def table(results):
     corners = list(results)
     names = list(dict.fromkeys(name for figures in results.values() for name in figures))
     width = max([len(name) for name in names] + [6])
     lines = [f"{'figure':<{width}}  " + "  ".join(f"{corner:>12}" for corner in corners)]
     for name in names:
-        cells = [f"{results[corner][name]:>12.5g}" if name in results[corner] else f"{'':>12}" for corner in corners]
+        cells = [f"{cell(results[corner][name]):>12}" if name in results[corner] else f"{'':>12}" for corner in corners]
         lines.append(f"{name:<{width}}  " + "  ".join(cells))
     return "\n".join(lines)

@@ -52,3 +52,26 @@ def test_probe_needs_both_quad_switches():
     with pytest.raises(CrossCheckError, match="found 1 of the two"):
         probed(".subckt mixer A\nXQPP IFP GLP TP VSS sg13_lv_nmos w=24u\n.ends mixer\n")
     assert isinstance(Estimate(1, 1, 1, 1, 1, 1).gain, float)
+
+
+QUAD_AND_BIAS = """.subckt mixer A
+XQPP IFP GLP TP VSS sg13_lv_nmos w=24u
+XQPN IFN GLN TP VSS sg13_lv_nmos w=24u
+XRLBP VLOCM GLP VSS rppd w=0.5u l=38u
+XRLBN VLOCM GLN VSS rppd w=0.5u l=38u
+.ends mixer
+"""
+
+
+def test_probe_holds_the_quad_at_the_lo_positive_peak():
+    # GLP, the gate of XQPP and XQNN, sits 0.23 V over VLOCM and GLN as far under it
+    lines = probed(QUAD_AND_BIAS).splitlines()
+    assert "XRLBP VLOCM_P GLP VSS rppd w=0.5u l=38u" in lines and "XRLBN VLOCM_N GLN VSS rppd w=0.5u l=38u" in lines
+    assert "VSTEERP VLOCM_P VLOCM 0.23" in lines and "VSTEERN VLOCM_N VLOCM -0.23" in lines
+
+
+def test_probe_needs_both_gate_bias_resistors():
+    with pytest.raises(CrossCheckError, match="1 of the two LO gate bias"):
+        probed(QUAD_AND_BIAS.replace("XRLBN VLOCM GLN VSS rppd w=0.5u l=38u\n", ""))
+    with pytest.raises(CrossCheckError, match="does not bias GLN"):
+        probed(QUAD_AND_BIAS.replace("XRLBN VLOCM GLN", "XRLBN VLOCM GLP"))

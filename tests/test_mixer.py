@@ -55,6 +55,19 @@ def test_garbled_sizing_file(kit, tmp_path, text, words):
         kusp.blocks.gilbert_ds(sizing=path, kit=kit)
 
 
+@pytest.mark.parametrize("text, words", [('w = "48u"\nvt = 1', "holds vt, not keys of w, l, nf"), ("w = 3", None)])
+def test_circuit_section_redraws_a_sized_device(kit, tmp_path, text, words):
+    path = tmp_path / "mixer.toml"
+    committed = (ROOT / "sizing" / "mixer.toml").read_text()
+    blocks = [block for block in committed.split("\n\n") if not block.startswith("[circuit.quad]")]
+    path.write_text("\n\n".join(blocks) + "\n\n[circuit.quad]\n" + text + "\n")
+    if words:
+        with pytest.raises(SizingFileError, match=re.escape(words)):
+            defaults(path)
+    else:
+        assert defaults(path)["quad"]["w"] == 3
+
+
 def test_missing_sizing_file(kit, tmp_path):
     with pytest.raises(SizingFileError, match="no sizing file"):
         kusp.blocks.gilbert_ds(sizing=tmp_path / "none.toml", kit=kit)
@@ -65,7 +78,8 @@ def test_every_section_follows_the_committed_sizing(kit):
 
     committed = tomllib.loads((ROOT / "sizing" / "mixer.toml").read_text())
     sized = defaults()
-    assert sized["strong"]["w"] == committed["strong"]["w"] and sized["quad"]["w"] == committed["quad"]["w"]
+    assert sized["strong"]["w"] == committed["strong"]["w"] and sized["quad"]["l"] == committed["quad"]["l"]
+    assert sized["quad"]["w"] == committed["circuit"]["quad"]["w"] != committed["quad"]["w"]
     assert sized["load"]["ohms"] == committed["circuit"]["load"]["ohms"]
     assert sized["loop"]["tail_ratio"] == committed["circuit"]["loop"]["tail_ratio"]
     mixer = kusp.blocks.gilbert_ds(gm_strong={"w": "16u"}, kit=kit)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kusp.cli import main
-from kusp.sim import SimError, corner_of, figures_of, simulate
+from kusp.sim import SimError, corner_of, figures_of, simulate, table
 
 
 def test_unknown_bench(capsys):
@@ -49,6 +49,12 @@ def test_crossing_corner():
 def test_figures_parse_only_numbers():
     found = figures_of("tail_ma = 0.99\nnote = text\niip3_dbm = -1.5e+00\n  x=  3\n")
     assert found == {"tail_ma": 0.99, "iip3_dbm": -1.5, "x": 3.0}
+
+
+def test_a_figure_printed_twice_keeps_both_values_in_order():
+    found = figures_of("iip3_dbm = -0.5\niip3_dbm = -1.8\niip3_dbm = 0.2\ngain_db = 7\n")
+    assert found == {"iip3_dbm": [-0.5, -1.8, 0.2], "gain_db": 7.0}
+    assert "-0.5 / -1.8 / 0.2" in table({"mos_tt": found})
 
 
 def test_failed_run_is_an_error(tmp_path):

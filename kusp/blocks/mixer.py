@@ -67,6 +67,13 @@ def defaults(path=SIZING):
         if missing:
             raise SizingFileError(f"{path} has no {', '.join(missing)} in [{name}]")
         values[section] = {key: items[key] for key in keys}
+        # A sized device may be redrawn by the circuit's own section, closed on the benches.
+        redrawn = given.get("circuit", {}).get(section) if section in SIZED else None
+        if redrawn is not None:
+            unknown = sorted(set(redrawn) - set(keys)) if isinstance(redrawn, dict) else None
+            if unknown is None or unknown:
+                raise SizingFileError(f"{path} [circuit.{section}] holds {', '.join(unknown) if unknown else repr(redrawn)}, not keys of {', '.join(keys)}")
+            values[section].update(redrawn)
     return values
 
 

@@ -47,6 +47,9 @@ LAWS = {"density": 0.0, "blend": 0.5, "resistor": 1.0}
 # study point B1 of the architecture's gain and linearity section, which this model does not
 # describe; the generator reads them from the sizing file beside the model's device sizes.
 CIRCUIT_START = {
+    # The quad is drawn at twice the model's width: attempt 3 of the re-sizing (the attempts
+    # in the sizing report), which raised the gain at ss_hot and the IIP3 at tt and ff_cold.
+    "quad": {"w": "48u"},
     "coupling": {"strong_ff": 300, "weak_ff": 100, "strong_kohm": 10, "weak_kohm": 20},
     "lo": {"series_ff": 390, "shunt_ff": 300, "bias_kohm": 20},
     "bleed": {"base_ua": 300, "step_ua": 20, "code": BLEED_DEFAULT_CODE, "codes": BLEED_CODES},
@@ -554,16 +557,20 @@ def circuit_section(sizing, codes=CODES_ENDS, studies=STUDIES):
     lines = [
         "## The mixer's circuit",
         "",
-        "The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing, and its",
-        "coupling, LO divider, bleed, load, injection and common-mode loop from the [circuit] sections of",
-        "the sizing file, which start at the study point B1. This model does not describe the injection or",
-        "the loop, so the bleed, load, coupling and LO level of the design table are the model's own and not",
-        "the circuit's. The circuit's figures come from its benches.",
+        "The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad's length and fingers from",
+        "this sizing, and its coupling, LO divider, bleed, load, injection and common-mode loop from the",
+        "[circuit] sections of the sizing file, which start at the study point B1. A [circuit] section named",
+        "after a sized device redraws it: the quad is drawn at the width that the attempts below closed on",
+        "the benches. This model does not describe the injection or the loop, so the bleed, load, coupling,",
+        "quad width and LO level of the design table are the model's own and not the circuit's. The",
+        "circuit's figures come from its benches.",
         "",
         "The first run of the codes' ends, with the tail reference at a third of VDD, left MS 0.074 to",
         "0.078 V above VDSAT at ff 85 C 1.14 V at every code, and 0.098 V at ss_hot with bleed code 0 and",
         "MW code 15. The DAC spans were kept and the circuit was mended instead: the tail reference was",
-        "raised to 3/8 of VDD, which the quad's room allowed. The table below is the run after that change.",
+        "raised to 3/8 of VDD, which the quad's room allowed. The table below is a run after that change,",
+        "with the quad at its landed width and the rooms read over time (the quad's VDSAT is largest at",
+        "the LO peak, so its rooms are lower than those read at a single point before).",
         "",
         "| Section | Value |",
         "|---|---|",

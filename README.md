@@ -89,12 +89,16 @@ limits. benches/spectrum.py takes the coherent spectrum of a waveform.
 | supply | supply current and quad share with the LO running, IF common mode, tail error, least VDS above VDSAT of MS, quad and injection |
 | conv | conversion gain at 2.41 GHz and its change at 1.41 and 3.61 GHz, LO-to-IF isolation |
 | cm_loop | phase margin, DC loop gain and unity frequency of the IF common-mode loop, by a loop probe |
+| twotone (`--bench iip3`) | IIP3 at the two levels of the sizing file, IM3 and fundamental slopes, least VDS above VDSAT of MS, quad and injection over the window at the upper level, least quad current; at tt also the MW-off run's DS gain with the IF common mode and rooms of both runs |
 
 The trim register (rtl/trim_reg.v) resets to the codes of the sizing, and `make trim` runs
 its Icarus bench. The supply and conv benches load their code serially into the register
 through d_cosim, with a Verilator model that make builds under build/rtl/model. `make codes`
 runs the supply and cm_loop benches at the DAC codes' ends at three corners and two crossings
-(about 4 minutes on 8 cores), outside CI, and its table enters the sizing report.
+(about 4 minutes on 8 cores), outside CI, and its table enters the sizing report. `make split`
+runs the IM3 split study (the two-tone deck on the whole circuit, with an ideal quad and with
+an ideal tail, at three corners; about 25 minutes on 8 cores), outside CI, for the same report.
+Rooms are read with each device's VDSAT saved over time and over every device of a kind.
 
 ## Own checks
 

@@ -59,19 +59,24 @@ in the intercept. The benches' figures stand beside these in the attempts below.
 
 ## The mixer's circuit
 
-The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad from this sizing, and its
-coupling, LO divider, bleed, load, injection and common-mode loop from the [circuit] sections of
-the sizing file, which start at the study point B1. This model does not describe the injection or
-the loop, so the bleed, load, coupling and LO level of the design table are the model's own and not
-the circuit's. The circuit's figures come from its benches.
+The mixer's schematic (kusp.blocks.gilbert_ds) takes MS, MW and the quad's length and fingers from
+this sizing, and its coupling, LO divider, bleed, load, injection and common-mode loop from the
+[circuit] sections of the sizing file, which start at the study point B1. A [circuit] section named
+after a sized device redraws it: the quad is drawn at the width that the attempts below closed on
+the benches. This model does not describe the injection or the loop, so the bleed, load, coupling,
+quad width and LO level of the design table are the model's own and not the circuit's. The
+circuit's figures come from its benches.
 
 The first run of the codes' ends, with the tail reference at a third of VDD, left MS 0.074 to
 0.078 V above VDSAT at ff 85 C 1.14 V at every code, and 0.098 V at ss_hot with bleed code 0 and
 MW code 15. The DAC spans were kept and the circuit was mended instead: the tail reference was
-raised to 3/8 of VDD, which the quad's room allowed. The table below is the run after that change.
+raised to 3/8 of VDD, which the quad's room allowed. The table below is a run after that change,
+with the quad at its landed width and the rooms read over time (the quad's VDSAT is largest at
+the LO peak, so its rooms are lower than those read at a single point before).
 
 | Section | Value |
 |---|---|
+| quad | w 48u |
 | coupling | strong_ff 300, weak_ff 100, strong_kohm 10, weak_kohm 20 |
 | lo | series_ff 390, shunt_ff 300, bias_kohm 20 |
 | bleed | base_ua 300, step_ua 20, code 4, codes 8 |
@@ -83,57 +88,58 @@ raised to 3/8 of VDD, which the quad's room allowed. The table below is the run 
 
 Made by `python3 -m kusp.codes sizing/codes_ends.md`: the supply bench with the LO running and the cm_loop bench, at
 the DAC codes 0, default and full scale. Rooms are the least VDS above VDSAT over the
-last 20 ns; a room under 0.1 V or a margin under 50 degrees is marked with an asterisk.
+last 20 ns and over every device of a kind, with VDSAT read over time; a room under
+0.1 V or a margin under 50 degrees is marked with an asterisk.
 
 | corner | bias | bleed | supply mA | quad share % | IF CM V | MS room V | quad room V | injection room V | loop margin deg |
 |---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 0 | 0 | 2.385 | 54.0 | 0.906 | 0.172 | 0.157 | 0.157 | 79.8 |
-| mos_tt | 8 | 0 | 2.488 | 55.3 | 0.905 | 0.170 | 0.156 | 0.155 | 79.4 |
-| mos_tt | 15 | 0 | 2.572 | 56.2 | 0.904 | 0.169 | 0.154 | 0.153 | 79.1 |
-| mos_tt | 0 | 4 | 2.397 | 46.8 | 0.907 | 0.179 | 0.172 | 0.161 | 80.7 |
-| mos_tt | 8 | 4 | 2.500 | 48.3 | 0.906 | 0.176 | 0.170 | 0.159 | 80.1 |
-| mos_tt | 15 | 4 | 2.583 | 49.4 | 0.905 | 0.175 | 0.168 | 0.157 | 79.7 |
-| mos_tt | 0 | 7 | 2.408 | 41.4 | 0.910 | 0.183 | 0.185 | 0.162 | 81.6 |
-| mos_tt | 8 | 7 | 2.510 | 43.2 | 0.907 | 0.180 | 0.183 | 0.162 | 80.8 |
-| mos_tt | 15 | 7 | 2.592 | 44.4 | 0.906 | 0.179 | 0.180 | 0.161 | 80.3 |
-| mos_ss | 0 | 0 | 2.324 | 55.3 | 0.862 | 0.137 | 0.136 | 0.116 | 81.1 |
-| mos_ss | 8 | 0 | 2.402 | 56.3 | 0.861 | 0.133 | 0.136 | 0.114 | 80.9 |
-| mos_ss | 15 | 0 | 2.451 | 56.8 | 0.860 | 0.131 | 0.137 | 0.113 | 80.8 |
-| mos_ss | 0 | 4 | 2.334 | 48.6 | 0.866 | 0.153 | 0.144 | 0.117 | 81.7 |
-| mos_ss | 8 | 4 | 2.413 | 49.7 | 0.863 | 0.149 | 0.145 | 0.118 | 81.4 |
-| mos_ss | 15 | 4 | 2.462 | 50.4 | 0.862 | 0.147 | 0.145 | 0.117 | 81.3 |
-| mos_ss | 0 | 7 | 2.342 | 43.8 | 0.871 | 0.164 | 0.152 | 0.114 | 82.4 |
-| mos_ss | 8 | 7 | 2.421 | 45.0 | 0.867 | 0.160 | 0.151 | 0.117 | 82.0 |
-| mos_ss | 15 | 7 | 2.470 | 45.7 | 0.865 | 0.158 | 0.151 | 0.118 | 81.7 |
-| mos_ff | 0 | 0 | 2.429 | 51.9 | 0.950 | 0.201 | 0.192 | 0.202 | 78.7 |
-| mos_ff | 8 | 0 | 2.544 | 53.4 | 0.949 | 0.200 | 0.190 | 0.199 | 78.1 |
-| mos_ff | 15 | 0 | 2.637 | 54.4 | 0.949 | 0.199 | 0.188 | 0.197 | 77.7 |
-| mos_ff | 0 | 4 | 2.441 | 44.2 | 0.951 | 0.206 | 0.206 | 0.207 | 80.1 |
-| mos_ff | 8 | 4 | 2.555 | 46.0 | 0.950 | 0.204 | 0.203 | 0.204 | 79.2 |
-| mos_ff | 15 | 4 | 2.648 | 47.3 | 0.950 | 0.203 | 0.201 | 0.202 | 78.6 |
-| mos_ff | 0 | 7 | 2.452 | 38.4 | 0.953 | 0.210 | 0.219 | 0.210 | 82.2 |
-| mos_ff | 8 | 7 | 2.565 | 40.5 | 0.951 | 0.207 | 0.215 | 0.208 | 80.6 |
-| mos_ff | 15 | 7 | 2.657 | 42.0 | 0.950 | 0.205 | 0.213 | 0.206 | 79.7 |
-| mos_ss:-40:1.14 | 0 | 0 | 2.303 | 55.7 | 0.858 | 0.132 | 0.184 | 0.165 | 75.6 |
-| mos_ss:-40:1.14 | 8 | 0 | 2.325 | 56.0 | 0.858 | 0.131 | 0.184 | 0.165 | 75.6 |
-| mos_ss:-40:1.14 | 15 | 0 | 2.345 | 56.2 | 0.858 | 0.130 | 0.184 | 0.164 | 75.5 |
-| mos_ss:-40:1.14 | 0 | 4 | 2.311 | 49.8 | 0.859 | 0.146 | 0.192 | 0.169 | 76.3 |
-| mos_ss:-40:1.14 | 8 | 4 | 2.333 | 50.0 | 0.859 | 0.145 | 0.192 | 0.169 | 76.2 |
-| mos_ss:-40:1.14 | 15 | 4 | 2.353 | 50.3 | 0.859 | 0.145 | 0.193 | 0.168 | 76.1 |
-| mos_ss:-40:1.14 | 0 | 7 | 2.317 | 45.9 | 0.860 | 0.155 | 0.197 | 0.171 | 77.0 |
-| mos_ss:-40:1.14 | 8 | 7 | 2.339 | 46.1 | 0.860 | 0.154 | 0.198 | 0.171 | 76.8 |
-| mos_ss:-40:1.14 | 15 | 7 | 2.359 | 46.4 | 0.860 | 0.154 | 0.198 | 0.171 | 76.7 |
-| mos_ff:85:1.14 | 0 | 0 | 2.416 | 53.5 | 0.863 | 0.127 | 0.127 | 0.121 | 83.1 |
-| mos_ff:85:1.14 | 8 | 0 | 2.530 | 54.9 | 0.861 | 0.126 | 0.123 | 0.119 | 82.6 |
-| mos_ff:85:1.14 | 15 | 0 | 2.619 | 55.9 | 0.859 | 0.125 | 0.121 | 0.117 | 82.3 |
-| mos_ff:85:1.14 | 0 | 4 | 2.432 | 46.1 | 0.868 | 0.130 | 0.141 | 0.121 | 84.1 |
-| mos_ff:85:1.14 | 8 | 4 | 2.544 | 47.9 | 0.864 | 0.128 | 0.137 | 0.122 | 83.4 |
-| mos_ff:85:1.14 | 15 | 4 | 2.633 | 49.1 | 0.862 | 0.128 | 0.134 | 0.121 | 83.0 |
-| mos_ff:85:1.14 | 0 | 7 | 2.446 | 40.7 | 0.874 | 0.131 | 0.157 | 0.117 | 85.2 |
-| mos_ff:85:1.14 | 8 | 7 | 2.557 | 42.7 | 0.868 | 0.129 | 0.151 | 0.121 | 84.2 |
-| mos_ff:85:1.14 | 15 | 7 | 2.645 | 44.0 | 0.865 | 0.129 | 0.147 | 0.122 | 83.7 |
+| mos_tt | 0 | 0 | 2.387 | 54.1 | 0.906 | 0.173 | 0.139 | 0.156 | 79.6 |
+| mos_tt | 8 | 0 | 2.492 | 55.4 | 0.905 | 0.172 | 0.136 | 0.154 | 79.2 |
+| mos_tt | 15 | 0 | 2.576 | 56.3 | 0.904 | 0.171 | 0.135 | 0.152 | 78.9 |
+| mos_tt | 0 | 4 | 2.397 | 46.8 | 0.907 | 0.180 | 0.148 | 0.160 | 80.4 |
+| mos_tt | 8 | 4 | 2.502 | 48.4 | 0.906 | 0.178 | 0.145 | 0.158 | 79.8 |
+| mos_tt | 15 | 4 | 2.586 | 49.5 | 0.905 | 0.177 | 0.143 | 0.156 | 79.4 |
+| mos_tt | 0 | 7 | 2.406 | 41.4 | 0.910 | 0.185 | 0.157 | 0.162 | 81.4 |
+| mos_tt | 8 | 7 | 2.510 | 43.2 | 0.907 | 0.182 | 0.154 | 0.161 | 80.6 |
+| mos_tt | 15 | 7 | 2.593 | 44.5 | 0.906 | 0.181 | 0.151 | 0.160 | 80.0 |
+| mos_ss | 0 | 0 | 2.324 | 55.5 | 0.862 | 0.169 | 0.085* | 0.115 | 81.0 |
+| mos_ss | 8 | 0 | 2.407 | 56.5 | 0.861 | 0.166 | 0.083* | 0.113 | 80.7 |
+| mos_ss | 15 | 0 | 2.457 | 57.0 | 0.860 | 0.165 | 0.083* | 0.112 | 80.6 |
+| mos_ss | 0 | 4 | 2.331 | 49.8 | 0.866 | 0.180 | 0.089* | 0.115 | 81.5 |
+| mos_ss | 8 | 4 | 2.413 | 50.8 | 0.863 | 0.177 | 0.087* | 0.117 | 81.2 |
+| mos_ss | 15 | 4 | 2.464 | 51.4 | 0.862 | 0.176 | 0.087* | 0.116 | 81.0 |
+| mos_ss | 0 | 7 | 2.336 | 45.9 | 0.870 | 0.186 | 0.095* | 0.113 | 82.1 |
+| mos_ss | 8 | 7 | 2.418 | 46.9 | 0.866 | 0.183 | 0.093* | 0.116 | 81.6 |
+| mos_ss | 15 | 7 | 2.469 | 47.5 | 0.865 | 0.182 | 0.092* | 0.116 | 81.4 |
+| mos_ff | 0 | 0 | 2.430 | 51.9 | 0.950 | 0.201 | 0.175 | 0.201 | 78.4 |
+| mos_ff | 8 | 0 | 2.546 | 53.4 | 0.949 | 0.200 | 0.173 | 0.198 | 77.8 |
+| mos_ff | 15 | 0 | 2.640 | 54.5 | 0.949 | 0.199 | 0.171 | 0.196 | 77.4 |
+| mos_ff | 0 | 4 | 2.440 | 44.2 | 0.951 | 0.207 | 0.183 | 0.206 | 79.9 |
+| mos_ff | 8 | 4 | 2.555 | 46.0 | 0.950 | 0.205 | 0.180 | 0.203 | 78.9 |
+| mos_ff | 15 | 4 | 2.649 | 47.3 | 0.950 | 0.203 | 0.178 | 0.201 | 78.3 |
+| mos_ff | 0 | 7 | 2.449 | 38.4 | 0.953 | 0.211 | 0.192 | 0.209 | 82.0 |
+| mos_ff | 8 | 7 | 2.564 | 40.5 | 0.951 | 0.208 | 0.189 | 0.208 | 80.3 |
+| mos_ff | 15 | 7 | 2.657 | 42.0 | 0.950 | 0.206 | 0.186 | 0.205 | 79.4 |
+| mos_ss:-40:1.14 | 0 | 0 | 2.302 | 55.8 | 0.858 | 0.168 | 0.126 | 0.164 | 75.4 |
+| mos_ss:-40:1.14 | 8 | 0 | 2.326 | 56.1 | 0.858 | 0.168 | 0.126 | 0.164 | 75.4 |
+| mos_ss:-40:1.14 | 15 | 0 | 2.346 | 56.4 | 0.858 | 0.167 | 0.126 | 0.163 | 75.3 |
+| mos_ss:-40:1.14 | 0 | 4 | 2.306 | 52.0 | 0.859 | 0.176 | 0.128 | 0.167 | 75.9 |
+| mos_ss:-40:1.14 | 8 | 4 | 2.329 | 52.3 | 0.859 | 0.176 | 0.128 | 0.167 | 75.8 |
+| mos_ss:-40:1.14 | 15 | 4 | 2.350 | 52.5 | 0.859 | 0.175 | 0.128 | 0.166 | 75.7 |
+| mos_ss:-40:1.14 | 0 | 7 | 2.309 | 49.3 | 0.860 | 0.181 | 0.131 | 0.168 | 76.2 |
+| mos_ss:-40:1.14 | 8 | 7 | 2.333 | 49.6 | 0.859 | 0.180 | 0.131 | 0.168 | 76.1 |
+| mos_ss:-40:1.14 | 15 | 7 | 2.353 | 49.8 | 0.859 | 0.179 | 0.131 | 0.168 | 76.0 |
+| mos_ff:85:1.14 | 0 | 0 | 2.419 | 53.5 | 0.863 | 0.128 | 0.110 | 0.120 | 82.9 |
+| mos_ff:85:1.14 | 8 | 0 | 2.534 | 55.0 | 0.861 | 0.126 | 0.106 | 0.118 | 82.4 |
+| mos_ff:85:1.14 | 15 | 0 | 2.624 | 56.0 | 0.859 | 0.126 | 0.103 | 0.116 | 82.1 |
+| mos_ff:85:1.14 | 0 | 4 | 2.431 | 46.2 | 0.868 | 0.131 | 0.122 | 0.120 | 83.9 |
+| mos_ff:85:1.14 | 8 | 4 | 2.546 | 47.9 | 0.864 | 0.130 | 0.117 | 0.121 | 83.1 |
+| mos_ff:85:1.14 | 15 | 4 | 2.635 | 49.2 | 0.862 | 0.129 | 0.114 | 0.120 | 82.7 |
+| mos_ff:85:1.14 | 0 | 7 | 2.443 | 40.7 | 0.875 | 0.133 | 0.135 | 0.115 | 85.0 |
+| mos_ff:85:1.14 | 8 | 7 | 2.556 | 42.7 | 0.868 | 0.131 | 0.128 | 0.120 | 84.0 |
+| mos_ff:85:1.14 | 15 | 7 | 2.645 | 44.1 | 0.865 | 0.130 | 0.124 | 0.121 | 83.4 |
 
-The least room is 0.113 V, at mos_ss with bias 15 and bleed 0.
+The least room is 0.083 V, at mos_ss with bias 15 and bleed 0.
 
 ### Two-tone studies at ss_hot
 
@@ -178,3 +184,112 @@ study's decks only.
 | mos_tt | 0.525 | -0.33 | +0.87 | -2.33 | +3.29 | +0.68 | quad and output | opposed |
 | mos_ss | 0.501 | +0.22 | -1.98 | +2.56 | +3.99 | +0.67 | tail | opposed |
 | mos_ff | 0.549 | -1.82 | +3.05 | -3.62 | +2.49 | +0.70 | quad and output | opposed |
+
+### Re-sizing attempts
+
+The re-sizing starts from the landed circuit B1 (quad 24u) and aims at the gain and IIP3 rows
+with the layout's margins: gain at least 7.5 dB and IIP3 at least -1 dBm at tt, ss_hot and
+ff_cold on the schematic. Each attempt is a copy of the design with the change named, run with
+`kusp sim mixer --bench conv` and `kusp sim mixer --bench iip3` at mos_tt, mos_ss and mos_ff
+(2026-12-24). IIP3 is given at the upper and the lower level (-30 and -40 dBm a tone); rooms
+are the least VDS above VDSAT over the window at the upper level, read over time and over every
+device of a kind (MS / quad / injection). Cells left empty were not run.
+
+| Attempt | Change | Supply mA | Gain dB | IIP3 upper / lower dBm | Rooms at ss_hot V |
+|---|---|---|---|---|---|
+| B1, landed | none | 2.50 / 2.41 / 2.56 | 7.59 / 6.37 / 8.40 | -0.33 / -0.33, +0.22 / +0.27, -1.82 / -1.66 | not read over time |
+| 1 | quad 24u to 32u | 2.41 at ss_hot | 7.68 / 6.67 / 8.49 | +0.53 / +0.72, -0.14 / +0.14, -1.65 / -1.53 | 0.135 / 0.035 / 0.058 |
+| 2 | attempt 1 with MS 15.2u at 1200 uA (same density), MW 9.28u at 6.25 uA a step, coupling 380 / 125 fF, injection 1280u (nf 128) | 3.06 / 2.96 / 3.13 | 9.24 / 7.97 / 9.97 | -2.19 / -2.04, -2.33 / -1.95, -1.91 / -1.67 | 0.121 / 0.026 / 0.043 |
+| 3, landed | quad 24u to 48u | 2.50 / 2.41 / 2.56 | 7.72 / 6.90 / 8.51 | +0.98 / +1.09, -0.42 / -0.18, -1.53 / -1.44 | 0.149 / 0.035 / 0.055 |
+
+Figures are at tt / ss_hot / ff_cold. B1's figures are those of the CI run of 2026-12-24 on
+commit 6047171; its rooms were then read with each device's VDSAT at the run's last point only
+and are left out. Before the attempts, single conv runs at ss_hot screened one lever each:
+quad 32u gave 6.67 dB, quad 48u 6.90 dB, bleed base 200 uA (more quad current) 6.20 dB, bleed
+base 400 uA 6.51 dB and coupling 400 / 133 fF 6.51 dB, against 6.37 dB for B1.
+
+Attempt 1 followed the IM3 split: at tt and ff_cold the quad and the output make more IM3 than
+the tail, and a wider quad steers more sharply with the same LO and has less VDSAT at the LO
+peak. It raised IIP3 at tt by 0.9 dB and at ff_cold by 0.2 dB, and gain by 0.1 to 0.3 dB.
+Attempt 2 spent the supply margin where the architecture's study found gain without a larger
+modulation index: 27% more MS at the same density, with the bleed held, so that the quad
+current grew faster than the RF current. It gave the gain at every corner, but the larger IF
+swing took the quad and the injection to within 0.026 and 0.043 V of VDSAT at ss_hot, and IIP3
+fell 2.5 dB at tt and ss_hot, under the specification's -2 dBm. Attempt 3 carried attempt 1
+further; it is the landed design.
+
+#### What the attempts show
+
+The gain's spread over the corners is the gm of MS: the ideal-quad runs of the IM3 split
+averaged 5.72, 4.96 and 6.33 mS at tt, ss_hot and ff_cold at a nearly fixed current (0.99,
+0.96 and 1.00 mA), 2.1 dB from ss_hot to ff_cold, and the conv bench's gain rose by 2.0 dB
+from ss_hot to ff_cold on B1 and by 1.6 dB on the landed design. The
+density bias law holds the MS current, not its gm, and the load's spread (rppd wcs at ss_hot,
+bcs at ff_cold) cancels little of it. IIP3 falls the other way (by 2.0 dB from ss_hot to
+ff_cold on B1, 1.1 dB on the landed design), because at ff_cold the quad and the output set it
+and their IM3 grows with the IF swing. Gain plus IIP3 is
+8.70, 6.48 and 6.98 dB at tt, ss_hot and ff_cold for the landed design; the margins need 6.5 dB at every
+corner, and with ff_cold's sum of 6.98 dB a gain of 7.5 dB at ss_hot leaves -1 dBm at
+ff_cold only if the gain rises by under 0.5 dB from ss_hot to ff_cold, where it rises by 1.6 dB.
+The levers tried move the gain at all corners together. Attempt 2's 1.6 dB of gain left the
+IIP3 at ff_cold where it was (-1.91 against -1.82 dBm) but cost 2.5 dB of it at tt and ss_hot,
+where the larger IF swing took the quad and the injection to within a few tens of millivolts
+of VDSAT at 1.14 V; the quad width moves gain and IIP3 by a few tenths of a dB. So the rows
+cannot both keep the layout's margins with this bias at the supply's low end: the landed
+design keeps 0.9 dB of gain at ss_hot (1.5 dB wanted) and 0.47 dB of IIP3 at ff_cold (1 dB
+wanted), and meets both rows of the specification at every CI corner on the schematic. The lever that would move the
+spread itself is a bias that holds gm rather than current over temperature (the model's
+resistor law, with VGS following an rppd reference); it is not built.
+
+The landed design keeps every device above VDSAT at the upper level at the default codes, but
+the quad and the injection have under 0.1 V at ss_hot (0.035 and 0.055 V) and at tt (0.085 and
+0.091 V), against the 0.1 V that the sizing model keeps. The twotone bench at ss_hot at the
+DAC codes' ends (`kusp sim mixer --bench iip3 --corners mos_ss --param trim_bias=B --param
+trim_bleed=L`, 2026-12-24) keeps every device above VDSAT at the upper level there too:
+
+| MW code | bleed code | MS / quad / injection room V | IIP3 upper / lower dBm |
+|---|---|---|---|
+| 0 | 0 | 0.142 / 0.032 / 0.054 | -0.87 / -0.61 |
+| 0 | 7 | 0.157 / 0.048 / 0.069 | +0.50 / +0.56 |
+| 15 | 0 | 0.138 / 0.025 / 0.044 | -1.77 / -1.42 |
+| 15 | 7 | 0.153 / 0.041 / 0.059 | -0.06 / +0.13 |
+
+ss_hot is the corner with the least room at the default codes; the codes' ends were not run
+with two tones at tt and ff_cold, nor at the crossings of the codes' ends table, whose rooms
+are with the LO alone.
+
+#### The model beside the benches
+
+| Corner | Model gain dB | conv gain dB | Model transconductor IIP3 dBm | Tail alone (ideal quad) IIP3 dBm | twotone IIP3 dBm, worse level |
+|---|---|---|---|---|---|
+| tt | 9.00 | 7.72 | +42.27 | +0.87 | +0.98 |
+| ss_hot | 8.84 | 6.90 | +15.96 | -1.98 | -0.42 |
+| ff_cold | 8.81 | 8.51 | +13.70 | +3.05 | -1.53 |
+
+The model's figures are those of its own design table (its coupling, load and bias), and its
+transconductor intercept comes from DC g1 and g3; the tail alone is the ideal-quad run of the
+IM3 split on B1, whose tail is the landed design's. The model's intercept is far above the
+tail's at every corner: the tail at 2.41 GHz brings more than the DC polynomial (the gate
+capacitance in the divider, MS's output conductance with the tail swinging at the LO rate),
+and the model cancels g3 exactly at tt by construction.
+
+#### The IM3 split
+
+The split table above ran on B1. At tt and ff_cold the quad and the output make more IM3 than
+the tail (-2.33 and -3.62 dBm with an ideal tail, +0.87 and +3.05 dBm with an ideal quad); at
+ss_hot the tail does (-1.98 against +2.56 dBm). At every corner the whole circuit lies above
+the worse of its two parts, so the two partly cancel. The quad therefore sets the IIP3 where
+the row binds (ff_cold), which is why the attempts widened it; its share there fell as the
+width grew (-1.82, -1.65, -1.53 dBm at 24, 32 and 48 um).
+
+#### The bleed fault
+
+The bleed_doubled fault draws the base bleed device of each side at twice its width (600 uA
+of bleed). On a copy of the landed design with that change, the supply bench reads a quad
+share of 22.0, 26.5 and 18.4% at tt, ss_hot and ff_cold, and the conv bench a gain of 7.22,
+6.82 and 7.93 dB. The fault therefore breaks the quad_share row at ff_cold only, and not the
+gain row that the hand count of the architecture expected: the common-mode loop turns the
+injection up to hold the IF common mode, so the quad keeps its room and the gain falls by
+0.1 to 0.6 dB. VDDL carries the quad's current alone, so the share falls with the quad
+current; it falls furthest at ff_cold, under 20%, and the bleed currents per corner were not
+read. The fault entry is held against quad_share.
