@@ -51,6 +51,7 @@ op
 let bias_strong = v(vbsr)
 let bias_weak = v(vbwr)
 echo "gate_bias_v = $&bias_strong"
+echo "weak_bias_v = $&bias_weak"
 alter VBS dc = $&bias_strong
 alter VBWX dc = $&bias_weak
 op

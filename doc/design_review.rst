@@ -29,7 +29,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - At the upper two-tone level of -20 dBm and a gain of 8 to 10 dB, the peak RF current per side is 1.0 to 1.4 times the quad DC current. At the envelope peaks the quad switches off completely, which breaks the IIP3 row and the IM3 slope row.
      - high
      - The sizing holds m at 0.5 or less at the upper level, by a lower level or less bleed. The twotone bench prints the least quad current, taken from the VDDL current.
-     - The sizing model's modulation margin (``tests/test_sizing.py::test_extreme_corners``, at most 0.5 at ss_hot and ff_cold, 0.38 to 0.46 in the sizing report). The twotone headroom figures and the IM3 slope row on the mixer are not built yet (``mixer:spec:im3_slope*``).
+     - The sizing model's modulation margin (``tests/test_sizing.py::test_extreme_corners``, at most 0.5 at ss_hot and ff_cold, 0.38 to 0.46 in the sizing report). The twotone bench prints the least quad current and the rooms at the upper level, and judges the IM3 slope on the schematic (``im3_slope/schematic``).
    * - 4
      - At the lower level the IM3 products are 70 to 90 dB below the tones, a few microvolts. The default reltol admits about 0.85 mV of error on the IF nodes, and linear resampling of a 10 ps transient adds about 20 uV at the sum product, so the slope row could not be trusted.
      - high
@@ -44,7 +44,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - At code 0 the DAC turned off the replica current and nothing more. The MW gate was left to discharge through the subthreshold current of MW itself, which kept cancelling about half of the a3 of MS over the measurement window.
      - medium
      - At code 0 the MW bias node is tied to VSS. Every bench lets five bias time constants pass after LOAD before it measures.
-     - The trim bench that bounds the MW current at code 0 after the wait is not built yet (``kusp:trim:dac``). The register itself is checked by the Icarus bench and ``tests/test_trim.py``.
+     - ``tests/test_trim_dac.py::test_dac_transfer_at_tt`` (the trim_dac bench) loads the default codes and then code 0 serially and bounds MW's current at 0.1 uA five gate-bias time constants after LOAD (0.0001 uA at tt). The register itself is checked by the Icarus bench and ``tests/test_trim.py``.
    * - 7
      - The independent checks would fail a correct design. The (2/pi) gm RL estimate left out the coupling divider (-0.4 dB) and the RF current lost in the MS output conductance and the tail capacitance (-1.3 to -2.4 dB), against a 1.5 dB window. The IIP3 fit at VDS = 0.4 V with MW off gave a3 near zero (+16 dBm), while the mixer's IIP3 is set by the quad. The device gm cannot be read on the renumbered netlist that signoff simulates.
      - medium
@@ -54,12 +54,12 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - On the extracted netlist there was no way to obtain the quad share, since the devices are renumbered there and the load resistance changes from corner to corner.
      - medium
      - The loads are fed from a separate supply pin, VDDL, and the share is taken as the VDDL current divided by the total supply current. The locked row already used this definition before any part was built.
-     - The supply bench on the mixer is not built yet (``mixer:spec:quad_share*``).
+     - The supply bench on the mixer's schematic at three corners (``quad_share/schematic``).
    * - 9
      - The offset row names no corners, so it binds at every corner, but the plan ran the 40 mismatch samples at tt only and ran ss_hot and ff_cold without mismatch. A mixer with a three-sigma offset of 36 mV at tt and 45 mV at ff_cold would pass, because the nominal ff_cold run is symmetric and shows almost no offset. The CI budget also counted 40 runs where 120 are needed.
      - high
      - Signoff samples the mismatch of a row at the typical corner unless the row names its corners, as a run of the example pair offset in the primitives configuration showed (tt only without corners, ss_hot and ff_cold when named). The mixer configuration therefore adds the row ``if_offset_corners``, with the same 40 mV limit on three sigma of 40 samples at ss_hot and ff_cold, and the budget holds 120 runs.
-     - The ``if_offset_corners`` row. Its bench is not built yet (``mixer:spec:if_offset*``).
+     - The ``if_offset_corners`` row, run by the offset bench with 40 samples at each corner on the schematic (``if_offset_corners/schematic``).
    * - 10
      - ``kusp check mixer`` ran the own checks, then signoff, and ended on the signoff verdict line and exit code. A real guard-ring gap or an LU.b distance over 20 um would be reported by the own check, yet signoff would pass, the command would exit 0 and CI would stay green. A planted fault proves only that the check trips on a patched copy, not that a fault in the real layout stops CI.
      - high
@@ -74,7 +74,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - The floor bench of row 4 kept the transistor quad, so it measured the distortion of the quad rather than the numerical floor. If derivative superposition works and the quad dominates at -80 dBc, the floor bench also shows about -80 dBc where -100 dBc is needed, and no tightening of the tolerances lets it pass. It would penalise the very cancellation that the design is built for.
      - medium
      - The floor bench also replaces the quad by an ideal multiplier into linear loads. Tolerances, time step, signal levels, resampling and the 20 dB margin stay as in row 4.
-     - The mixer's floor bench is not built yet (``mixer:spec:im3_slope*``). The transconductor's floor bench (``tests/test_floor.py``) keeps no quad.
+     - ``tests/test_mixer_floor.py``: the twotone deck's sources, tolerances, step and window around a linear VCCS and an ideal multiplier into linear loads, whose IM3 must lie 20 dB under the smallest IM3 of the twotone bench. At the twotone bench's reltol 1e-6 it lies at -79 dBc at -40 dBm, above the -82 dBc to be cleared, a listed miss: at reltol 2e-8 it lies at -104.5 dBc, but the mixer's runs at that tolerance stalled at the first step or ran past CI's hour (``mixer:spec:im3_slope``). The transconductor's floor bench (``tests/test_floor.py``) keeps no quad.
    * - 13
      - The reset value was a constant in the RTL, while the default code came from the sizing solver. If resizing moves the default from bias 8 and bleed 4 to bias 11 and bleed 2 and the RTL is not updated, the Icarus bench still reads back the reset value it expects and every ngspice bench loads the new code serially, so every row passes. A part that is never loaded then starts on the stale code, with its g3 balance and quad current off.
      - medium

@@ -23,6 +23,15 @@ def main(argv=None):
     sim.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="kit corner sections, comma separated")
     sim.add_argument("--param", action="append", default=[], help="NAME=VALUE passed to the bench, such as mw_on=0")
     sim.add_argument("--workers", type=int)
+    mc = commands.add_parser("mc", help="run a bench over device mismatch with fixed seeds, and print its statistics")
+    mc.add_argument("cell")
+    mc.add_argument("--runs", type=int, required=True, help="samples a corner")
+    mc.add_argument("--seed", type=int, required=True, help="the first seed; run k takes seed + k")
+    mc.add_argument("--bench", default="offset")
+    mc.add_argument("--figure", help="the figure to summarise (default: the bench's first)")
+    mc.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="kit corner sections, comma separated")
+    mc.add_argument("--param", action="append", default=[], help="NAME=VALUE passed to the bench")
+    mc.add_argument("--workers", type=int)
     check = commands.add_parser("check", help="own layout checks, then one signoff run")
     check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
@@ -84,6 +93,31 @@ def run(args):
                 print(f"kusp sim: {error}", file=sys.stderr)
                 return 1
             print(table(results))
+            return 0
+        if args.command == "mc":
+            from .mc import McError, report, run as run_mc, summarise
+            from .sim import SimError
+
+            params = {}
+            for item in args.param:
+                name, equals, value = item.partition("=")
+                if not equals or not name or not value:
+                    raise ValueError(f"--param {item!r} is not NAME=VALUE")
+                params[name] = value
+            try:
+                found = run_mc(args.cell, args.bench, args.corners.split(","), args.runs, args.seed, params=params, workers=args.workers, out=sys.stdout)
+                figure = args.figure or next((next(iter(figures)) for rows in found.values() for _, figures, _ in rows if figures), None)
+                if figure is None:
+                    raise McError("every run failed")
+                summary = summarise(found, figure)
+            except (McError, SimError) as error:
+                print(f"kusp mc: {error}", file=sys.stderr)
+                return 1
+            print(report(found, figure, summary))
+            void = sum(stats["void"] for stats in summary.values())
+            if void:
+                print(f"kusp mc: {void} of {sum(len(rows) for rows in found.values())} runs failed and are left out", file=sys.stderr)
+                return 1
             return 0
         if args.command == "check":
             from .check.run import check as run_check

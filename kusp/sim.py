@@ -42,15 +42,23 @@ def corner_of(name, limits):
     return dict(found, section=section, label=name)
 
 
-def header(corner):
-    """Kit sections and conditions of one corner, as signoff heads a deck."""
-    return [
-        f".lib cornerMOSlv.lib {corner['section']}",
-        f".lib cornerRES.lib {RES_SECTIONS[corner.get('res')]}",
-        f".lib cornerCAP.lib {CAP_SECTIONS[corner.get('cap')]}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
+def header(corner, seed=None):
+    """Kit sections and conditions of one corner, as signoff heads a deck.
+
+    With a seed, the sections are the kit's mismatch sections and ngspice draws the mismatch
+    from that seed, as signoff does for a row's samples.
+    """
+    suffix = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib cornerMOSlv.lib {corner['section']}{suffix}",
+        f".lib cornerRES.lib {RES_SECTIONS[corner.get('res')]}{suffix}",
+        f".lib cornerCAP.lib {CAP_SECTIONS[corner.get('cap')]}{suffix}",
     ]
+    if seed is not None:
+        if not isinstance(seed, int) or seed < 1:
+            raise SimError(f"seed {seed!r} is not a whole number from 1")
+        lines.append(f".option seed={seed}")
+    return lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
 
 
 def bench_kind(root, bench):
@@ -73,7 +81,7 @@ def netlist_of(root, cell):
     return netlist
 
 
-def assemble(root, cell, bench, corner, params):
+def assemble(root, cell, bench, corner, params, seed=None):
     """The bench deck for one corner: title, kit sections, conditions, the cell's netlist, then the bench.
 
     A command bench gets the header alone, since it writes its own decks around the netlist.
@@ -81,12 +89,12 @@ def assemble(root, cell, bench, corner, params):
     kind = bench_kind(root, bench)
     netlist = netlist_of(root, cell)
     if kind == "command":
-        return "\n".join(header(corner)) + "\n"
+        return "\n".join(header(corner, seed)) + "\n"
     deck = Path(root) / "benches" / f"{bench}.sp"
     title, *body = deck.read_text().splitlines()
     body = [line.replace("$ROOT", str(Path(root).resolve())) for line in body if not line.lower().startswith(".param vdd")]
     overrides = "".join(f" {key}={value}" for key, value in params.items())
-    lines = [title, *header(corner), f".include {netlist.resolve()}", *body]
+    lines = [title, *header(corner, seed), f".include {netlist.resolve()}", *body]
     text = "\n".join(lines) + "\n"
     if overrides:
         text = text.replace("\n.control", f"\n.param{overrides}\n.control", 1)
@@ -108,7 +116,7 @@ def figures_of(text):
     return found
 
 
-def run_command(root, cell, bench, deck, corner, params, folder, env):
+def run_command(root, cell, bench, deck, corner, params, folder, env, seed=None):
     """A command bench, run from the project's root with signoff's environment."""
     (folder / "header.spice").write_text(deck)
     env.update(
@@ -120,6 +128,8 @@ def run_command(root, cell, bench, deck, corner, params, folder, env):
         SIGNOFF_TEMP=str(corner["temp"]),
     )
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+    if seed is not None:
+        env["SIGNOFF_SEED"] = str(seed)
     script = Path(root) / "benches" / f"{bench}.py"
     done = subprocess.run([sys.executable, str(script)], cwd=root, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -131,7 +141,7 @@ def run_command(root, cell, bench, deck, corner, params, folder, env):
     return figures
 
 
-def run_one(root, cell, bench, deck, corner, params, folder):
+def run_one(root, cell, bench, deck, corner, params, folder, seed=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -140,7 +150,7 @@ def run_one(root, cell, bench, deck, corner, params, folder):
     kit_root = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shutil.copy(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     if bench_kind(root, bench) == "command":
-        return run_command(root, cell, bench, deck, corner, params, folder, env)
+        return run_command(root, cell, bench, deck, corner, params, folder, env, seed)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT)
     log = result.stdout + result.stderr

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""The mixer's IF offset: the LO running, the RF at rest, the trim loaded serially, and the IF
+differential DC voltage averaged over whole LO periods.
+
+The circuit around the mixer is the supply bench's (benches/supply.sp up to its control block),
+so that both benches see the same sources, loads and serial trim load; the window is the supply
+bench's too, 160 to 180 ns, 48 LO periods after the trim's LOAD and the bias have settled.
+Prints vos_mv (signed, IFP less IFN) and vos_abs_mv, and the codes that the register loaded.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+START, STOP = 160e-9, 180e-9
+LO_HZ = 2.4e9
+
+CONTROL = f"""
+.control
+set num_threads=1
+tran 5p {STOP:g} 0 10p
+let vif = v(IFP) - v(IFN)
+meas tran vos avg vif from={START:g} to={STOP:g}
+let vos_mv = 1000 * vos
+let vos_abs_mv = abs(vos_mv)
+echo "vos_mv = $&vos_mv"
+echo "vos_abs_mv = $&vos_abs_mv"
+let code_bias = 8 * (v(TRIM_BIAS3) gt 0.6) + 4 * (v(TRIM_BIAS2) gt 0.6) + 2 * (v(TRIM_BIAS1) gt 0.6) + (v(TRIM_BIAS0) gt 0.6)
+let code_bleed = 4 * (v(TRIM_BLEED2) gt 0.6) + 2 * (v(TRIM_BLEED1) gt 0.6) + (v(TRIM_BLEED0) gt 0.6)
+let loaded_bias = code_bias[length(code_bias) - 1]
+let loaded_bleed = code_bleed[length(code_bleed) - 1]
+echo "trim_bias_loaded = $&loaded_bias"
+echo "trim_bleed_loaded = $&loaded_bleed"
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def whole_periods(start=START, stop=STOP, frequency=LO_HZ):
+    """The window must hold a whole number of LO periods, or the LO's ripple biases the average."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BenchError(f"the window of {stop - start:g} s holds {periods:g} LO periods, not a whole number")
+    return round(periods)
+
+
+def deck(header, netlist, bias, bleed, supply=ROOT / "benches" / "supply.sp", control=CONTROL, title=None):
+    """The supply bench's circuit at the given trim codes with another control block: the
+    offset deck unless control and title name another."""
+    text = Path(supply).read_text()
+    if "\n.control" not in text:
+        raise BenchError(f"{supply} has no control block")
+    title, *body = text[: text.index("\n.control")].splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in body if not line.lower().startswith((".param vdd", ".param trim_bias"))]
+    lines = [
+        title or "offset: the mixer's IF differential DC with the LO running, no RF, trim loaded serially",
+        f".include {header}",
+        f".include {netlist}",
+        f".param trim_bias={bias} trim_bleed={bleed}",
+        *body,
+    ]
+    return "\n".join(lines) + control
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded"):
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"the run printed {words[0]} = {words[2]!r}") from None
+    missing = [name for name in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded") if name not in found]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
+    bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
+    try:
+        whole_periods()
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed)
+        (folder / "offset.sp").write_text(text)
+        spiceinit = folder / ".spiceinit"
+        if not spiceinit.is_file():
+            spiceinit.write_text((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+        done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+        log = done.stdout + done.stderr
+        (folder / "offset.log").write_text(log)
+        if done.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
+            raise BenchError(f"ngspice failed in {folder}")
+        found = figures(log)
+        if (found["trim_bias_loaded"], found["trim_bleed_loaded"]) != (bias, bleed):
+            raise BenchError(f"the register loaded {found['trim_bias_loaded']:g} and {found['trim_bleed_loaded']:g}, not {bias} and {bleed}")
+    except (BenchError, KeyError, OSError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 2
+    for name in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded"):
+        print(f"{name} = {found[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import offset  # noqa: E402
+
+from kusp import crosscheck, mc  # noqa: E402
+from kusp.sim import simulate  # noqa: E402
+
+# Kit mismatch coefficients (the kit's mismatch model files): VT of sg13_lv_nmos and
+# sg13_lv_pmos per device, mV um; rppd sheet resistance per device, % um; rppd width and
+# length, um um^0.5.
+NMOS_VT_MV_UM = 3.9
+PMOS_VT_MV_UM = 2.2
+RPPD_RSH_PCT_UM = 1.5
+RPPD_WL_UM = 0.01
+
+
+def test_the_window_holds_whole_lo_periods():
+    assert offset.whole_periods() == 48
+    with pytest.raises(offset.BenchError, match="not a whole number"):
+        offset.whole_periods(160e-9, 180.1e-9)
+
+
+@pytest.mark.parametrize("log, words", [("vos_mv = 1.5\nvos_abs_mv = 1.5\ntrim_bias_loaded = 8\n", "no trim_bleed_loaded"), ("vos_mv = nan?\n", "vos_mv = .nan")])
+def test_a_missing_or_garbled_figure_voids_the_run(log, words):
+    with pytest.raises(offset.BenchError, match=words):
+        offset.figures(log)
+
+
+def test_a_supply_deck_without_control_is_refused(tmp_path):
+    (tmp_path / "supply.sp").write_text("supply\nR1 a 0 1k\n.end\n")
+    with pytest.raises(offset.BenchError, match="no control block"):
+        offset.deck("h.spice", "n.spice", 8, 4, supply=tmp_path / "supply.sp")
+
+
+def rppd_sigma(w_um, l_um):
+    """Relative sigma of one rppd: sheet resistance over the area, width over the length's root,
+    length over the width's root (the r3_cmc model's local variation)."""
+    return math.sqrt((RPPD_RSH_PCT_UM / 100 / math.sqrt(w_um * l_um)) ** 2 + (RPPD_WL_UM / math.sqrt(l_um) / w_um) ** 2 + (RPPD_WL_UM / math.sqrt(w_um) / l_um) ** 2)
+
+
+def hand_sigma_mv(drop_v, z_if, r_load, w_load, l_load, i_quad, w_quad, l_quad, lo_diff_peak, i_inj, w_inj, l_inj, vov_inj=0.2):
+    """Sigma of the IF offset from three sources, added as independent.
+
+    - load: the two loads differ by sqrt(2) times one's sigma; the error I R dR/R in series
+      with R reaches the node through the divider z_if / R.
+    - quad: a VT difference dV between the switches of a pair moves both LO crossings, so the
+      pair's duty cycle is off by dV / (pi A), A the LO's differential peak at the gates, and
+      its tail current reaches the IF as 2 I dV / (pi A); two pairs, independent.
+    - injection: the PMOS pair's VT difference times gm = 2 I / Vov, into z_if.
+    """
+    load = drop_v * math.sqrt(2) * rppd_sigma(w_load, l_load) * z_if / r_load
+    dv_quad = math.sqrt(2) * NMOS_VT_MV_UM * 1e-3 / math.sqrt(w_quad * l_quad)
+    quad = math.sqrt(2) * 2 * i_quad * dv_quad / (math.pi * lo_diff_peak) * z_if
+    dv_inj = math.sqrt(2) * PMOS_VT_MV_UM * 1e-3 / math.sqrt(w_inj * l_inj)
+    injection = 2 * i_inj / vov_inj * dv_inj * z_if
+    return 1000 * math.sqrt(load**2 + quad**2 + injection**2)
+
+
+def test_offset_sigma_against_the_hand_estimate(tmp_path):
+    """kusp mc's sigma of vos_mv at tt over 20 fixed seeds, against the hand estimate from the
+    kit's mismatch coefficients and the load, within 1.5 times either way."""
+    supply = simulate("mixer", "supply", ["mos_tt"], ROOT, tag="offset_hand")["mos_tt"]
+    steered = crosscheck.estimate(ROOT / "views" / "mixer.spice", tmp_path / "xc")
+    drop = 1.2 - supply["if_cm_v"]
+    r_load = 999.0
+    i_quad = supply["quad_share_pct"] / 100 * supply["idd_ma"] * 1e-3 / 2
+    hand = hand_sigma_mv(
+        drop_v=drop, z_if=steered.z_if, r_load=r_load, w_load=2, l_load=7.415,
+        i_quad=i_quad, w_quad=48, l_quad=0.13, lo_diff_peak=0.46,
+        i_inj=i_quad - drop / r_load, w_inj=960, l_inj=1,
+    )
+    found = mc.run("mixer", "offset", ["mos_tt"], 20, 7, root=ROOT)
+    summary = mc.summarise(found, "vos_mv")["mos_tt"]
+    assert summary["void"] == 0
+    ratio = summary["sigma"] / hand
+    print(f"offset sigma: kusp mc {summary['sigma']:.3f} mV over 20 runs, hand {hand:.3f} mV, ratio {ratio:.2f}")
+    assert 1 / 1.5 < ratio < 1.5

@@ -89,7 +89,23 @@ limits. benches/spectrum.py takes the coherent spectrum of a waveform.
 | supply | supply current and quad share with the LO running, IF common mode, tail error, least VDS above VDSAT of MS, quad and injection |
 | conv | conversion gain at 2.41 GHz and its change at 1.41 and 3.61 GHz, LO-to-IF isolation |
 | cm_loop | phase margin, DC loop gain and unity frequency of the IF common-mode loop, by a loop probe |
+| offset | IF differential DC over 48 LO periods with the LO running and no RF, signed and its magnitude (the supply bench's circuit) |
+| trim_dac | MW and bleed currents of one side at every bias and bleed code, each loaded serially after the default codes, and MW's current at code 0 five gate-bias time constants after LOAD |
 | twotone (`--bench iip3`) | IIP3 at the two levels of the sizing file, IM3 and fundamental slopes, least VDS above VDSAT of MS, quad and injection over the window at the upper level, least quad current; at tt also the MW-off run's DS gain with the IF common mode and rooms of both runs |
+
+`kusp mc CELL --runs 40 --seed 7` runs a bench (offset unless `--bench` names another) over
+device mismatch: each run takes the kit's mismatch sections and `.option seed=N`, seeds 7 to
+46, one ngspice thread and one folder under build/mc/ each, in parallel. It prints a line per
+finished run, then each run's figure and the mean, sigma (n - 1) and three sigma per corner,
+and the corner with the largest three sigma. A failed run is left out, counted and named, and
+the command then exits 1. `--corners`, `--param` and `--figure` work as in kusp sim. It judges
+nothing against the limits; signoff does, with its own samples.
+
+Two crosschecks hold bench figures against a second way of getting them, each with its tests:
+`python3 -m kusp.crosscheck GAIN_DB` puts the conv bench's gain at tt beside (2/pi) gm RL with
+the AC dividers and the tail share from the operating point, the quad held in one state
+(within 1.5 dB), and `python3 -m kusp.iip3check` puts the transconductor's two-tone IIP3
+(gm_twotone, MW on and off) beside a polynomial fitted to its DC transfer (within 2 dB).
 
 The trim register (rtl/trim_reg.v) resets to the codes of the sizing, and `make trim` runs
 its Icarus bench. The supply and conv benches load their code serially into the register
