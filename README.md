@@ -89,6 +89,7 @@ limits. benches/spectrum.py takes the coherent spectrum of a waveform.
 | supply | supply current and quad share with the LO running, IF common mode, tail error, least VDS above VDSAT of MS, quad and injection |
 | conv | conversion gain at 2.41 GHz and its change at 1.41 and 3.61 GHz, LO-to-IF isolation |
 | cm_loop | phase margin, DC loop gain and unity frequency of the IF common-mode loop, by a loop probe |
+| noise | double-sideband noise figure at 10 MHz IF in three passes: a noiseless run for the gain and each noisy element's voltages over the LO period, a .noise run of each element alone at those voltages that sizes its noise source, and eight noisy transients side by side, each recording 0.5 us after the trim and bias settle, their white sequences drawn with fixed seeds and read by an XSPICE filesource; the IF density over 5 to 15 MHz (40 bins, about 0.8 dB of one sigma) against the source's two sidebands at the gain. `--param records=N` and `record_steps=N` run fewer or shorter records |
 | offset | IF differential DC over 48 LO periods with the LO running and no RF, signed and its magnitude (the supply bench's circuit) |
 | trim_dac | MW and bleed currents of one side at every bias and bleed code, each loaded serially after the default codes, and MW's current at code 0 five gate-bias time constants after LOAD |
 | twotone (`--bench iip3`) | IIP3 at the two levels of the sizing file, IM3 and fundamental slopes, least VDS above VDSAT of MS, quad and injection over the window at the upper level, least quad current; at tt also the MW-off run's DS gain with the IF common mode and rooms of both runs |
