@@ -16,6 +16,15 @@ ROOT = Path(__file__).resolve().parents[1]
 START, STOP = 160e-9, 180e-9
 LO_HZ = 2.4e9
 
+# The codes that the register put on the pins at the run's end, for the benches to check.
+READBACK = """let code_bias = 8 * (v(TRIM_BIAS3) gt 0.6) + 4 * (v(TRIM_BIAS2) gt 0.6) + 2 * (v(TRIM_BIAS1) gt 0.6) + (v(TRIM_BIAS0) gt 0.6)
+let code_bleed = 4 * (v(TRIM_BLEED2) gt 0.6) + 2 * (v(TRIM_BLEED1) gt 0.6) + (v(TRIM_BLEED0) gt 0.6)
+let loaded_bias = code_bias[length(code_bias) - 1]
+let loaded_bleed = code_bleed[length(code_bleed) - 1]
+echo "trim_bias_loaded = $&loaded_bias"
+echo "trim_bleed_loaded = $&loaded_bleed"
+"""
+
 CONTROL = f"""
 .control
 set num_threads=1
@@ -26,13 +35,7 @@ let vos_mv = 1000 * vos
 let vos_abs_mv = abs(vos_mv)
 echo "vos_mv = $&vos_mv"
 echo "vos_abs_mv = $&vos_abs_mv"
-let code_bias = 8 * (v(TRIM_BIAS3) gt 0.6) + 4 * (v(TRIM_BIAS2) gt 0.6) + 2 * (v(TRIM_BIAS1) gt 0.6) + (v(TRIM_BIAS0) gt 0.6)
-let code_bleed = 4 * (v(TRIM_BLEED2) gt 0.6) + 2 * (v(TRIM_BLEED1) gt 0.6) + (v(TRIM_BLEED0) gt 0.6)
-let loaded_bias = code_bias[length(code_bias) - 1]
-let loaded_bleed = code_bleed[length(code_bleed) - 1]
-echo "trim_bias_loaded = $&loaded_bias"
-echo "trim_bleed_loaded = $&loaded_bleed"
-.endc
+{READBACK}.endc
 .end
 """
 
@@ -67,19 +70,25 @@ def deck(header, netlist, bias, bleed, supply=ROOT / "benches" / "supply.sp", co
     return "\n".join(lines) + control
 
 
-def figures(log):
+def printed(log, names, error=None):
+    """The NAME = VALUE lines of a run's log for the given names; a missing or garbled one fails."""
+    error = error or BenchError
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded"):
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
             try:
                 found[words[0]] = float(words[2])
             except ValueError:
-                raise BenchError(f"the run printed {words[0]} = {words[2]!r}") from None
-    missing = [name for name in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded") if name not in found]
+                raise error(f"the run printed {words[0]} = {words[2]!r}") from None
+    missing = [name for name in names if name not in found]
     if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
+        raise error(f"the run printed no {', '.join(missing)}")
     return found
+
+
+def figures(log):
+    return printed(log, ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded"))
 
 
 def main():

@@ -47,13 +47,7 @@ let bleed_ua = 1e6 * (abs(pb) + abs(s0) + abs(s1) + abs(s2))
 echo "mw_ua = $&mw_ua"
 echo "mw_wait_ua = $&mw_wait_ua"
 echo "bleed_ua = $&bleed_ua"
-let code_bias = 8 * (v(TRIM_BIAS3) gt 0.6) + 4 * (v(TRIM_BIAS2) gt 0.6) + 2 * (v(TRIM_BIAS1) gt 0.6) + (v(TRIM_BIAS0) gt 0.6)
-let code_bleed = 4 * (v(TRIM_BLEED2) gt 0.6) + 2 * (v(TRIM_BLEED1) gt 0.6) + (v(TRIM_BLEED0) gt 0.6)
-let loaded_bias = code_bias[length(code_bias) - 1]
-let loaded_bleed = code_bleed[length(code_bleed) - 1]
-echo "trim_bias_loaded = $&loaded_bias"
-echo "trim_bleed_loaded = $&loaded_bleed"
-.endc
+{readback}.endc
 .end
 """
 
@@ -69,7 +63,7 @@ def control():
     window = f"from={SETTLED[0]:g} to={SETTLED[1]:g}"
     measures = [f"meas tran {names[name]} avg {parameter} {window}" for name, parameter in parameters.items()]
     measures.append(f"meas tran mw_wait avg {parameters['xmwp']} from={WAIT[0]:g} to={WAIT[1]:g}")
-    return CONTROL.format(saved=" ".join(parameters.values()), stop=SETTLED[1], measures="\n".join(measures))
+    return CONTROL.format(saved=" ".join(parameters.values()), stop=SETTLED[1], measures="\n".join(measures), readback=offset.READBACK)
 
 
 def frames(first, second, vdd=1.2):
@@ -108,18 +102,7 @@ def two_frames(text, first, second):
 
 
 def read(log):
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("mw_ua", "mw_wait_ua", "bleed_ua", "trim_bias_loaded", "trim_bleed_loaded"):
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise BenchError(f"the run printed {words[0]} = {words[2]!r}") from None
-    missing = [name for name in ("mw_ua", "mw_wait_ua", "bleed_ua", "trim_bias_loaded", "trim_bleed_loaded") if name not in found]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return found
+    return offset.printed(log, ("mw_ua", "mw_wait_ua", "bleed_ua", "trim_bias_loaded", "trim_bleed_loaded"), BenchError)
 
 
 def one(folder, header, netlist, bias, bleed, default):

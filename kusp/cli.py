@@ -7,6 +7,17 @@ from . import kit as kitmod
 from .project import ProjectError, root_of
 
 
+def bench_params(items):
+    """--param NAME=VALUE items as a dict; a malformed one is refused."""
+    params = {}
+    for item in items:
+        name, equals, value = item.partition("=")
+        if not equals or not name or not value:
+            raise ValueError(f"--param {item!r} is not NAME=VALUE")
+        params[name] = value
+    return params
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kusp", description="SG13G2 layout primitives and analog blocks")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -81,12 +92,7 @@ def run(args):
         if args.command == "sim":
             from .sim import SimError, simulate, table
 
-            params = {}
-            for item in args.param:
-                name, equals, value = item.partition("=")
-                if not equals or not name or not value:
-                    raise ValueError(f"--param {item!r} is not NAME=VALUE")
-                params[name] = value
+            params = bench_params(args.param)
             try:
                 results = simulate(args.cell, args.bench, args.corners.split(","), params=params, workers=args.workers, out=sys.stdout)
             except SimError as error:
@@ -98,12 +104,7 @@ def run(args):
             from .mc import McError, report, run as run_mc, summarise
             from .sim import SimError
 
-            params = {}
-            for item in args.param:
-                name, equals, value = item.partition("=")
-                if not equals or not name or not value:
-                    raise ValueError(f"--param {item!r} is not NAME=VALUE")
-                params[name] = value
+            params = bench_params(args.param)
             try:
                 found = run_mc(args.cell, args.bench, args.corners.split(","), args.runs, args.seed, params=params, workers=args.workers, out=sys.stdout)
                 figure = args.figure or next((next(iter(figures)) for rows in found.values() for _, figures, _ in rows if figures), None)
