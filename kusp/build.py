@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import kit as kitmod
 from .blocks import gilbert_ds, gm_ds, quad
-from .prims import common_centroid, device, diff_pair, guard_ring, interdigitated, mirror
+from .prims import capacitor, common_centroid, device, diff_pair, guard_ring, interdigitated, mirror, resistor
 
 # PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
 PRIMS = [
@@ -37,6 +37,19 @@ ARRAYS = [
     ("prim_p_cc_ab_ba_l0p195", common_centroid, "pmos", dict(w="2.1u", l="0.195u", nf=7, rows=("AB", "BA"), dummies=1, dummy_rows=1)),
     ("prim_n_cc_ab_ba_short", common_centroid, "nmos", dict(w="0.15u", l="0.13u", nf=1, rows=("AB", "BA"), dummies=0, dummy_rows=0)),
 ]
+# Passives at both ends of their ranges: rppd from one minimum segment to sixteen of the
+# largest in parallel, and a series chain like the mixer's references; cmim from one smallest
+# unit to sixteen of the largest.
+RESISTORS = [
+    ("prim_rppd_min", dict(w="0.5u", l="0.5u", segments=1, connection="series", dummies=0)),
+    ("prim_rppd_s8", dict(w="0.5u", l="18.96u", segments=8, connection="series", dummies=1)),
+    ("prim_rppd_max", dict(w="10u", l="100u", segments=16, connection="parallel", dummies=2)),
+]
+CAPACITORS = [
+    ("prim_cmim_min", dict(w="2.5u", l="2.5u", units=1)),
+    ("prim_cmim_u4", dict(w="14.14u", l="14.14u", units=4)),
+    ("prim_cmim_max", dict(w="75u", l="75u", units=16)),
+]
 RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
@@ -58,11 +71,16 @@ def prim_cells(kit):
     for name, factory, kind, params in ARRAYS:
         core = factory(kind=kind, name=f"{name}_core", kit=kit, **params)
         cells.append(guard_ring(core, kind=RING[kind], name=name, kit=kit))
+    for name, params in RESISTORS:
+        core = resistor(name=f"{name}_core", kit=kit, **params)
+        cells.append(guard_ring(core, kind="ptap", name=name, kit=kit))
+    for name, params in CAPACITORS:
+        cells.append(capacitor(name=name, kit=kit, **params))
     return cells
 
 
 def prim_names():
-    return [entry[0] for entry in PRIMS + DEVICES + MIRRORS + ARRAYS]
+    return [entry[0] for entry in PRIMS + DEVICES + MIRRORS + ARRAYS + RESISTORS + CAPACITORS]
 
 
 CONFIGURATIONS = {"mixer": mixer_cells, "prims": prim_cells}

@@ -5,6 +5,8 @@ import klayout.db as db
 
 from . import kit as kitmod
 
+BODILESS = {"cap_cmim"}  # device models with no bulk terminal, which no ring ties
+
 
 @dataclass
 class Port:
@@ -131,7 +133,7 @@ class Component:
         """Cells under this one that draw devices whose bulk no ring ties."""
         if self.ring:
             return []
-        found = [self.name] if any(element.child is None for element in self.elements) else []
+        found = [self.name] if any(element.child is None and element.model not in BODILESS for element in self.elements) else []
         for element in self.elements:
             if element.child is not None:
                 found += [name for name in element.child.untied() if name not in found]

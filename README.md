@@ -43,6 +43,15 @@ SIGNOFF FAIL.
 A primitive drawn on its own has no body tie, so `write()` refuses it and names
 `guard_ring`. Draw it inside a ring, or place it in a block whose ring holds it.
 
+The passives come from the kit's PCells too. `kusp.prims.resistor(w, l, segments,
+connection, dummies)` draws rppd segments side by side, in series or in parallel, with
+shorted dummy segments at both ends, ports PLUS, MINUS and the bulk B, to be drawn in a ptap
+ring (w 0.5u to 10u, a segment's l 0.5u to 100u, 1 to 16 segments, 0 to 2 dummies a side).
+`kusp.prims.capacitor(w, l, units, columns)` draws cmim units of w by l (2.5u to 75u) in
+parallel in a grid, PLUS the top plate on TopMetal1 and MINUS the bottom plate on Metal5, and
+needs no ring (1 to 16 units). Sizes lie on the kit's 5 nm grid, and a size past a range is
+refused by name. signoff/prims.toml signs off both at the ends of their ranges.
+
 ## The mixer
 
 `kusp.blocks.gilbert_ds()` returns the whole mixer as a schematic of kit devices
