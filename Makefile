@@ -55,7 +55,7 @@ views: build
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/sizing/sizing_params.spice benches/sizing_params.spice
 	cp build/rtl/trim_defaults.vh rtl/trim_defaults.vh
-	cp build/mixer/*.spice views/
+	cp build/mixer/*.spice build/mixer/*.lef build/mixer/*.sym views/
 	cp build/prims/*.spice views/prims/
 
 # The supply and cm_loop benches at the trim codes' ends and at two crossings, outside CI

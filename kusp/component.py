@@ -142,13 +142,16 @@ class Component:
     # VIEWS
 
     def write(self, folder, command=None):
-        """Write NAME.spice and NAME.gds into folder (a schematic alone writes NAME.spice); a cell whose
-        devices have no body tie is refused."""
-        from .views import gds, spice
+        """Write NAME.spice, NAME.gds, NAME.lef and NAME.sym into folder (a schematic alone writes
+        NAME.spice and NAME.sym); a cell whose devices have no body tie is refused."""
+        from .views import gds, lef, spice, symbol
 
         folder = Path(folder)
         if not self.drawn:
-            return {"spice": spice.write(self, folder / f"{self.name}.spice", command)}
+            return {
+                "spice": spice.write(self, folder / f"{self.name}.spice", command),
+                "sym": symbol.write(self, folder / f"{self.name}.sym", command),
+            }
         untied = self.untied()
         if untied:
             raise ValueError(
@@ -159,4 +162,6 @@ class Component:
         return {
             "spice": spice.write(self, folder / f"{self.name}.spice", command),
             "gds": gds.write(self, folder / f"{self.name}.gds"),
+            "lef": lef.write(self, folder / f"{self.name}.lef", command),
+            "sym": symbol.write(self, folder / f"{self.name}.sym", command),
         }

@@ -16,3 +16,13 @@ def write(component, path, command=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text(component, command))
     return path
+
+
+def subckt_ports(spice_text, name):
+    """The ports of subcircuit name in a SPICE text, in order; continuation lines are joined."""
+    joined = spice_text.replace("\n+", " ")
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError(f"the SPICE text has no .subckt {name}")

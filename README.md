@@ -36,12 +36,16 @@ kusp sim gm_ds --bench gm_twotone --corners mos_tt
 ```
 
 `kusp` works from any folder of the project, and refuses to run outside one. `make views`
-refreshes the committed SPICE views in views/ after a generator changes. `make test` fails
-when the unit tests fail, when an own check fails, or when a signoff run ends in
-SIGNOFF FAIL.
+refreshes the committed views in views/ (SPICE, LEF and xschem symbols) after a generator
+changes. `make test` fails when the unit tests fail, when an own check fails, or when a
+signoff run ends in SIGNOFF FAIL.
 
 A primitive drawn on its own has no body tie, so `write()` refuses it and names
 `guard_ring`. Draw it inside a ring, or place it in a block whose ring holds it.
+
+`write()` writes NAME.spice and an xschem symbol NAME.sym with a pin for every port in the
+SPICE order, and for a drawn cell NAME.gds and a LEF abstract NAME.lef (outline, a pin on each
+port's metal, an obstruction over each metal layer's extent).
 
 The passives come from the kit's PCells too. `kusp.prims.resistor(w, l, segments,
 connection, dummies)` draws rppd segments side by side, in series or in parallel, with
@@ -157,7 +161,7 @@ is not met or not built yet, and no release is cut while it holds a row.
 ## Tools
 
 The project needs these on PATH, all of them installed on the machine rather than by the
-project: `signoff`, ngspice, KLayout, Magic, netgen, Icarus Verilog and Verilator, with the IHP SG13G2 kit under
+project: `signoff`, ngspice, KLayout, Magic, netgen, Icarus Verilog, Verilator and xschem (a test reads the symbols back in it), with the IHP SG13G2 kit under
 $PDK_ROOT. PDK must be ihp-sg13g2 (the Makefile sets it), because the machine default of
 sky130A breaks the kit's .spiceinit. The Python package needs klayout, numpy and psutil
 from PyPI, and the Makefile installs them in .venv.
