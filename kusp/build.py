@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import kit as kitmod
-from .blocks import gilbert_ds, gm_ds, quad
+from .blocks import gilbert_ds, gm_ds, placed, quad
 from .prims import capacitor, common_centroid, device, diff_pair, guard_ring, interdigitated, mirror, resistor
 
 # PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
@@ -54,7 +54,9 @@ RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
 def mixer_cells(kit):
-    return [gm_ds(kit=kit), quad(kit=kit), gilbert_ds(kit=kit)]
+    """The mixer's arrays, its schematic, and its first floorplan (mixer_fp), which draws every
+    device of the schematic."""
+    return [gm_ds(kit=kit), quad(kit=kit), gilbert_ds(kit=kit), placed.draw(gilbert_ds(kit=kit), kit=kit, name="mixer_fp")]
 
 
 def prim_cells(kit):

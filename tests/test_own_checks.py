@@ -193,3 +193,31 @@ def test_ring_reports_a_pair_beside_its_ring(kit, tmp_path):
     findings = ring(layout, top, kit)
     assert [finding.cell for finding in findings] == ["beside"]
     assert "4 gate(s) lie inside no ring" in findings[0].text
+
+
+def test_ring_lets_a_block_of_ringed_devices_and_resistors_pass(kit, tmp_path):
+    """A resistor in its own ring beside a ringed pair is a cell of its own, not a tie of the
+    block: the block holds closed rings only. Before the resistor's ring was held apart, the
+    block read as one ring of two pieces."""
+    from kusp.views import gds
+
+    pair = kusp.prims.guard_ring(kusp.prims.diff_pair(kit=kit), kind="ptap")
+    res = kusp.prims.guard_ring(kusp.prims.resistor(w="0.5u", l="5u", segments=2, kit=kit), kind="ptap")
+    comp = Component("block_of_rings", kit)
+    comp.place(pair)
+    comp.place(res, x=pair.bbox().right + 5.0 - res.bbox().left)
+    layout, top = load(gds.write(comp, tmp_path / "block.gds"), "block_of_rings")
+    assert ring(layout, top, kit) == []
+
+
+def test_ring_still_reports_a_bare_pair_beside_a_ringed_resistor(kit, tmp_path):
+    from kusp.views import gds
+
+    res = kusp.prims.guard_ring(kusp.prims.resistor(w="0.5u", l="5u", kit=kit), kind="ptap")
+    bare = kusp.prims.diff_pair(kit=kit, nf=2, pattern="AB", dummies=0)
+    comp = Component("bare_beside_resistor", kit)
+    comp.place(res)
+    comp.place(bare, x=res.bbox().right + 5.0)
+    layout, top = load(gds.write(comp, tmp_path / "bare.gds"), "bare_beside_resistor")
+    findings = ring(layout, top, kit)
+    assert len(findings) == 1 and "4 gate(s) lie inside no ring" in findings[0].text

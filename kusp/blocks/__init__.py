@@ -1,4 +1,5 @@
+from . import placed
 from .gilbert_ds import gm_ds, quad
 from .mixer import gilbert_ds
 
-__all__ = ["gilbert_ds", "gm_ds", "quad"]
+__all__ = ["gilbert_ds", "gm_ds", "placed", "quad"]

@@ -38,6 +38,7 @@ CONTACT_OHM_UM = 35.0  # rppd head resistance times width, each end
 CMIM_FF_PER_UM2 = 1.5
 BIAS_RESISTOR_W = 0.5
 DIVIDER_UNIT_OHMS = 10e3
+GRID_UM = 0.005  # the kit's layout grid
 
 
 SIZING = Path(__file__).resolve().parents[2] / "sizing" / "mixer.toml"
@@ -122,11 +123,16 @@ def rppd_length(ohms, width):
     length = (ohms - 2 * CONTACT_OHM_UM / width) / RSH_OHMS * width
     if length <= 0:
         raise ValueError(f"{ohms:g} ohm is too low for an rppd {width:g} um wide")
-    return round(length, 3)
+    return on_grid(length)
 
 
 def cmim_side(ff):
-    return round(math.sqrt(ff / CMIM_FF_PER_UM2), 3)
+    return on_grid(math.sqrt(ff / CMIM_FF_PER_UM2))
+
+
+def on_grid(value, grid=GRID_UM):
+    """A drawn size on the kit's layout grid, which the PCells and the DRC deck hold sizes to."""
+    return round(round(value / grid) * grid, 6)
 
 
 class Builder:

@@ -10,12 +10,15 @@ def ring(layout, top, kit):
     findings = []
     units = device_cells(layout, kit)
     gated = _cells_with_gates(layout, units)
+    # A child that holds a resistor or capacitor body is a cell of its own (a resistor in its
+    # ring), not a tie of its parent; its ties are checked in it.
+    held = gated | _cells_with_layers(layout, kit, ("PolyRes", "MIM"))
     covered = {}  # cell index -> what its ring covers, in its own frame
     for index in [top.cell_index()] + list(top.called_cells()):
         cell = layout.cell(index)
         if index in units:
             continue
-        ties = _ties(layout, cell, kit, gated)
+        ties = _ties(layout, cell, kit, held)
         if ties.is_empty():
             continue
         channel = _gates(layout, cell, kit)
@@ -64,6 +67,22 @@ def _cells_with_gates(layout, units):
     for cell in layout.each_cell_bottom_up():
         cell_object = layout.cell(cell)
         if any(child in found for child in cell_object.each_child_cell()):
+            found.add(cell)
+    return found
+
+
+def _cells_with_layers(layout, kit, names):
+    """Cells whose subtree draws any of the named layers."""
+    indexes = []
+    for name in names:
+        number, datatype = kit.layer(name)
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            indexes.append(index)
+    found = set()
+    for cell in layout.each_cell_bottom_up():
+        cell_object = layout.cell(cell)
+        if any(not cell_object.shapes(index).is_empty() for index in indexes) or any(child in found for child in cell_object.each_child_cell()):
             found.add(cell)
     return found
 

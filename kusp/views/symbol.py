@@ -23,9 +23,7 @@ def side(port):
 
 
 def text(component, command=None):
-    ports = list(component.ports)
-    if not ports:
-        raise ValueError(f"{component.name} has no ports, so it has no symbol")
+    ports = list(component.ports)  # a cell without ports gets a box without pins
     groups = {where: [port for port in ports if side(port) == where] for where in ("left", "right", "top", "bottom")}
     rows = max(len(groups["left"]), len(groups["right"]), 1)
     columns = max(len(groups["top"]), len(groups["bottom"]), 1)

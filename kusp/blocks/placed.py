@@ -1,0 +1,312 @@
+"""The mixer drawn from its schematic's device list: every device, resistor and capacitor a
+signed-off primitive in its own ring, placed in two rows about one routing channel.
+
+Each cell's nets leave it on Metal4: one vertical line a net, at an x of its own across the
+whole block, from the net's pin farthest from the channel to the net's trunk, a Metal5 track
+in the channel. Trunks of nets whose x spans do not overlap share a track (left edge first).
+A capacitor's top plate reaches Metal4 through a TopMetal1 stub and a landing in the band
+between its row and the channel. Every port of the mixer is a labelled pin on its trunk.
+
+This is the first floorplan that draws every device; it is not the symmetric floorplan with
+common-centroid arrays of the design, which is still to be drawn.
+"""
+import math
+
+import klayout.db as db
+
+from .. import kit as kitmod
+from ..component import Component
+from ..kit import format_um, parse_um
+from ..prims import capacitor, device, guard_ring, resistor
+
+GAP_UM = 2.5  # between neighbouring cells in a row
+BAND_UM = 4.0  # between a row and the channel: capacitor landings
+PITCH_UM = 0.7  # between the vertical lines of two nets
+PAD_UM = 0.4  # via landings and vertical lines
+TRACK_PITCH_UM = 0.8
+TRUNK_UM = 0.4
+MAX_FINGERS = 48  # a device of more fingers is drawn as equal parallel parts
+MAX_SEGMENT_UM = 20.0  # a longer resistor is drawn as series segments
+VIA_UP = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+def element_cells(element, kit):
+    """The primitive cells of one schematic element, with each cell's port-to-net map."""
+    model = element.model
+    name = element.name.lower()
+    if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        kind = model.rsplit("_", 1)[1]
+        width = parse_um(element.params["w"], "w")
+        fingers = int(element.params.get("ng", 1))
+        parts = next(count for count in range(1, fingers + 1) if fingers % count == 0 and fingers // count <= MAX_FINGERS)
+        drain, gate, source, bulk = element.nets
+        cells = []
+        for part in range(parts):
+            core = device(kind=kind, w=format_um(width / parts), l=element.params["l"], nf=fingers // parts, name=f"{name}_{part}_dev", kit=kit)
+            ring = guard_ring(core, kind="ptap" if kind == "nmos" else "ntap", name=f"{name}_{part}", kit=kit)
+            cells.append((ring, {"D": drain, "G": gate, "S": source, "B": bulk}))
+        return cells
+    if model == "rppd":
+        width = parse_um(element.params["w"], "w")
+        length = parse_um(element.params["l"], "l")
+        segments = math.ceil(length / MAX_SEGMENT_UM - 1e-9)
+        segment = round(round(length / segments / kit.grid) * kit.grid, 6)
+        if abs(segment * segments - length) > 0.01 * length:
+            raise FloorplanError(f"{element.name}: {segments} segments of {segment:g} um are not {length:g} um")
+        core = resistor(w=format_um(width), l=format_um(segment), segments=segments, connection="series", dummies=1, name=f"{name}_res", kit=kit)
+        ring = guard_ring(core, kind="ptap", name=name, kit=kit)
+        first, second, bulk = element.nets
+        return [(ring, {"PLUS": first, "MINUS": second, "B": bulk})]
+    if model == "cap_cmim":
+        cap = capacitor(w=element.params["w"], l=element.params["l"], name=name, kit=kit)
+        top, bottom = element.nets
+        return [(cap, {"PLUS": top, "MINUS": bottom})]
+    raise FloorplanError(f"{element.name}: no primitive draws {model}")
+
+
+def draw(schematic, kit=None, name=None):
+    """The drawn mixer: schematic's elements are its SPICE view, its cells its layout."""
+    kit = kit or kitmod.get()
+    comp = Component(name or schematic.name, kit)
+    cells = [cell for element in schematic.elements for cell in element_cells(element, kit)]
+
+    # PLACEMENT
+    # Tallest first, alternating into the row that is shorter so far.
+    order = sorted(cells, key=lambda item: -item[0].bbox().height())
+    rows = {"A": [], "B": []}
+    widths = {"A": 0.0, "B": 0.0}
+    for cell in order:
+        row = "A" if widths["A"] <= widths["B"] else "B"
+        rows[row].append(cell)
+        widths[row] += cell[0].bbox().width() + GAP_UM
+    placed = []  # (row, component, nets, transformation)
+    for row, members in rows.items():
+        x = 0.0
+        for child, nets in members:
+            box = child.bbox()
+            y = -box.top if row == "A" else -box.bottom  # row B is moved up once the channel is known
+            trans = db.DCplxTrans(1.0, 0.0, False, kit.snap(x - box.left), kit.snap(y))
+            placed.append([row, child, nets, trans])
+            x += box.width() + GAP_UM
+
+    # VERTICAL LINES: one x a net and cell
+    lines = []  # dict(net, row, x, jog: {port: pad x}, pins: [(layer, box)], child, trans)
+    used = {"A": [], "B": []}  # lines of one row never meet the other's, so x is unique a row
+    jogs = {}  # per cell: (y, x span) of its Metal2 jogs
+    for row, child, nets, trans in sorted(placed, key=lambda item: _freedom(item)):
+        groups = {}
+        for port, net in nets.items():
+            groups.setdefault(net, []).append(port)
+        for net, ports in groups.items():
+            boxes = [(child.ports[port].layer, child.ports[port].box.transformed(trans)) for port in ports]
+            ranges = [_range(child, port, box) for port, (_, box) in zip(ports, boxes)]
+            # A resistor's pad (a point) may jog on Metal2 along its row to the line's x.
+            pads = [index for index, (low, high) in enumerate(ranges) if high - low < 1e-9 and boxes[index][0] == "Metal1"]
+            others = [index for index in range(len(ports)) if index not in pads]
+            extent = child.bbox().transformed(trans)
+            if others:
+                low = max(ranges[index][0] for index in others)
+                high = min(ranges[index][1] for index in others)
+            else:
+                low, high = extent.left + 1.0, extent.right - 1.0
+            prefer = ranges[pads[0]][0] if pads else low
+            taken = jogs.setdefault(id(child), [])
+            x = None
+            for candidate in _candidates(used[row], prefer, low, high, kit):
+                spans = [(boxes[index][1].center().y, (min(candidate, ranges[index][0]) - 0.5, max(candidate, ranges[index][0]) + 0.5)) for index in pads if abs(candidate - ranges[index][0]) > 1e-9]
+                if all(not (abs(y - other_y) < 0.8 and span[0] < other[1] and other[0] < span[1]) for y, span in spans for other_y, other in taken):
+                    x = candidate
+                    taken.extend(spans)
+                    break
+            if x is None:
+                raise FloorplanError(f"{child.name}: no free x for net {net} between {low:g} and {high:g} um")
+            used[row].append(x)
+            jog = {ports[index]: ranges[index][0] for index in pads if abs(x - ranges[index][0]) > 1e-9}
+            lines.append(dict(net=net, row=row, x=x, jog=jog, pins=list(zip(ports, boxes)), child=child, trans=trans))
+
+    # TRACKS: left edge first, row A's trunks in the channel's lower half and row B's in its
+    # upper half, so that no line of one row enters the other's half. A net in both rows joins
+    # its two trunks by a jumper at an x that no line holds.
+    spans = {"A": {}, "B": {}}
+    for line in lines:
+        low, high = spans[line["row"]].get(line["net"], (line["x"], line["x"]))
+        spans[line["row"]][line["net"]] = (min(low, line["x"]), max(high, line["x"]))
+    every = used["A"] + used["B"]
+    jumpers = {}
+    for net in sorted(set(spans["A"]) & set(spans["B"])):
+        low = max(spans["A"][net][0], spans["B"][net][0])
+        high = min(spans["A"][net][1], spans["B"][net][1])
+        prefer = (low + high) / 2 if low <= high else (spans["A"][net][0] + spans["A"][net][1]) / 2
+        x = next(_candidates(every, prefer, 0.0, max(every) + 10.0, kit), None)
+        if x is None:
+            raise FloorplanError(f"no free x for the jumper of net {net}")
+        every.append(x)
+        jumpers[net] = x
+        for row in ("A", "B"):
+            a, b = spans[row][net]
+            spans[row][net] = (min(a, x), max(b, x))
+    track_of = {}
+    counts = {}
+    for row in ("A", "B"):
+        tracks = []
+        for net, (low, high) in sorted(spans[row].items(), key=lambda item: item[1][0]):
+            for index, right in enumerate(tracks):
+                if low - right >= TRACK_PITCH_UM + 0.2:
+                    tracks[index] = high
+                    track_of[(row, net)] = index
+                    break
+            else:
+                track_of[(row, net)] = len(tracks)
+                tracks.append(high)
+        counts[row] = len(tracks)
+    channel_bottom = BAND_UM
+    middle = channel_bottom + TRACK_PITCH_UM * (counts["A"] + 1)
+    channel_top = middle + TRACK_PITCH_UM * (counts["B"] + 1)
+    row_b_bottom = kit.snap(channel_top + BAND_UM)
+    for item in placed:
+        if item[0] == "B":
+            item[3] = db.DCplxTrans(0.0, row_b_bottom) * item[3]
+    for line in lines:
+        if line["row"] == "B":
+            move = db.DCplxTrans(0.0, row_b_bottom)
+            line["trans"] = move * line["trans"]
+            line["pins"] = [(port, (layer, box.transformed(move))) for port, (layer, box) in line["pins"]]
+
+    for row, child, nets, trans in placed:
+        comp.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
+
+    # DRAWING THE LINES, LANDINGS AND TRUNKS
+    half = PAD_UM / 2
+    # Row A's first track lies next to row A, row B's first next to row B.
+    track_y = {}
+    for (row, net), index in track_of.items():
+        if row == "A":
+            track_y[(row, net)] = kit.snap(channel_bottom + TRACK_PITCH_UM * (index + 1))
+        else:
+            track_y[(row, net)] = kit.snap(channel_top - TRACK_PITCH_UM * (index + 1))
+    for line in lines:
+        x = line["x"]
+        ends = []
+        for port, (layer, box) in line["pins"]:
+            if port in line["jog"]:
+                start, y = line["jog"][port], box.center().y
+                _via(comp, "Via1", start, y)
+                comp.rect("Metal2", (min(x, start) - half, y - 0.15, max(x, start) + half, y + 0.15))
+                ends.append(_land(comp, line["child"], port, "Metal2", db.DBox(x - half, y - 0.15, x + half, y + 0.15), x, line["row"], kit))
+                continue
+            ends.append(_land(comp, line["child"], port, layer, box, x, line["row"], kit))
+        y_track = track_y[(line["row"], line["net"])]
+        if line["row"] == "A":
+            bottom, top = min(ends) - half, y_track + half
+        else:
+            bottom, top = y_track - half, max(ends) + half
+        comp.rect("Metal4", (x - half, bottom, x + half, top))
+        _via(comp, "Via4", x, y_track)
+    for net, x in jumpers.items():
+        low, high = track_y[("A", net)], track_y[("B", net)]
+        comp.rect("Metal4", (x - half, low - half, x + half, high + half))
+        _via(comp, "Via4", x, low)
+        _via(comp, "Via4", x, high)
+    for (row, net), y in track_y.items():
+        low, high = spans[row][net]
+        box = db.DBox(low - half, y - TRUNK_UM / 2, high + half, y + TRUNK_UM / 2)
+        comp.rect("Metal5", box)
+        if net in schematic.ports and net not in comp.ports:
+            comp.add_port(net, "Metal5", box)
+    missing = [port for port in schematic.ports if port not in comp.ports]
+    if missing:
+        raise FloorplanError(f"ports {', '.join(missing)} reach no device")
+    comp.ports = {port: comp.ports[port] for port in schematic.ports}
+    for element in schematic.elements:
+        comp.add_element(element)
+    comp.ring = "each"  # every device sits in a ring of its own cell
+    comp.info.update(rows={row: [child.name for child, _ in members] for row, members in rows.items()}, tracks=counts, jumpers=len(jumpers))
+    return comp
+
+
+def _freedom(item):
+    """Cells whose nets have the least room to leave first: resistors' pads, then by width."""
+    row, child, nets, trans = item
+    return (0 if "PLUS" in child.ports and child.ports["PLUS"].layer == "Metal1" else 1, child.bbox().width())
+
+
+def _range(child, port, box):
+    """Where on a pin a line may rise: inside it by half a landing, or, for a capacitor's top
+    plate, by half the TopMetal1 stub."""
+    layer = child.ports[port].layer
+    margin = 1.0 if layer == "TopMetal1" else PAD_UM / 2 + 0.05
+    if layer == "Metal1" and box.width() < 2 * margin:
+        centre = round(round(box.center().x / 0.005) * 0.005, 6)
+        return centre, centre
+    return box.left + margin, box.right - margin
+
+
+def _free(used, low, high, kit, step=0.005):
+    if high < low - 1e-9:
+        return None
+    x = kit.snap_up(low)
+    while x <= high + 1e-9:
+        if all(abs(x - other) >= PITCH_UM - 1e-9 for other in used):
+            return x
+        x = round(x + step, 6)
+    return None
+
+
+def _candidates(used, prefer, low, high, kit, step=0.005):
+    """Free x within low to high, nearest prefer first."""
+    prefer = min(max(prefer, low), high)
+    for count in range(int((high - low) / step) + 2):
+        for x in (prefer + count * step, prefer - count * step) if count else (prefer,):
+            x = round(round(x / step) * step, 6)
+            if low - 1e-9 <= x <= high + 1e-9 and all(abs(x - other) >= PITCH_UM - 1e-9 for other in used):
+                yield x
+
+
+def _via(comp, name, x, y):
+    size = comp.kit.rule("Vn_a") if name != "Via1" else comp.kit.rule("V1_a")
+    comp.rect(name, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def _land(comp, child, port, layer, box, x, row, kit):
+    """Vias from a pin up to Metal4 at x; returns the y of the landing."""
+    half = PAD_UM / 2
+    if layer == "TopMetal1":
+        # The stub leaves the top plate towards the channel and lands beyond the bottom plate.
+        plate = child.bbox().transformed(comp_trans(child, box))
+        edge = plate.top if row == "A" else plate.bottom
+        y = edge + 2.0 if row == "A" else edge - 2.0
+        stub_half = 1.0
+        if row == "A":
+            comp.rect("TopMetal1", (x - stub_half, box.top - 2.0, x + stub_half, y + stub_half))
+        else:
+            comp.rect("TopMetal1", (x - stub_half, y - stub_half, x + stub_half, box.bottom + 2.0))
+        comp.rect("Metal5", (x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+        size = kit.rule("TV1_a")
+        comp.rect("TopVia1", (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        _via(comp, "Via4", x, y)
+        comp.rect("Metal4", (x - half, y - half, x + half, y + half))
+        return y
+    if layer == "Metal5":
+        # The bottom plate's margin outside the MIM, on the channel's side.
+        y = box.top - 0.3 if row == "A" else box.bottom + 0.3
+        _via(comp, "Via4", x, y)
+        comp.rect("Metal4", (x - half, y - half, x + half, y + half))
+        return y
+    y = box.center().y
+    at = ORDER.index(layer)
+    for upper in ORDER[at + 1 : ORDER.index("Metal4") + 1]:
+        comp.rect(upper, (x - half, y - half, x + half, y + half))
+    for lower in ORDER[at : ORDER.index("Metal4")]:
+        _via(comp, VIA_UP[lower], x, y)
+    return y
+
+
+def comp_trans(child, box):
+    """The move of a capacitor cell, from its top plate's placed box and its own."""
+    own = child.ports["PLUS"].box
+    return db.DCplxTrans(box.left - own.left, box.bottom - own.bottom)

@@ -1,0 +1,43 @@
+"""The mixer's first floorplan (kusp.blocks.placed): the cells it draws for each schematic
+element, and the drawn cell's views. DRC, LVS and the LEF check are signoff's on mixer_fp."""
+import pytest
+
+from kusp.blocks import gilbert_ds, placed
+from kusp.component import Element
+from kusp.views import lef
+
+
+def test_a_device_past_48_fingers_is_drawn_as_equal_parallel_parts(kit):
+    element = Element("XPIP", ["IFP", "VGINJ", "VDDL", "VDDL"], "sg13_lv_pmos", {"w": "960u", "l": "1u", "ng": "96"})
+    cells = placed.element_cells(element, kit)
+    assert len(cells) == 2
+    for cell, nets in cells:
+        assert nets == {"D": "IFP", "G": "VGINJ", "S": "VDDL", "B": "VDDL"}
+        (device,) = cell.elements[0].child.elements
+        assert device.params == {"w": "480u", "l": "1u", "ng": "48"}
+
+
+def test_a_long_resistor_is_drawn_as_series_segments_of_its_length(kit):
+    element = Element("XRSP", ["IFP", "CMS", "VSS"], "rppd", {"w": "0.5u", "l": "95.885u"})
+    ((cell, nets),) = placed.element_cells(element, kit)
+    segments = [item for item in cell.elements[0].child.elements]
+    assert len(segments) == 5
+    total = sum(float(item.params["l"].rstrip("u")) for item in segments)
+    assert total == pytest.approx(95.885, rel=0.01)
+    assert nets == {"PLUS": "IFP", "MINUS": "CMS", "B": "VSS"}
+
+
+def test_a_model_without_a_primitive_is_refused(kit):
+    with pytest.raises(placed.FloorplanError, match="no primitive draws nokit_res"):
+        placed.element_cells(Element("XR1", ["A", "B"], "nokit_res", {}), kit)
+
+
+def test_the_first_floorplan_draws_the_schematic_with_a_pin_on_every_port(kit):
+    schematic = gilbert_ds(kit=kit)
+    drawn = placed.draw(schematic, kit=kit, name="mixer_fp_case")
+    assert list(drawn.ports) == list(schematic.ports)
+    assert all(port.layer == "Metal5" for port in drawn.ports.values())
+    assert [element.line() for element in drawn.elements] == [element.line() for element in schematic.elements]
+    assert sorted(lef.pins(lef.text(drawn), "mixer_fp_case")) == sorted(schematic.ports)
+    # Lines of one row stand at least a pitch apart.
+    assert drawn.info["tracks"]["A"] > 0 and drawn.info["tracks"]["B"] > 0

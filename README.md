@@ -78,6 +78,17 @@ mix.write("build/mine")   # build/mine/mixer.spice
 | TRIM_BIAS3 to TRIM_BIAS0 | input | MW bias code, 1.2 V logic; code 0 turns MW off |
 | TRIM_BLEED2 to TRIM_BLEED0 | input | bleed current code, 1.2 V logic |
 
+`kusp.blocks.placed.draw(mix, name="mixer_fp")` draws the schematic's devices as the mixer's
+first floorplan, which `kusp build mixer` writes as mixer_fp (SPICE, GDS, LEF, symbol). Each
+device is a primitive in a ring of its own (a device of more than 48 fingers as equal parallel
+parts, a resistor longer than 20 um as series segments), the cells stand in two rows about one
+channel, and each net leaves a cell on a Metal4 line of its own to a Metal5 trunk in the
+channel; every port is a labelled Metal5 pin on its trunk. signoff holds mixer_fp in DRC, LVS,
+LEF and extraction as a cell of its own. It is 771.9 by 94.7 um (73,077 um2, the signoff run of
+2026-12-24), over twice the specification's 30,000 um2, and it is not the symmetric floorplan
+with common-centroid arrays of the design; the specification's rows are still held on the
+schematic (signoff/pending says so).
+
 ## Sizing
 
 `kusp size mixer` sweeps sg13_lv_nmos in ngspice at the corners of the specification, fits g1
