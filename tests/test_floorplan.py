@@ -41,3 +41,18 @@ def test_the_first_floorplan_draws_the_schematic_with_a_pin_on_every_port(kit):
     assert sorted(lef.pins(lef.text(drawn), "mixer_fp_case")) == sorted(schematic.ports)
     # Lines of one row stand at least a pitch apart.
     assert drawn.info["tracks"]["A"] > 0 and drawn.info["tracks"]["B"] > 0
+
+
+def test_small_devices_of_one_kind_and_bulk_share_a_ring(kit):
+    elements = [
+        Element("XA", ["A", "G1", "VSS", "VSS"], "sg13_lv_nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+        Element("XB", ["B", "G2", "VSS", "VSS"], "sg13_lv_nmos", {"w": "2u", "l": "1u", "ng": "2"}),
+        Element("XC", ["C", "G3", "VDD", "VDD"], "sg13_lv_pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    ]
+    assert all(placed._small(element) for element in elements)
+    assert not placed._small(Element("XW", ["D", "G", "VSS", "VSS"], "sg13_lv_nmos", {"w": "12u", "l": "0.13u", "ng": "8"}))
+    cells = placed.shared_rings(elements, kit)
+    assert len(cells) == 2
+    (nmos, nets), (pmos, pmos_nets) = cells
+    assert nets == {"0_D": "A", "0_G": "G1", "0_S": "VSS", "1_D": "B", "1_G": "G2", "1_S": "VSS", "B": "VSS"}
+    assert pmos_nets["B"] == "VDD" and pmos.info["ring_kind"] == "ntap"

@@ -23,8 +23,8 @@ GAP_UM = 2.5  # between neighbouring cells in a row
 BAND_UM = 4.0  # between a row and the channel: capacitor landings
 PITCH_UM = 0.7  # between the vertical lines of two nets
 PAD_UM = 0.4  # via landings and vertical lines
-TRACK_PITCH_UM = 0.8
-TRUNK_UM = 0.4
+TRACK_PITCH_UM = 0.6
+TRUNK_UM = 0.3
 MAX_FINGERS = 48  # a device of more fingers is drawn as equal parallel parts
 MAX_SEGMENT_UM = 20.0  # a longer resistor is drawn as series segments
 VIA_UP = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -69,19 +69,77 @@ def element_cells(element, kit):
     raise FloorplanError(f"{element.name}: no primitive draws {model}")
 
 
+SHARED_MAX_W_UM = 8.0  # a device at most this wide and of at most SHARED_MAX_FINGERS shares a ring
+SHARED_MAX_FINGERS = 4
+SHARED_SPAN_UM = 40.0  # the devices of one shared ring, side by side
+SHARED_GAP_UM = 1.5
+
+
+def _small(element):
+    if element.model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return False
+    return parse_um(element.params["w"], "w") <= SHARED_MAX_W_UM + 1e-9 and int(element.params.get("ng", 1)) <= SHARED_MAX_FINGERS
+
+
+def shared_rings(elements, kit):
+    """Small devices of one kind and one bulk net side by side in one ring each, at most
+    SHARED_SPAN_UM of devices a ring, in the schematic's order."""
+    classes = {}
+    for element in elements:
+        classes.setdefault((element.model, element.nets[3]), []).append(element)
+    cells = []
+    for (model, bulk), members in classes.items():
+        kind = model.rsplit("_", 1)[1]
+        chunk = []
+        span = 0.0
+        groups = []
+        for element in members:
+            core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{element.name.lower()}_dev", kit=kit)
+            width = core.bbox().width()
+            if chunk and span + width > SHARED_SPAN_UM:
+                groups.append(chunk)
+                chunk, span = [], 0.0
+            chunk.append((element, core))
+            span += width + SHARED_GAP_UM
+        if chunk:
+            groups.append(chunk)
+        for group in groups:
+            comp = Component(f"shared_{group[0][0].name.lower()}", kit)
+            nets = {}
+            x = 0.0
+            for index, (element, core) in enumerate(group):
+                box = core.bbox()
+                trans = comp.place(core, kit.snap(x - box.left), 0.0)
+                x += box.width() + SHARED_GAP_UM
+                for port, net in zip(("D", "G", "S"), element.nets[:3]):
+                    comp.ports[f"{index}_{port}"] = core.ports[port].moved(trans, f"{index}_{port}")
+                    nets[f"{index}_{port}"] = net
+                comp.add_instance(f"X{index}", core, [f"{index}_D", f"{index}_G", f"{index}_S", "B"])
+            comp.add_port("B", None, None)
+            comp.info.update(kind=kind, bulk="B")
+            ring = guard_ring(comp, kind="ptap" if kind == "nmos" else "ntap", name=f"{comp.name}_ring", kit=kit)
+            nets["B"] = bulk
+            cells.append((ring, nets))
+    return cells
+
+
 def draw(schematic, kit=None, name=None):
     """The drawn mixer: schematic's elements are its SPICE view, its cells its layout."""
     kit = kit or kitmod.get()
     comp = Component(name or schematic.name, kit)
-    cells = [cell for element in schematic.elements for cell in element_cells(element, kit)]
+    small = [element for element in schematic.elements if _small(element)]
+    cells = [cell for element in schematic.elements if element not in small for cell in element_cells(element, kit)]
+    cells += shared_rings(small, kit)
 
     # PLACEMENT
-    # Tallest first, alternating into the row that is shorter so far.
+    # Tallest first into row A up to half the width, the rest into row B, so that row B is as
+    # low as its tallest cell.
     order = sorted(cells, key=lambda item: -item[0].bbox().height())
+    half_width = sum(cell[0].bbox().width() + GAP_UM for cell in order) / 2
     rows = {"A": [], "B": []}
     widths = {"A": 0.0, "B": 0.0}
     for cell in order:
-        row = "A" if widths["A"] <= widths["B"] else "B"
+        row = "A" if widths["A"] + cell[0].bbox().width() / 2 <= half_width else "B"
         rows[row].append(cell)
         widths[row] += cell[0].bbox().width() + GAP_UM
     placed = []  # (row, component, nets, transformation)
@@ -101,8 +159,11 @@ def draw(schematic, kit=None, name=None):
     for row, child, nets, trans in sorted(placed, key=lambda item: _freedom(item)):
         groups = {}
         for port, net in nets.items():
-            groups.setdefault(net, []).append(port)
-        for net, ports in groups.items():
+            # Ports of one device of a shared ring are named INDEX_PORT; a net leaves each
+            # device on a line of its own, since the devices stand side by side.
+            device_of = port.split("_", 1)[0] if "_" in port else ""
+            groups.setdefault((net, device_of), []).append(port)
+        for (net, _), ports in groups.items():
             boxes = [(child.ports[port].layer, child.ports[port].box.transformed(trans)) for port in ports]
             ranges = [_range(child, port, box) for port, (_, box) in zip(ports, boxes)]
             # A resistor's pad (a point) may jog on Metal2 along its row to the line's x.
@@ -156,7 +217,7 @@ def draw(schematic, kit=None, name=None):
         tracks = []
         for net, (low, high) in sorted(spans[row].items(), key=lambda item: item[1][0]):
             for index, right in enumerate(tracks):
-                if low - right >= TRACK_PITCH_UM + 0.2:
+                if low - right >= TRACK_PITCH_UM + PAD_UM:
                     tracks[index] = high
                     track_of[(row, net)] = index
                     break
@@ -214,7 +275,9 @@ def draw(schematic, kit=None, name=None):
         _via(comp, "Via4", x, high)
     for (row, net), y in track_y.items():
         low, high = spans[row][net]
-        box = db.DBox(low - half, y - TRUNK_UM / 2, high + half, y + TRUNK_UM / 2)
+        # A trunk of one line is its landing, drawn long enough for Metal5's least area (M5.d).
+        reach = max(half, kit.snap_up(kit.rule("Mn_d") / TRUNK_UM / 2 + 0.01))
+        box = db.DBox(low - reach, y - TRUNK_UM / 2, high + reach, y + TRUNK_UM / 2)
         comp.rect("Metal5", box)
         if net in schematic.ports and net not in comp.ports:
             comp.add_port(net, "Metal5", box)

@@ -80,14 +80,17 @@ mix.write("build/mine")   # build/mine/mixer.spice
 
 `kusp.blocks.placed.draw(mix, name="mixer_fp")` draws the schematic's devices as the mixer's
 first floorplan, which `kusp build mixer` writes as mixer_fp (SPICE, GDS, LEF, symbol). Each
-device is a primitive in a ring of its own (a device of more than 48 fingers as equal parallel
-parts, a resistor longer than 20 um as series segments), the cells stand in two rows about one
-channel, and each net leaves a cell on a Metal4 line of its own to a Metal5 trunk in the
-channel; every port is a labelled Metal5 pin on its trunk. signoff holds mixer_fp in DRC, LVS,
-LEF and extraction as a cell of its own. It is 771.9 by 94.7 um (73,077 um2, the signoff run of
-2026-12-24), over twice the specification's 30,000 um2, and it is not the symmetric floorplan
-with common-centroid arrays of the design; the specification's rows are still held on the
-schematic (signoff/pending says so).
+larger device, resistor and capacitor is a primitive in a ring of its own (a device of more
+than 48 fingers as equal parallel parts, a resistor longer than 20 um as series segments), and
+small devices (up to 8 um and 4 fingers) of one kind and bulk stand side by side in shared
+rings. The cells stand in two rows about one channel, the tallest in the lower row, and each
+net leaves a device on a Metal4 line of its own to a Metal5 trunk in the channel; every port
+is a labelled Metal5 pin on its trunk. signoff holds mixer_fp in DRC, LVS, LEF and extraction
+as a cell of its own, and the own checks run on it (signoff/mixer.own.toml waives centroid and
+dummies for the shared rings, which hold no arrays). It is 660.7 by 82.8 um (54,683 um2, the
+signoff run of 2026-12-24), 1.8 times the specification's 30,000 um2, and it is not the
+symmetric floorplan with common-centroid arrays of the design; the specification's rows are
+still held on the schematic (signoff/pending says so).
 
 ## Sizing
 
