@@ -62,6 +62,7 @@ SETTLE = 160e-9  # pass 3: LOAD at 82 ns, then five time constants of the LO gat
 # the records).
 RECORDS = 8
 RECORD_STEPS = 20000
+NOISE_SEED = 1  # the first record's; record i draws from NOISE_SEED + i
 # The noise is drawn here (numpy, a fixed seed a record) and read by an XSPICE filesource, one
 # sample a step of NT, joined linearly. ngspice's own TRNOISE drew other values on each run
 # whatever rndseed said (ngspice-45), and its steps are breakpoints, after each of which the
@@ -114,16 +115,24 @@ class BenchError(Exception):
 # THE NETLIST
 
 
-def elements(netlist_text, names=NOISY):
-    """Each noisy element's terminals and its line's model and parameters, from the subcircuit."""
+def elements(netlist_text, names=NOISY, cell="mixer"):
+    """Each noisy element's terminals and its line's model and parameters, from the cell's
+    subcircuit (a netlist may hold others)."""
     found = {}
     ports = None
+    inside = False
     for raw in netlist_text.splitlines():
         words = raw.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 2:
+        if words[0].lower() == ".subckt" and len(words) > 2 and words[1] == cell:
             ports = words[2:]
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
             continue
         name = words[0].upper()
         if name not in names:
@@ -136,7 +145,7 @@ def elements(netlist_text, names=NOISY):
             raise BenchError(f"{words[0]} has {at - 1} terminals, not the {MODELS[model]} of {model}")
         found[name] = {"nodes": words[1:at], "model": model, "params": words[at + 1 :], "kind": names[name]}
     if ports is None:
-        raise BenchError("the netlist holds no .subckt line")
+        raise BenchError(f"the netlist holds no .subckt {cell}")
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"the netlist holds no {', '.join(missing)}")
@@ -428,18 +437,30 @@ def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, r
     }
 
 
+def number(name, default):
+    """A whole-number setting from the environment; signoff sets some to an empty string."""
+    value = os.environ.get(name, "")
+    if value == "":
+        return default
+    try:
+        return int(value)
+    except ValueError:
+        raise BenchError(f"{name} is {value!r}, not a whole number") from None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
-    bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
     try:
+        bias = number("SIGNOFF_TRIM_BIAS", 8)
+        bleed = number("SIGNOFF_TRIM_BLEED", 4)
+        # kusp sim's --param records=N and record_steps=N run a shorter bench, as a test may.
+        records = number("SIGNOFF_RECORDS", RECORDS)
+        record_steps = number("SIGNOFF_RECORD_STEPS", RECORD_STEPS)
         spiceinit = folder / ".spiceinit"
         if not spiceinit.is_file():
             spiceinit.write_text((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        # kusp sim's --param records=N and record_steps=N run a shorter bench, as a test does.
-        records = int(os.environ.get("SIGNOFF_RECORDS", str(RECORDS)))
-        record_steps = int(os.environ.get("SIGNOFF_RECORD_STEPS", str(RECORD_STEPS)))
-        found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed, seed=int(os.environ.get("SIGNOFF_SEED", "1")), records=records, record_steps=record_steps)
+        # The noise sequences have their own fixed seed; SIGNOFF_SEED draws the mismatch.
+        found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed, seed=NOISE_SEED, records=records, record_steps=record_steps)
     except (BenchError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2

@@ -27,7 +27,7 @@ XRLDP VDD IFP VSS rppd w=2u l=7.415u
 
 
 def test_elements_and_their_nodes_in_the_bench():
-    ports, found = noise.elements(SUBCKT, {"XMSP": "RF", "XRLDP": "IF"})
+    ports, found = noise.elements(SUBCKT.replace("mixer", "other") + SUBCKT, {"XMSP": "RF", "XRLDP": "IF"})
     assert ports == ["VDD", "VSS", "IFP"]
     assert found["XMSP"]["nodes"] == ["TP", "G", "VSS", "VSS"]
     assert found["XRLDP"]["params"] == ["w=2u", "l=7.415u"]
@@ -42,7 +42,8 @@ def test_elements_and_their_nodes_in_the_bench():
     [
         (SUBCKT.replace("XRLDP", "XRLDQ"), "no XRLDP"),
         (SUBCKT.replace("XMSP TP G VSS VSS", "XMSP TP G VSS"), "3 terminals"),
-        (SUBCKT.replace(".subckt mixer VDD VSS IFP\n", ""), "no .subckt"),
+        (SUBCKT.replace(".subckt mixer VDD VSS IFP\n", ""), "no .subckt mixer"),
+        (SUBCKT.replace("mixer", "mixer_fp"), "no .subckt mixer"),
         (SUBCKT.replace("sg13_lv_nmos", "nmos_nokit"), "names none of the models"),
     ],
 )
@@ -247,3 +248,16 @@ def test_the_noise_figure_against_the_hand_estimate(tmp_path):
     hand_db = 10 * math.log10(factor)
     print(f"noise figure: bench {found['nf_dsb_db']:.2f} dB, hand {hand_db:.2f} dB; hand terms over the source " + ", ".join(f"{key} {value:.2f}" for key, value in terms.items()))
     assert abs(found["nf_dsb_db"] - hand_db) < 10 * math.log10(2)
+
+
+@pytest.mark.parametrize("setting, words", [({"SIGNOFF_SEED": ""}, "SIGNOFF_HEADER"), ({"SIGNOFF_RECORDS": "x"}, "SIGNOFF_RECORDS is 'x'")])
+def test_the_environment_as_signoff_sets_it(tmp_path, setting, words):
+    """signoff sets SIGNOFF_SEED empty outside a mismatch sample, which the bench takes as unset
+    (its noise has a seed of its own), and a garbled setting fails the run."""
+    import os
+
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(setting, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], env=env, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert words in done.stderr
