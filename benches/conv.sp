@@ -45,11 +45,13 @@ atoanalog [bias3 bias2 bias1 bias0 bleed2 bleed1 bleed0]
 + [TRIM_BIAS3 TRIM_BIAS2 TRIM_BIAS1 TRIM_BIAS0 TRIM_BLEED2 TRIM_BLEED1 TRIM_BLEED0] to_analog
 
 * Each band settles for 70 ns past LOAD, then a 0.1 us window holds whole periods of the
-* RF, LO and 10 MHz IF tones.
+* RF, LO and 10 MHz IF tones. The step is at most 10 ps, as in the supply bench: against 4 ps
+* the gain at tt moved from 7.724 to 7.715 dB and the band deltas by under 0.01 dB, and a
+* corner's run took 2.3 minutes for 4.0 (kusp sim mixer --bench conv at tt, 2026-12-24).
 .options reltol=1e-4
 .control
 set num_threads=1
-tran 4p 260n 150n 4p
+tran 10p 260n 150n 10p
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 let vlo = v(LOP) - v(LON)
@@ -60,7 +62,7 @@ alter @VRFP[sin] = [ 0 4.4721m 1.41G ]
 alter @VRFN[sin] = [ 0 -4.4721m 1.41G ]
 alter @VLOP[sin] = [ 0 0.4472 1.4G ]
 alter @VLON[sin] = [ 0 -0.4472 1.4G ]
-tran 4p 260n 150n 4p
+tran 10p 260n 150n 10p
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 wrdata if_1g4.wave vif
@@ -69,7 +71,7 @@ alter @VRFP[sin] = [ 0 4.4721m 3.61G ]
 alter @VRFN[sin] = [ 0 -4.4721m 3.61G ]
 alter @VLOP[sin] = [ 0 0.4472 3.6G ]
 alter @VLON[sin] = [ 0 -0.4472 3.6G ]
-tran 4p 260n 150n 4p
+tran 10p 260n 150n 10p
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 wrdata if_3g6.wave vif

@@ -103,7 +103,7 @@ def conv_tran(folder):
     head = deck[: deck.index("* TRIM REGISTER")]
     head = head.replace(".param vdd=1.2\n", f".include header.spice\n.include {ROOT / 'views' / 'mixer.spice'}\n", 1)
     head += cm_loop.trim_lines(1.2, 8, 4) + "\n"
-    head += ".options reltol=1e-4\n.control\nset num_threads=1\ntran 4p 170n 60n 4p\n"
+    head += ".options reltol=1e-4\n.control\nset num_threads=1\ntran 10p 170n 60n 10p\n"
     head += "let vif = v(IFP) - v(IFN)\nlet vrf = v(RFP) - v(RFN)\nwrdata if.wave vif\nwrdata rf.wave vrf\n.endc\n.end\n"
     ngspice(folder, "conv.sp", head)
     time, values = read_wave(folder / "if.wave")
