@@ -198,3 +198,11 @@ Since the mixer's benches came in, the mixer's signoff run dominates. Its twoton
 seven runs of 1.5 us at a fixed 10 ps step, about 100 CPU minutes, which an 8-core machine
 spreads over about 16 minutes. On 2 cores CI would take longer than its 60 minutes, and a
 20 ps step with reltol 1e-5 moved the IIP3 at ff_cold by 1.2 dB, so the step was kept.
+
+The CI run of 1cc3f86 (the noise bench's commit) took 51 min 22 s on 8 cores, with other
+work on the machine for most of it: pytest 12 min 11 s, the mixer's spec group 25.5 min (one
+two-tone run is its longest path, about 22 minutes) and its faults 12 min, of which the
+load_r_halved fault's three conv runs one after another took 12 min. The conv bench's step
+then went from 4 ps to 10 ps (2.3 minutes a corner for 4.0). On an idle machine pytest took
+12 min 17 s at 13725dc; its longest test is the noise figure against the hand estimate
+(3.7 min), which runs the noise bench as the signoff row does.
