@@ -33,7 +33,6 @@ read in pass 2. It judges nothing against the limits.
 """
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor

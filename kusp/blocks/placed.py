@@ -258,9 +258,9 @@ def draw(schematic, kit=None, name=None):
                 start, y = line["jog"][port], box.center().y
                 _via(comp, "Via1", start, y)
                 comp.rect("Metal2", (min(x, start) - half, y - 0.15, max(x, start) + half, y + 0.15))
-                ends.append(_land(comp, line["child"], port, "Metal2", db.DBox(x - half, y - 0.15, x + half, y + 0.15), x, line["row"], kit))
+                ends.append(_land(comp, line["child"], line["trans"], port, "Metal2", db.DBox(x - half, y - 0.15, x + half, y + 0.15), x, line["row"], kit))
                 continue
-            ends.append(_land(comp, line["child"], port, layer, box, x, line["row"], kit))
+            ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit))
         y_track = track_y[(line["row"], line["net"])]
         if line["row"] == "A":
             bottom, top = min(ends) - half, y_track + half
@@ -309,17 +309,6 @@ def _range(child, port, box):
     return box.left + margin, box.right - margin
 
 
-def _free(used, low, high, kit, step=0.005):
-    if high < low - 1e-9:
-        return None
-    x = kit.snap_up(low)
-    while x <= high + 1e-9:
-        if all(abs(x - other) >= PITCH_UM - 1e-9 for other in used):
-            return x
-        x = round(x + step, 6)
-    return None
-
-
 def _candidates(used, prefer, low, high, kit, step=0.005):
     """Free x within low to high, nearest prefer first."""
     prefer = min(max(prefer, low), high)
@@ -335,12 +324,12 @@ def _via(comp, name, x, y):
     comp.rect(name, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
 
-def _land(comp, child, port, layer, box, x, row, kit):
+def _land(comp, child, trans, port, layer, box, x, row, kit):
     """Vias from a pin up to Metal4 at x; returns the y of the landing."""
     half = PAD_UM / 2
     if layer == "TopMetal1":
         # The stub leaves the top plate towards the channel and lands beyond the bottom plate.
-        plate = child.bbox().transformed(comp_trans(child, box))
+        plate = child.bbox().transformed(trans)
         edge = plate.top if row == "A" else plate.bottom
         y = edge + 2.0 if row == "A" else edge - 2.0
         stub_half = 1.0
@@ -367,9 +356,3 @@ def _land(comp, child, port, layer, box, x, row, kit):
     for lower in ORDER[at : ORDER.index("Metal4")]:
         _via(comp, VIA_UP[lower], x, y)
     return y
-
-
-def comp_trans(child, box):
-    """The move of a capacitor cell, from its top plate's placed box and its own."""
-    own = child.ports["PLUS"].box
-    return db.DCplxTrans(box.left - own.left, box.bottom - own.bottom)

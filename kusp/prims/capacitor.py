@@ -4,7 +4,8 @@ import klayout.db as db
 
 from .. import kit as kitmod
 from ..component import Component
-from ..kit import format_um, parse_um
+from ..kit import format_um
+from .device import _check_count, _tag, check_size
 
 MODEL = "cap_cmim"
 PCELL = "cmim"
@@ -23,13 +24,11 @@ def capacitor(w="10u", l="10u", units=1, columns=None, name=None, kit=None):
     LVS merges the parallel units into one device of units times the unit's capacitance.
     """
     kit = kit or kitmod.get()
-    width = _side(kit, w, "w")
-    length = _side(kit, l, "l")
-    if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= MAX_UNITS:
-        raise ValueError(f"units {units!r} is not a whole number from 1 to {MAX_UNITS}")
-    columns = columns if columns is not None else math.ceil(math.sqrt(units))
-    if isinstance(columns, bool) or not isinstance(columns, int) or not 1 <= columns <= units:
-        raise ValueError(f"columns {columns!r} is not a whole number from 1 to units ({units})")
+    floor = f"{MIN_SIDE_UM:g} um, where the top plate is narrower than TopMetal1's minimum"
+    width = check_size(kit, w, "w", MIN_SIDE_UM, MAX_SIDE_UM, floor)
+    length = check_size(kit, l, "l", MIN_SIDE_UM, MAX_SIDE_UM, floor)
+    units = _check_count(units, "units", 1, MAX_UNITS)
+    columns = _check_count(columns if columns is not None else math.ceil(math.sqrt(units)), "columns", 1, units)
     unique = name is None
     name = name or f"cmim_w{_tag(width)}_l{_tag(length)}_u{units}"
 
@@ -64,18 +63,3 @@ def capacitor(w="10u", l="10u", units=1, columns=None, name=None, kit=None):
         comp.add_device(f"XC{index + 1}", ["PLUS", "MINUS"], MODEL, w=params["w"], l=params["l"])
     comp.info.update(capacitor=dict(w=width, l=length, units=units, columns=columns))
     return comp
-
-
-def _side(kit, value, what):
-    size = parse_um(value, what)
-    if size < MIN_SIDE_UM - 1e-9:
-        raise ValueError(f"{what} {value!r} is below {MIN_SIDE_UM:g} um, where the top plate is narrower than TopMetal1's minimum")
-    if size > MAX_SIDE_UM + 1e-9:
-        raise ValueError(f"{what} {value!r} is above {MAX_SIDE_UM:g} um")
-    if abs(size / kit.grid - round(size / kit.grid)) > 1e-6:
-        raise ValueError(f"{what} {value!r} is off the {kit.grid:g} um grid")
-    return round(size, 6)
-
-
-def _tag(value):
-    return format_um(value).rstrip("u").replace(".", "p")

@@ -15,15 +15,20 @@ def check_kind(kind):
 
 
 def check_length(kit, l):
-    length = parse_um(l, "l")
-    least = kit.rule("Gat_a")
-    if length < least - 1e-9:
-        raise ValueError(f"l {l!r} is below the kit minimum of {least:g} um")
-    if length > MAX_LENGTH_UM + 1e-9:
-        raise ValueError(f"l {l!r} is above {MAX_LENGTH_UM:g} um")
-    if abs(length / kit.grid - round(length / kit.grid)) > 1e-6:
-        raise ValueError(f"l {l!r} is off the {kit.grid:g} um grid")
-    return round(length, 6)
+    return check_size(kit, l, "l", kit.rule("Gat_a"), MAX_LENGTH_UM)
+
+
+def check_size(kit, value, what, least, most, floor=None):
+    """A drawn size from least to most um on the kit's grid; floor names the least in the
+    message, the kit minimum unless given."""
+    size = parse_um(value, what)
+    if size < least - 1e-9:
+        raise ValueError(f"{what} {value!r} is below {floor or f'the kit minimum of {least:g} um'}")
+    if size > most + 1e-9:
+        raise ValueError(f"{what} {value!r} is above {most:g} um")
+    if abs(size / kit.grid - round(size / kit.grid)) > 1e-6:
+        raise ValueError(f"{what} {value!r} is off the {kit.grid:g} um grid")
+    return round(size, 6)
 
 
 def check_finger(kit, width, what):

@@ -2,7 +2,8 @@ import klayout.db as db
 
 from .. import kit as kitmod
 from ..component import Component
-from ..kit import format_um, parse_um
+from ..kit import format_um
+from .device import _check_count, _tag, check_size
 
 MODEL = "rppd"
 MAX_WIDTH_UM = 10.0
@@ -25,10 +26,10 @@ def resistor(w="0.5u", l="10u", segments=1, connection="series", dummies=1, name
     the body) has no pin until a ptap ring is drawn around the resistor.
     """
     kit = kit or kitmod.get()
-    width = _size(kit, w, "w", kit.rule("Rppd_a"), MAX_WIDTH_UM)
-    length = _size(kit, l, "l", kit.rule("Rppd_e"), MAX_LENGTH_UM)
-    segments = _count(segments, "segments", 1, MAX_SEGMENTS)
-    dummies = _count(dummies, "dummies", 0, MAX_DUMMIES)
+    width = check_size(kit, w, "w", kit.rule("Rppd_a"), MAX_WIDTH_UM)
+    length = check_size(kit, l, "l", kit.rule("Rppd_e"), MAX_LENGTH_UM)
+    segments = _check_count(segments, "segments", 1, MAX_SEGMENTS)
+    dummies = _check_count(dummies, "dummies", 0, MAX_DUMMIES)
     if connection not in CONNECTIONS:
         raise ValueError(f"connection {connection!r} is not series or parallel")
     unique = name is None
@@ -83,26 +84,3 @@ def resistor(w="0.5u", l="10u", segments=1, connection="series", dummies=1, name
         comp.add_device(f"XR{index + 1}", [first, second, "B"], MODEL, w=params["w"], l=params["l"])
     comp.info.update(bulk="B", resistor=dict(w=width, l=length, segments=segments, connection=connection, dummies=dummies))
     return comp
-
-
-def _size(kit, value, what, least, most):
-    size = parse_um(value, what)
-    if size < least - 1e-9:
-        raise ValueError(f"{what} {value!r} is below the kit minimum of {least:g} um for rppd")
-    if size > most + 1e-9:
-        raise ValueError(f"{what} {value!r} is above {most:g} um")
-    if abs(size / kit.grid - round(size / kit.grid)) > 1e-6:
-        raise ValueError(f"{what} {value!r} is off the {kit.grid:g} um grid")
-    return round(size, 6)
-
-
-def _count(value, what, low, high):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{what} {value!r} is not a whole number")
-    if value < low or value > high:
-        raise ValueError(f"{what} {value} is outside {low} to {high}")
-    return value
-
-
-def _tag(value):
-    return format_um(value).rstrip("u").replace(".", "p")
