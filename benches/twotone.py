@@ -49,7 +49,9 @@ RLON lon LON 50
 
 {trim}
 * The step is held at 10 ps: a step that follows the signal makes the discretisation
-* time-varying and leaves IM3 far above that of the circuit. Newton's error is relative to the
+* time-varying and leaves IM3 far above that of the circuit. trtol=1e9 holds it, and xtrtol in
+* the control block keeps ngspice from setting trtol back to 1 for the trim block's XSPICE
+* devices. Newton's error is relative to the
 * IF nodes' 0.9 V, and at reltol 1e-6 the mixer's floor bench puts IM3 at -79 dBc at -40 dBm,
 * under the 20 dB margin (tests/test_mixer_floor.py, a listed miss). Tighter tolerances were
 * tried: reltol 1e-8 and 2e-8 stalled at the first step at ff_cold or ss_hot, and the runs that
@@ -57,6 +59,7 @@ RLON lon LON 50
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 trtol=1e9
 .control
 set num_threads=1
+set xtrtol=1e9
 {rooms_save}
 tran 10p 1.5u 0.49u 10p
 let vif = v(IFP) - v(IFN)

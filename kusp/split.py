@@ -103,7 +103,7 @@ def control(bench, averaging):
     # A device's parameter is a vector over time only when it is saved before the run;
     # unsaved, it holds the last point's value.
     saved = " ".join(f"{device}[{kind}]" for device in devices for kind in ("ids", "gm")) if averaging else ""
-    lines = [".control", "set num_threads=1"]
+    lines = [".control", "set num_threads=1", "set xtrtol=1e9"]
     if averaging:
         lines.append(f"save all {saved}")
     lines += [f"tran 10p {bench.STOP:g} {bench.START - 1e-8:g} 10p", "let vif = v(IFP) - v(IFN)", "wrdata if.wave vif"]
