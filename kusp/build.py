@@ -27,6 +27,10 @@ MIRRORS = [
     ("prim_n_mirror_1_4", "nmos", dict(w="2u", l="0.5u", nf=2, ratio="1:4", dummies=1)),
     ("prim_n_mirror_1_2_d0", "nmos", dict(w="4u", l="1u", nf=4, ratio="1:2", dummies=0)),
     ("prim_p_mirror_2_4_2", "pmos", dict(w="1u", l="0.13u", nf=1, ratio="2:4:2", dummies=2)),
+    ("prim_n_mirror_1_1", "nmos", dict(w="2u", l="0.5u", nf=2, ratio="1:1", dummies=1)),
+    ("prim_n_mirror_1_3", "nmos", dict(w="4u", l="0.5u", nf=4, ratio="1:3", dummies=1)),
+    ("prim_p_mirror_1_1", "pmos", dict(w="1u", l="0.13u", nf=2, ratio="1:1", dummies=1)),
+    ("prim_p_mirror_1_3", "pmos", dict(w="2u", l="0.5u", nf=2, ratio="1:3", dummies=2)),
 ]
 ARRAYS = [
     ("prim_n_cc_abba_baab", common_centroid, "nmos", dict(w="1u", l="0.13u", nf=1, rows=("ABBA", "BAAB"), dummies=1, dummy_rows=1)),

@@ -56,6 +56,13 @@ parallel in a grid, PLUS the top plate on TopMetal1 and MINUS the bottom plate o
 needs no ring (1 to 16 units). Sizes lie on the kit's 5 nm grid, and a size past a range is
 refused by name. signoff/prims.toml signs off both at the ends of their ranges.
 
+The MOS primitives (device, diff_pair, mirror, common_centroid and interdigitated) hold l to
+the same 5 nm grid, from the kit minimum of 0.13u to 10u, but their fingers to a coarser one.
+A finger's width, w/nf, must be a multiple of 10 nm from the kit minimum of 0.15u to 10u,
+because the kit's PCell drops the contacts of a finger off the 10 nm grid. A mirror whose
+ratio has more than one odd count, such as 1:1 or 1:3, draws every unit as two devices of
+nf/2 fingers so that its row stays mirror-symmetric, and so it needs an even nf.
+
 ## The mixer
 
 `kusp.blocks.gilbert_ds()` returns the whole mixer as a schematic of kit devices
