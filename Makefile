@@ -11,9 +11,9 @@ KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
 SOURCES := $(shell find kusp -name '*.py') pyproject.toml
-SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md)
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md sizing/floor_study.md)
 
-.PHONY: all build views codes split test unit trim check configurations clean
+.PHONY: all build views codes split test unit after trim check configurations clean
 
 all: build
 
@@ -69,8 +69,13 @@ split: build
 	$(PYTHON) -m kusp.split sizing/im3_split.md
 
 # TESTS
+# The tests marked after_signoff compare figures of the mixer's signoff run with hand
+# estimates and a second simulation, so make test runs them after that run.
 unit: trim
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not after_signoff" tests
+
+after:
+	$(PYTHON) -m pytest -q -m after_signoff tests
 
 # The trim register's Icarus bench, on the reset codes written from the committed sizing.
 trim: build/rtl/trim_defaults.vh
@@ -92,6 +97,7 @@ test: build
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory configurations || status=1; \
+	$(MAKE) --no-print-directory after || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

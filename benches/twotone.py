@@ -51,12 +51,11 @@ RLON lon LON 50
 * The step is held at 10 ps: a step that follows the signal makes the discretisation
 * time-varying and leaves IM3 far above that of the circuit. trtol=1e9 holds it, and xtrtol in
 * the control block keeps ngspice from setting trtol back to 1 for the trim block's XSPICE
-* devices. Newton's error is relative to the
-* IF nodes' 0.9 V, and at reltol 1e-6 the mixer's floor bench puts IM3 at -79 dBc at -40 dBm,
-* under the 20 dB margin (tests/test_mixer_floor.py, a listed miss). Tighter tolerances were
-* tried: reltol 1e-8 and 2e-8 stalled at the first step at ff_cold or ss_hot, and the runs that
-* started took over 30 minutes each, past CI's hour.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 trtol=1e9
+* devices. Newton's error is relative to the IF nodes' 0.9 V: at reltol 1e-6 the floor bench
+* put IM3 at -86.6 dBc at -40 dBm, 4.3 dB under the smallest IM3 where it must lie 20 dB under,
+* and at 2e-8 it puts it at -113.1 dBc. With the step held, reltol 2e-8 costs no more CPU than
+* 1e-6 and moves no figure by more than 0.01 dB (sizing report, floor of the twotone bench).
+.options reltol=2e-8 vntol=1e-9 abstol=1e-14 trtol=1e9
 .control
 set num_threads=1
 set xtrtol=1e9

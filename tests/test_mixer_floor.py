@@ -21,9 +21,9 @@ from spectrum import amplitudes, read_wave  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "ideal_mixer.spice"
 
-# The largest IIP3 that the twotone bench printed at any CI corner, at each level (kusp sim
-# mixer --bench iip3 --corners mos_tt,mos_ss,mos_ff with xtrtol set, 2026-12-24, in the sizing
-# report): tt at both. The smallest IM3 is then 2 (P - IIP3) dBc at each level.
+# The largest IIP3 that the twotone bench printed at any CI corner, at each level: tt at both,
+# +1.013 and +1.158 dBm at reltol 1e-6 and at 2e-8 alike (sizing report, floor of the twotone
+# bench). The smallest IM3 is then 2 (P - IIP3) dBc at each level.
 LARGEST_IIP3 = {-30: 1.01, -40: 1.16}
 MARGIN_DB = 20.0
 
@@ -63,13 +63,7 @@ def test_floor_deck_holds_the_trim_register_and_the_step(tmp_path):
     assert decks.check(text.replace("set xtrtol=1e9\n", ""), tmp_path)
 
 
-# Listed miss: at the twotone bench's reltol 1e-6 the floor at -40 dBm lies at -86.6 dBc, 4.4 dB
-# under the smallest IM3 (-82.3 dBc) where it must lie 20 dB under. The attempts and their cost
-# are in the sizing report (floor of the twotone bench).
-FLOOR_MISS = pytest.mark.xfail(reason="floor at -40 dBm less than 20 dB under the smallest IM3 at the twotone bench's reltol", strict=False)
-
-
-@pytest.mark.parametrize("dbm", [-30, pytest.param(-40, marks=FLOOR_MISS)])
+@pytest.mark.parametrize("dbm", [-30, -40])
 def test_mixer_floor_lies_20_db_under_the_smallest_im3(tmp_path, dbm):
     smallest = 2 * (dbm - LARGEST_IIP3[dbm])
     floor = floor_dbc(tmp_path / "floor", dbm)
