@@ -74,7 +74,7 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - The floor bench of row 4 kept the transistor quad, so it measured the distortion of the quad rather than the numerical floor. If derivative superposition works and the quad dominates at -80 dBc, the floor bench also shows about -80 dBc where -100 dBc is needed, and no tightening of the tolerances lets it pass. It would penalise the very cancellation that the design is built for.
      - medium
      - The floor bench also replaces the quad by an ideal multiplier into linear loads. Tolerances, time step, signal levels, resampling and the 20 dB margin stay as in row 4.
-     - ``tests/test_mixer_floor.py``: the twotone deck's sources, tolerances, step and window around a linear VCCS and an ideal multiplier into linear loads, whose IM3 must lie 20 dB under the smallest IM3 of the twotone bench. At the twotone bench's reltol 1e-6 it lies at -79 dBc at -40 dBm, above the -82 dBc to be cleared, a listed miss: at reltol 2e-8 it lies at -104.5 dBc, but the mixer's runs at that tolerance stalled at the first step or ran past CI's hour (``mixer:spec:im3_slope``). The transconductor's floor bench (``tests/test_floor.py``) keeps no quad.
+     - ``tests/test_mixer_floor.py``: the twotone deck itself, with its trim register, bridges, tolerances, xtrtol, step and window, around an ideal mixer (a VCCS times the LO's tanh into linear loads), whose IM3 must lie 20 dB under the smallest IM3 of the twotone bench. At reltol 1e-6 it lay at -86.6 dBc at -40 dBm, 4.3 dB under the -82.3 dBc to be cleared; with the step held by xtrtol the bench runs at reltol 2e-8 at no more CPU, and the floor lies at -113.1 dBc, 30.7 dB under (sizing report, floor of the twotone bench). The transconductor's floor bench (``tests/test_floor.py``) keeps no quad.
    * - 13
      - The reset value was a constant in the RTL, while the default code came from the sizing solver. If resizing moves the default from bias 8 and bleed 4 to bias 11 and bleed 2 and the RTL is not updated, the Icarus bench still reads back the reset value it expects and every ngspice bench loads the new code serially, so every row passes. A part that is never loaded then starts on the stale code, with its g3 balance and quad current off.
      - medium
