@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +14,9 @@ import cm_loop  # noqa: E402
 from spectrum import amplitudes, read_wave  # noqa: E402
 
 from kusp.loopgain import lc_break_loop_gain, margins, read_ac  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+import signoff_run  # noqa: E402
 
 HEADER = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n"
 PINS = "VDD 0 VDDL RFP RFN LOP LON IFP IFN IREF TRIM_BIAS3 TRIM_BIAS2 TRIM_BIAS1 TRIM_BIAS0 TRIM_BLEED2 TRIM_BLEED1 TRIM_BLEED0"
@@ -50,13 +52,12 @@ def surroundings(trim=True):
 
 
 # COMMON-MODE LOOP: PROBE AGAINST A BREAK BY A LARGE INDUCTOR AND CAPACITOR
+# The probe's figures are those of the cm_loop bench at tt in the mixer's signoff run, at the
+# same corner as the break below.
+@pytest.mark.after_signoff
 def test_cm_loop_probe_against_lc_break(tmp_path):
     folder = run_folder(tmp_path)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_HEADER=str(folder / "header.spice"))
-    env["SIGNOFF_NETLIST"] = str(ROOT / "views" / "mixer.spice")
-    probe = subprocess.run([sys.executable, str(ROOT / "benches" / "cm_loop.py")], cwd=ROOT, env=env, capture_output=True, text=True)
-    assert probe.returncode == 0, probe.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", probe.stdout, re.MULTILINE))
+    figures = signoff_run.printed("cm_loop", "tt")
 
     # The inductor also takes the amplifier's input capacitance off the sense node, whose
     # 25 kohm source makes that a pole near 100 MHz, so the break reads about 2 degrees more
@@ -148,12 +149,14 @@ def test_conv_gain_against_small_signal_estimate(tmp_path, bench_gain):
 
 
 # COMMON-MODE LOOP MARGIN, UNTIL ITS SIGNOFF ROW BINDS
-@pytest.mark.parametrize("corner", ["mos_tt", "mos_ss", "mos_ff"])
+# The stretch row cm_loop_pm gates nothing, so this test holds its figures from the mixer's
+# signoff run to the row's 50 degrees at the three corners.
+@pytest.mark.after_signoff
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_cm_loop_margin_at_the_corners(corner):
-    from kusp.sim import simulate
-
-    figures = simulate("mixer", "cm_loop", [corner], root=ROOT, tag="test")[corner]
-    assert figures["pm_deg"] >= 50
+    found = signoff_run.row("cm_loop_pm")
+    assert len(found[corner]) == 1
+    assert found[corner][0] >= 50
 
 
 # THE GAIN CROSSCHECK ON THE MIXER

@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 
 from kusp import crosscheck  # noqa: E402
-from kusp.sim import simulate  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+import signoff_run  # noqa: E402
 
 SUBCKT = """.subckt mixer VDD VSS IFP
 XMSP TP G VSS VSS sg13_lv_nmos w=12u l=0.13u ng=8
@@ -231,13 +233,14 @@ def hand_noise_factor(gain, gm_ms, gm_mw, divider, share, z_if, i_quad, lo_diff_
     return 1 + (transconductor + quad + load) / source, {"transconductor": transconductor / source, "quad": quad / source, "load": load / source}
 
 
+@pytest.mark.after_signoff
 def test_the_noise_figure_against_the_hand_estimate(tmp_path):
-    """The bench at tt as the signoff row runs it (eight records of 20000 steps, 40 bins, about
-    0.8 dB of one sigma), against the hand estimate from the operating point, within a factor
-    of 2."""
-    supply = simulate("mixer", "supply", ["mos_tt"], ROOT, tag="noise_hand")["mos_tt"]
+    """The noise bench's figure at tt from the mixer's signoff run (eight records of 20000
+    steps, 40 bins, about 0.8 dB of one sigma), against the hand estimate from the operating
+    point of the same run's supply bench, within a factor of 2."""
+    supply = signoff_run.printed("supply", "tt")
     steered = crosscheck.estimate(ROOT / "views" / "mixer.spice", tmp_path / "xc")
-    found = simulate("mixer", "noise", ["mos_tt"], ROOT, tag="noise_hand")["mos_tt"]
+    found = signoff_run.printed("noise", "tt")
     drop = 1.2 - supply["if_cm_v"]
     i_quad = supply["quad_share_pct"] / 100 * supply["idd_ma"] * 1e-3 / 2
     factor, terms = hand_noise_factor(

@@ -1,4 +1,5 @@
 import math
+import statistics
 import sys
 from pathlib import Path
 
@@ -8,8 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
 
-from kusp import crosscheck, mc  # noqa: E402
-from kusp.sim import simulate  # noqa: E402
+from kusp import crosscheck  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+import signoff_run  # noqa: E402
 
 # Kit mismatch coefficients (the kit's mismatch model files): VT of sg13_lv_nmos and
 # sg13_lv_pmos per device, mV um; rppd sheet resistance per device, % um; rppd width and
@@ -18,6 +21,7 @@ NMOS_VT_MV_UM = 3.9
 PMOS_VT_MV_UM = 2.2
 RPPD_RSH_PCT_UM = 1.5
 RPPD_WL_UM = 0.01
+SAMPLES = 40  # the if_offset row's samples at tt
 
 
 def test_the_window_holds_whole_lo_periods():
@@ -62,10 +66,12 @@ def hand_sigma_mv(drop_v, z_if, r_load, w_load, l_load, i_quad, w_quad, l_quad, 
     return 1000 * math.sqrt(load**2 + quad**2 + injection**2)
 
 
+@pytest.mark.after_signoff
 def test_offset_sigma_against_the_hand_estimate(tmp_path):
-    """kusp mc's sigma of vos_mv at tt over 20 fixed seeds, against the hand estimate from the
-    kit's mismatch coefficients and the load, within 1.5 times either way."""
-    supply = simulate("mixer", "supply", ["mos_tt"], ROOT, tag="offset_hand")["mos_tt"]
+    """The sigma of vos_mv over the 40 samples at tt of the mixer's signoff run (the if_offset
+    row), against the hand estimate from the kit's mismatch coefficients and the load, within
+    1.5 times either way. The operating point is the same run's supply bench at tt."""
+    supply = signoff_run.printed("supply", "tt")
     steered = crosscheck.estimate(ROOT / "views" / "mixer.spice", tmp_path / "xc")
     drop = 1.2 - supply["if_cm_v"]
     r_load = 999.0
@@ -75,9 +81,8 @@ def test_offset_sigma_against_the_hand_estimate(tmp_path):
         i_quad=i_quad, w_quad=48, l_quad=0.13, lo_diff_peak=0.46,
         i_inj=i_quad - drop / r_load, w_inj=960, l_inj=1,
     )
-    found = mc.run("mixer", "offset", ["mos_tt"], 20, 7, root=ROOT)
-    summary = mc.summarise(found, "vos_mv")["mos_tt"]
-    assert summary["void"] == 0
-    ratio = summary["sigma"] / hand
-    print(f"offset sigma: kusp mc {summary['sigma']:.3f} mV over 20 runs, hand {hand:.3f} mV, ratio {ratio:.2f}")
+    found = signoff_run.samples("offset", "tt", "vos_mv", SAMPLES)
+    sigma = statistics.stdev(found)
+    ratio = sigma / hand
+    print(f"offset sigma: signoff's {sigma:.3f} mV over {len(found)} samples, hand {hand:.3f} mV, ratio {ratio:.2f}")
     assert 1 / 1.5 < ratio < 1.5
