@@ -25,10 +25,15 @@ echo "trim_bias_loaded = $&loaded_bias"
 echo "trim_bleed_loaded = $&loaded_bleed"
 """
 
+# THE STEP
+# xtrtol=7 keeps ngspice's default trtol, which it cuts to 1 when XSPICE models (the register)
+# are in the circuit, and the step is 20 ps at most, 21 a LO period. Against trtol 1 and 10 ps,
+# six samples at the three corners moved by 0.011 mV at most, for 0.57 of the CPU (README, Times).
 CONTROL = f"""
 .control
 set num_threads=1
-tran 5p {STOP:g} 0 10p
+set xtrtol=7
+tran 10p {STOP:g} 0 20p
 let vif = v(IFP) - v(IFN)
 meas tran vos avg vif from={START:g} to={STOP:g}
 let vos_mv = 1000 * vos

@@ -35,11 +35,14 @@ SOURCES = ("VSCLK", "VSDI", "VLOAD")
 DEVICES = ["xmwp", "xpbp", "xnbsp0", "xnbsp1", "xnbsp2"]
 MODELS = {"xmwp": "nsg13_lv_nmos", "xpbp": "nsg13_lv_pmos", "xnbsp0": "nsg13_lv_nmos", "xnbsp1": "nsg13_lv_nmos", "xnbsp2": "nsg13_lv_nmos"}
 
+# The offset bench's step: ngspice's default trtol and 20 ps at most. Against trtol 1 and 10 ps,
+# codes (8, 4), (0, 4) and (8, 7) moved by 0.02 % at most, for 0.6 of the CPU (README, Times).
 CONTROL = """
 .control
 set num_threads=1
+set xtrtol=7
 save all {saved}
-tran 5p {stop:g} 0 10p
+tran 10p {stop:g} 0 20p
 {measures}
 let mw_ua = 1e6 * abs(mw)
 let mw_wait_ua = 1e6 * abs(mw_wait)
