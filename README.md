@@ -189,27 +189,121 @@ from PyPI, and the Makefile installs them in .venv.
 
 ## Times
 
-Measured on a clean clone with an empty HOME on an 8-core machine (the set-up run of the
-repairs after the first review):
+The limit is the specification's: CI ends within 60 minutes on a 2-core machine. Every figure
+below names its run. CPU seconds are user and system time: for ngspice, from a logging
+ngspice first on PATH, one line a process; for pytest, from the tests' own summary (CPU of the
+test and of the processes it waited for). `make cputime` writes the logging ngspice
+(kusp.cputime) into build/cputime, and
 
-| Command | Wall time |
-|---|---|
-| first `make` (venv, sizing, every cell drawn) | 69 s |
-| `make test` after it | 92 s |
-| a second `make test`, nothing changed | 89 s |
+    PATH=$PWD/build/cputime:$PATH NGSPICE_CPU_LOG=/tmp/cpu.log bash .ci/run
+    .venv/bin/python -m kusp.cputime table /tmp/cpu.log $PWD
 
-Most of `make test` is the unit tests and the two signoff runs. Before make skipped unchanged
-steps, every `make test` sized and drew again and took 2 min 25 s.
+logs a run and sums its log by bench and corner. The 2-core run below used a wrapper of the
+same form written before kusp.cputime, which sums its log to the same figures.
 
-Since the mixer's benches came in, the mixer's signoff run dominates. Its twotone bench makes
-seven runs of 1.5 us at a fixed 10 ps step, about 100 CPU minutes, which an 8-core machine
-spreads over about 16 minutes. On 2 cores CI would take longer than its 60 minutes, and a
-20 ps step with reltol 1e-5 moved the IIP3 at ff_cold by 1.2 dB, so the step was kept.
+### Wall time
 
-The CI run of 1cc3f86 (the noise bench's commit) took 51 min 22 s on 8 cores, with other
-work on the machine for most of it: pytest 12 min 11 s, the mixer's spec group 25.5 min (one
-two-tone run is its longest path, about 22 minutes) and its faults 12 min, of which the
-load_r_halved fault's three conv runs one after another took 12 min. The conv bench's step
-then went from 4 ps to 10 ps (2.3 minutes a corner for 4.0). On an idle machine pytest took
-12 min 17 s at 13725dc; its longest test is the noise figure against the hand estimate
-(3.7 min), which runs the noise bench as the signoff row does.
+| Run | Cores | Wall | CPU s |
+|---|---|---|---|
+| `make test` at b0fe908, clean clone, other work on the machine (the measurement before the budget work) | 8 | 41 min 41 s | 11,466 |
+| `.ci/run` at 45b0b80, clean clone, empty HOME, `taskset -c 0,1` | 2 | 46 min 45 s | 5,126 |
+
+In the 2-core run pytest took 6 min 35 s, the mixer's spec group 1,990 s (33 min) and its
+faults 324 s; prims ended in SIGNOFF PASS and the mixer in SIGNOFF OPEN, on the rows of
+signoff/pending.
+
+### CPU of every signoff bench run, fault and long test
+
+Before: the figure at b0fe908 where it was measured there (the twotone bench, seven runs by
+`kusp sim` with the step free), otherwise the CI run at d29e8e5, whose decks were those of
+b0fe908 but for the twotone bench. After: the 2-core run at 45b0b80.
+
+| Item | Runs | tt | ss_hot | ff_cold | After | Before |
+|---|---|---|---|---|---|---|
+| supply bench | 2 a corner | 41 | 39 | 42 | 122 | 143 |
+| conv bench | 1 a corner | 97 | 98 | 100 | 296 | 324 |
+| twotone bench | 3, 2, 2 | 572 | 393 | 379 | 1,344 | 4,344 |
+| offset bench, 40 mismatch samples a corner | 40 a corner | 494 | 438 | 494 | 1,426 | 2,733 |
+| offset bench, nominal | 1 a corner | 13 | 10 | 12 | 35 | about 70 |
+| noise bench (pass 1, .noise, 8 records) | 10 | 683 | | | 683 | 700 |
+| cm_loop bench | 1 a corner | 0.6 | 0.5 | 0.5 | 2 | not logged |
+| fault load_r_halved (three conv runs) | 3 | | | | 287 | 292 |
+| fault bleed_doubled (three supply runs) | 3 | | | | 56 | 57 |
+| faults ring_gap, dummy_removed_centroid, dummy_removed_dummies, lo_short (DRC, LVS, own checks) | | | | | in the rest | in the rest |
+| test_trim_dac::test_dac_transfer_at_tt (23 trim_dac runs) | 23 | | | | 468 | 792 |
+| test_iip3check::test_fit_against_the_bench_at_tt (gm_twotone) | 3 | | | | 68 | 94 |
+| test_floor::test_floor_lies_20_db_under_the_smallest_im3 | 1 | | | | 37 | 38 |
+| noise figure against the hand estimate (ran the noise bench; now reads signoff's run) | | | | | 0 | 662 |
+| offset sigma against the hand estimate (ran 20 samples by kusp mc; now reads signoff's 40 at tt) | | | | | 0 | 460 |
+| the other tests (523 now, 516 at d29e8e5) | | | | | 59 | 44 |
+| set-up, sizing, drawing, DRC, LVS, extraction, the other faults and the rest | | | | | 243 | about 710 (the sum less the rows above) |
+| sum (the whole `.ci/run`) | | | | | 5,126 | 11,466 |
+
+The twotone bench's step is held at 10 ps since 8b174a8 (xtrtol beside trtol), which took a
+run from 603 to 639 s to 184 to 197 s; reltol went from 1e-6 to 2e-8 in 0e42674 at no more
+CPU. The offset and trim_dac benches keep ngspice's default trtol (xtrtol=7) with a 20 ps
+step at most since 45b0b80. The two hand-estimate tests read the figures of the mixer's
+signoff run in the same `make test` (tests/signoff_run.py) instead of running the benches a
+second time.
+
+### Step studies behind the offset and trim_dac benches
+
+Against trtol 1 and a 10 ps step (ngspice's cut for XSPICE models, where the register is):
+- offset bench: vos_mv of six mismatch samples and three nominal runs at tt, ss_hot and
+  ff_cold moved by 0.011 mV at most, at 12.2 to 14.3 CPU s a run for 21 to 23.9 s (0.57);
+- trim_dac bench: the DAC currents at codes (8, 4), (0, 4) and (8, 7) moved by 0.02 % at
+  most, at 18 to 19 s a run for 29 to 34 s (0.6).
+A 15 or 20 ps step alone, without the default trtol, saved nothing; KLU saved nothing on the
+schematic (22.3 against 22.5 s for one offset run, 99.9 against 101.4 s for the conv bench at
+tt).
+
+### Forecast of the extracted benches
+
+One extracted run of each kind, on signoff's extractions of the drawn cells (Magic, in
+build/signoff/mixer/netlists of `signoff run signoff/mixer.toml --only pex`), against the same
+run on the schematic, at tt, one core each:
+
+| Run | Netlist | CPU s | Ratio | Figures |
+|---|---|---|---|---|
+| gm_twotone, gm_ds alone | schematic | 33 | 1 | IIP3 +14.04 dBm, tail 0.997 mA |
+| | extracted, parasitics "c" (17 capacitors) | 69 | 2.1 | IIP3 +13.96 dBm, tail 0.997 mA |
+| | extracted, parasitics "rc" (59 C, 256 R) | 107 | 3.3 | IIP3 +11.33 dBm, tail 0.939 mA |
+| conv, first floorplan mixer_fp | schematic (110 instances) | 101 | 1 | gain 7.715 dB, LO to IF 158 dB |
+| | extracted "c" (541 instances, 2,053 C), default solver | 1,296 | 12.8 | gain 3.36 dB, LO to IF 52.6 dB |
+| | extracted "c", KLU | 552 | 5.5 | the same figures |
+| | extracted "rc" (5,365 C, 2,901 R) | stopped after 690 | over 6.8 | no operating point after gmin and source stepping |
+| twotone, mixer_fp, ss_hot, two levels | schematic | 393 | 1 | IIP3 -0.43 / -0.20 dBm |
+| | extracted "c", KLU, rshunt 1e12 | 2,145 | 5.5 | IIP3 +1.65 / +1.72 dBm, IM3 slope 3.013 |
+
+Extraction gives each finger a device of its own: mixer_fp's 110 instances become 541, and
+the IF injection devices alone (96 fingers of 10 um a side) give 192 of them. With KLU an
+extracted run costs about what its device count predicts (5.5 against 4.9 times). The
+extracted mixer_fp loses 4.4 dB of gain and most of its LO isolation, which is the first
+floorplan's (see architecture, Area after the first floorplan), not a forecast of the mixer's.
+Two findings for the benches: the twotone bench's headroom measures name the schematic's
+instances (xmsp and the rest), which an extraction numbers X0 onwards, so the run above had
+them removed; and metal left floating in the extraction makes the operating point singular at
+the twotone bench's tolerances until rshunt is set.
+
+At 5.5 times, the mixer's spec group and faults of the 2-core run (4,251 CPU s) come to about
+23,400 CPU s, three and a quarter hours on 2 cores. The budget for the hour on 2 cores, with a
+tenth kept for the cores left idle at the ends of the groups:
+
+| Part | CPU s allowed | Schematic now | Extracted at 5.5 times |
+|---|---|---|---|
+| set-up, drawing, DRC, LVS, extraction, prims | 400 | 243 | |
+| pytest | 700 | 632 | |
+| twotone, 7 runs | 2,100 | 1,344 | 7,400 |
+| offset, 123 runs | 1,800 | 1,461 | 8,000 |
+| noise | 700 | 683 | 3,800 |
+| conv, supply, cm_loop | 400 | 420 | 2,300 |
+| spec faults (three runs of one bench each) | 400 | 343 | 1,900 |
+| sum | 6,500 | 5,126 | about 24,300 |
+
+So the extracted benches must cost about a quarter of what the forecast gives before the
+mixer's rows move onto them in CI, and the layout issue meets that or keeps the rows open.
+The levers measured or counted so far: KLU in every deck (2.3 times on an extracted netlist,
+in the 5.5 already); the offset bench's settling (160 of its 180 ns, where the trim register
+has loaded by 87 ns); the twotone bench's 0.5 us of settling before its 1 us window, which
+the specification's 1 MHz spacing fixes; and the device count of the layout. The open item
+stands in signoff/pending as kusp:ci:extracted_budget.
