@@ -207,6 +207,7 @@ same form written before kusp.cputime, which sums its log to the same figures.
 |---|---|---|---|
 | `make test` at b0fe908, clean clone, other work on the machine (the measurement before the budget work) | 8 | 41 min 41 s | 11,466 |
 | `.ci/run` at 45b0b80, clean clone, empty HOME, `taskset -c 0,1` | 2 | 46 min 45 s | 5,126 |
+| `.ci/run` at 5918702, clean clone, empty HOME, all cores, nothing else running (its lock check failed on a pending row that is not on the locked list, since removed) | 8 | 17 min 21 s | 4,904 |
 
 In the 2-core run pytest took 6 min 35 s, the mixer's spec group 1,990 s (33 min) and its
 faults 324 s; prims ended in SIGNOFF PASS and the mixer in SIGNOFF OPEN, on the rows of
@@ -305,5 +306,7 @@ mixer's rows move onto them in CI, and the layout issue meets that or keeps the 
 The levers measured or counted so far: KLU in every deck (2.3 times on an extracted netlist,
 in the 5.5 already); the offset bench's settling (160 of its 180 ns, where the trim register
 has loaded by 87 ns); the twotone bench's 0.5 us of settling before its 1 us window, which
-the specification's 1 MHz spacing fixes; and the device count of the layout. The open item
-stands in signoff/pending as kusp:ci:extracted_budget.
+the specification's 1 MHz spacing fixes; and the device count of the layout. Until the
+extracted benches fit, the mixer's rows stay open in signoff/pending on the schematic's
+figures, and the layout issue moves them onto the extracted netlist only with this budget met
+(the open list is locked, so the budget has no row of its own).
