@@ -42,7 +42,7 @@ def rendered(folder):
     for path in sorted((ROOT / "benches").glob("*.sp")):
         found[path.name] = path.read_text().replace("$ROOT", str(ROOT))
     amplitude = twotone.amplitude_of(-40)
-    save, measures = twotone.rooms_control()
+    save, measures = twotone.rooms_control(twotone.rooms_of(NETLIST))
     found["twotone"] = twotone.DECK.format(
         run="lower", dbm=-40, amplitude=amplitude, negative=-amplitude, header=header, netlist=NETLIST,
         trim=twotone.trim_block(), trim_bias=8, trim_bleed=4, rooms_save=save, rooms_meas=measures,

@@ -49,19 +49,25 @@ def room_log(values):
     return "".join(f"room_{name}          =  {value:.4e} at=  5.1e-07\n" for name, value in values.items())
 
 
+def schematic_rooms():
+    return twotone.rooms_of(ROOT / "views" / "mixer.spice")
+
+
 @pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
 def test_least_room_of_each_kind_in_both_orders(first, second):
-    values = {name: 0.3 for _, name, _, _, _ in twotone.ROOMS}
+    rooms = schematic_rooms()
+    values = {name: 0.3 for _, name, _, _, _ in rooms}
     values.update(xmsp=first, xmsn=second, xqpp=first, xqnn=second, xpip=second, xpin=first)
-    found = twotone.least_rooms(room_log(values))
+    found = twotone.least_rooms(room_log(values), rooms)
     assert found == {"ms_room": pytest.approx(0.08), "quad_room": pytest.approx(0.08), "inj_room": pytest.approx(0.08)}
 
 
 def test_a_missing_room_voids_the_run():
-    values = {name: 0.3 for _, name, _, _, _ in twotone.ROOMS}
+    rooms = schematic_rooms()
+    values = {name: 0.3 for _, name, _, _, _ in rooms}
     del values["xqnp"]
     with pytest.raises(twotone.BenchError, match="no room_xqnp"):
-        twotone.least_rooms(room_log(values))
+        twotone.least_rooms(room_log(values), rooms)
 
 
 def saved_before_run(text):
@@ -72,10 +78,11 @@ def saved_before_run(text):
     return read, saved
 
 
-def test_every_vdsat_the_benches_read_is_saved_over_time():
+@pytest.mark.parametrize("netlist", ["views/mixer.spice", "tests/cases/extracted_rooms.spice"])
+def test_every_vdsat_the_benches_read_is_saved_over_time(netlist):
     # Unsaved, ngspice keeps a device parameter's last point only, and a room taken from it
     # misses the LO's swing of VDSAT (at ss_hot the quad room read 0.145 V so, and 0.088 V saved).
-    save, measures = twotone.rooms_control()
+    save, measures = twotone.rooms_control(twotone.rooms_of(ROOT / netlist))
     for text in (save + "\ntran 10p 1u\n" + measures, (ROOT / "benches" / "supply.sp").read_text()):
         read, saved = saved_before_run(text)
         assert read and read <= saved
@@ -83,8 +90,9 @@ def test_every_vdsat_the_benches_read_is_saved_over_time():
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
 def test_supply_bench_takes_the_least_room_in_both_orders(tmp_path, first, second):
-    lines = [line for line in (ROOT / "benches" / "supply.sp").read_text().splitlines() if line.startswith("let ") and "_room =" in line or line.startswith("let quad_pair")]
-    names = {f"room_{name}": (first if index % 2 == 0 else second) for index, (_, name, _, _, _) in enumerate(twotone.ROOMS)}
+    text = (ROOT / "benches" / "supply.sp").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("let ") and "_room =" in line or line.startswith("let quad_pair")]
+    names = {name: (first if index % 2 == 0 else second) for index, name in enumerate(re.findall(r"(?m)^meas tran (room_\w+) min ", text))}
     deck = ["least room", ".control", *[f"let {name} = {value}" for name, value in names.items()], *lines]
     deck += [f'echo "{kind} = $&{kind}"' for kind in ("ms_room", "quad_room", "inj_room")] + [".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")

@@ -281,10 +281,13 @@ the IF injection devices alone (96 fingers of 10 um a side) give 192 of them. Wi
 extracted run costs about what its device count predicts (5.5 against 4.9 times). The
 extracted mixer_fp loses 4.4 dB of gain and most of its LO isolation, which is the first
 floorplan's (see architecture, Area after the first floorplan), not a forecast of the mixer's.
-Two findings for the benches: the twotone bench's headroom measures name the schematic's
-instances (xmsp and the rest), which an extraction numbers X0 onwards, so the run above had
-them removed; and metal left floating in the extraction makes the operating point singular at
-the twotone bench's tolerances until rshunt is set.
+Two findings for the benches: the headroom measures named the schematic's instances (xmsp
+and the rest), which an extraction numbers X0 onwards, so the run above had them removed; and
+metal left floating in the extraction makes the operating point singular at the twotone bench's
+tolerances until rshunt is set. The twotone bench now finds its devices by the nets on their
+terminals. The supply bench is a plain deck that signoff runs as it stands, so its measures
+still name the schematic's instances, and so do the trim_dac bench and the crosscheck and split
+studies.
 
 At 5.5 times, the mixer's spec group and faults of the 2-core run (4,251 CPU s) come to about
 23,400 CPU s, three and a quarter hours on 2 cores. The budget for the hour on 2 cores, with a
