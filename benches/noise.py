@@ -2,8 +2,8 @@
 """The mixer's double-sideband noise figure at 10 MHz IF, from noise sources sized by .noise.
 
 ngspice has no device noise in a transient, so the bench runs in three passes on the supply
-bench's circuit (benches/supply.sp up to its control block: the LO running, the trim loaded
-serially, the IF loads):
+bench's circuit (its deck in benches/supply.py up to its control block: the LO running, the
+trim loaded serially, the IF loads):
 
 1. A noiseless transient with a -40 dBm tone at 2.41 GHz. From its window (160 to 260 ns, 240
    LO periods and one IF period) come the conversion gain from the source's EMF to the IF, and
@@ -44,6 +44,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
 from spectrum import SpectrumError, amplitudes  # noqa: E402
+from supply import DECK as SUPPLY  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K, the noise figure's reference temperature
@@ -377,9 +378,7 @@ def run(folder, name, text, timeout):
 
 
 def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, record_steps=RECORD_STEPS):
-    supply = ROOT / "benches" / "supply.sp"
-    supply_text = supply.read_text()
-    pins = dut_pins(supply_text)
+    pins = dut_pins(SUPPLY)
     ports, found = elements(Path(netlist).read_text())
     if len(ports) != len(pins):
         raise BenchError(f"the mixer has {len(ports)} pins and the bench wires {len(pins)}")

@@ -2,9 +2,10 @@
 """The mixer's IF offset: the LO running, the RF at rest, the trim loaded serially, and the IF
 differential DC voltage averaged over whole LO periods.
 
-The circuit around the mixer is the supply bench's (benches/supply.sp up to its control block),
-so that both benches see the same sources, loads and serial trim load; the window is the supply
-bench's too, 160 to 180 ns, 48 LO periods after the trim's LOAD and the bias have settled.
+The circuit around the mixer is the supply bench's (its deck in benches/supply.py up to its
+control block), so that both benches see the same sources, loads and serial trim load; the
+window is the supply bench's too, 160 to 180 ns, 48 LO periods after the trim's LOAD and the
+bias have settled.
 Prints vos_mv (signed, IFP less IFN) and vos_abs_mv, and the codes that the register loaded.
 """
 import os
@@ -13,6 +14,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from supply import DECK as SUPPLY, trim_block  # noqa: E402
+
 START, STOP = 160e-9, 180e-9
 LO_HZ = 2.4e9
 
@@ -57,21 +61,14 @@ def whole_periods(start=START, stop=STOP, frequency=LO_HZ):
     return round(periods)
 
 
-def deck(header, netlist, bias, bleed, supply=ROOT / "benches" / "supply.sp", control=CONTROL, title=None):
+def deck(header, netlist, bias, bleed, supply=SUPPLY, control=CONTROL, title=None):
     """The supply bench's circuit at the given trim codes with another control block: the
     offset deck unless control and title name another."""
-    text = Path(supply).read_text()
-    if "\n.control" not in text:
-        raise BenchError(f"{supply} has no control block")
-    title, *body = text[: text.index("\n.control")].splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in body if not line.lower().startswith((".param vdd", ".param trim_bias"))]
-    lines = [
-        title or "offset: the mixer's IF differential DC with the LO running, no RF, trim loaded serially",
-        f".include {header}",
-        f".include {netlist}",
-        f".param trim_bias={bias} trim_bleed={bleed}",
-        *body,
-    ]
+    if "\n.control" not in supply:
+        raise BenchError("the supply deck has no control block")
+    circuit = supply[: supply.index("\n.control")].format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim_block())
+    _, *body = circuit.splitlines()
+    lines = [title or "offset: the mixer's IF differential DC with the LO running, no RF, trim loaded serially", *body]
     return "\n".join(lines) + control
 
 

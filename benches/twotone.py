@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from rooms import BenchError, least_rooms, measured, rooms_control, rooms_of  # noqa: E402
 from spectrum import SpectrumError, amplitudes, read_wave  # noqa: E402
+from supply import trim_block  # noqa: E402
 
 SOURCE_OHMS = 100.0
 # The window is 1 us, whole periods of every tone and of the 1 MHz spacing. It starts 0.5 us
@@ -71,165 +73,12 @@ meas tran if_cm avg v(IFP) from=0.5u to=1.5u
 .endc
 .end
 """
-
-
-class BenchError(Exception):
-    pass
-
-
-# ROOMS
-# VDS less VDSAT of every device of MS, the quad and the injection. The devices are found by the
-# nets on their terminals, since an extraction numbers the fingers X0 onwards and may swap drain
-# and source finger by finger. With "rc" parasitics a terminal sits on a piece NET__* of its net.
-CELL = "mixer"
 PINS = re.search(r"(?m)^Xdut (.+) mixer$", DECK)[1].split()
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-TAILS, OUTPUTS = {"tp", "tn"}, {"ifp", "ifn"}
-# kind, model, gates, nets of the higher end of the channel, nets of the lower end
-KINDS = [
-    ("ms", NMOS, {"gsp", "gsn"}, TAILS, {"vss"}),
-    ("quad", NMOS, None, OUTPUTS, TAILS),
-    ("inj", PMOS, None, {"vddl"}, OUTPUTS),
-]
-DESCRIBED = {"ms": f"{NMOS} with its gate on GSP or GSN between TP or TN and VSS", "quad": f"{NMOS} between IFP or IFN and TP or TN", "inj": f"{PMOS} between VDDL and IFP or IFN"}
-SAVED_PER_LINE = 8
-
-
-def net_of(node):
-    return node.split("__")[0].lower()
-
-
-def netlist_lines(path, seen=()):
-    """The file's lines with continuations joined and comments dropped, its .include files read in."""
-    path = Path(path)
-    if path in seen:
-        raise BenchError(f"{path} includes itself")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"the netlist {path} cannot be read: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        line = re.sub(r"\s*=\s*", "=", re.split(r"\s[$;]", line)[0]).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.lower().startswith((".include ", ".inc ")):
-            name = line.split(None, 1)[1].strip("\"'")
-            lines += netlist_lines(path.parent / name, (*seen, path))
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit(lines, name=CELL):
-    """Ports and lines of the first definition of the subcircuit, the one that ngspice keeps."""
-    for start, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            for end in range(start + 1, len(lines)):
-                if lines[end].split()[0].lower() == ".ends":
-                    return ports, lines[start + 1 : end]
-            raise BenchError(f"the subcircuit {name} has no .ends")
-    raise BenchError(f"the netlist holds no subcircuit {name}")
-
-
-def oriented(model, nets):
-    """(kind, higher end, lower end) of a device of a room, or None. The higher end is the
-    drain of an nmos and the source of the pmos."""
-    drain, gate, source = nets[:3]
-    for kind, wanted, gates, high, low in KINDS:
-        if model != wanted or gates and net_of(gate) not in gates:
-            continue
-        for one, other in ((drain, source), (source, drain)):
-            if net_of(one) in high and net_of(other) in low:
-                return kind, one, other
-    return None
-
-
-def rooms_of(netlist, pins=PINS):
-    """(kind, instance, device, higher end, lower end) of every device of a room, the ends as
-    nodes of the bench."""
-    ports, lines = subcircuit(netlist_lines(netlist))
-    if len(ports) != len(pins):
-        raise BenchError(f"the subcircuit {CELL} has {len(ports)} ports where the bench connects {len(pins)}")
-    outside = {port.lower(): pin for port, pin in zip(ports, pins)}
-
-    def node(net):
-        return outside.get(net.lower(), f"xdut.{net}")
-
-    found, names = [], set()
-    for line in lines:
-        name, *words = line.split()
-        positional = [word for word in words if "=" not in word]
-        models = [index for index, word in enumerate(positional) if word.lower() in (NMOS, PMOS)]
-        if name[0].lower() != "x" or not models:
-            continue
-        if models != [4] or len(positional) != 5:
-            raise BenchError(f"{name}: '{line}' is not four nets and the model")
-        if not re.fullmatch(r"x\w*", name, re.IGNORECASE):
-            raise BenchError(f"{name}: the name cannot stand in a measure's name")
-        if name.lower() in names:
-            raise BenchError(f"{name}: two instances of the subcircuit {CELL} have this name")
-        names.add(name.lower())
-        model = positional[4].lower()
-        kind = oriented(model, positional[:4])
-        if kind:
-            found.append((kind[0], name.lower(), f"n{model}", node(kind[1]), node(kind[2])))
-    for kind, *_ in KINDS:
-        if not any(room[0] == kind for room in found):
-            raise BenchError(f"the netlist {netlist} holds no {kind} device ({DESCRIBED[kind]})")
-    return found
-
-
-def rooms_control(rooms, start=START, stop=STOP):
-    """Save lines and measures of the rooms. A device's VDSAT is a vector over time only when it
-    is saved before the run; unsaved, ngspice holds the last point's value alone."""
-    parameters = [f"@n.xdut.{name}.{model}[vdss]" for _, name, model, _, _ in rooms]
-    chunks = [parameters[index : index + SAVED_PER_LINE] for index in range(0, len(parameters), SAVED_PER_LINE)]
-    save = "\n".join(("save all " if index == 0 else "save ") + " ".join(chunk) for index, chunk in enumerate(chunks))
-    measures = []
-    for (kind, name, _, high, low), parameter in zip(rooms, parameters):
-        low_v = "0" if low == "0" else f"v({low})"
-        measures += [f"let room_{name} = v({high}) - {low_v} - {parameter}", f"meas tran room_{name} min room_{name} from={start:g} to={stop:g}"]
-    return save, "\n".join(measures)
-
-
-def least_rooms(log, rooms):
-    """The least room of each kind over its devices, from a run's log."""
-    found = {}
-    for kind, name, _, _, _ in rooms:
-        value = measured(log, f"room_{name}")
-        found[f"{kind}_room"] = min(found.get(f"{kind}_room", value), value)
-    if missing := [kind for kind, *_ in KINDS if f"{kind}_room" not in found]:
-        raise BenchError(f"no device of the kind {', '.join(missing)} was measured")
-    return found
 
 
 def amplitude_of(dbm):
     """Open-circuit peak voltage per side of one tone of the given available power."""
     return math.sqrt(2 * 10 ** (dbm / 10) * 1e-3 * SOURCE_OHMS)
-
-
-def trim_block():
-    """The serial load of the trim code, as the supply bench has it."""
-    text = (ROOT / "benches" / "supply.sp").read_text()
-    start = text.index("* TRIM REGISTER")
-    block = text[start : text.index("\n\n", start)]
-    return block.replace("$ROOT", str(ROOT))
-
-
-def measured(log, name):
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            try:
-                return float(words[2])
-            except ValueError:
-                raise BenchError(f"the run printed no {name}, but {words[2]!r}") from None
-    raise BenchError(f"the run printed no {name}")
 
 
 def level(folder, wave, dbm):
@@ -274,8 +123,8 @@ def main():
         return name, run(folder, name, text)
 
     try:
-        devices = rooms_of(common["netlist"])
-        save, measures = rooms_control(devices)
+        devices = rooms_of(common["netlist"], PINS)
+        save, measures = rooms_control(devices, START, STOP)
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             done = dict(pool.map(one, runs.items()))
         results = {name: level(path, path / "if.wave", runs[name][0]) for name, (path, _) in done.items()}

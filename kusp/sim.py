@@ -15,6 +15,7 @@ CAP_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 RUN_TIMEOUT = 3600
 ALIASES = {"iip3": "twotone"}  # the user's names for benches
+MODULES = ("spectrum", "rooms")  # imported by the benches, not benches themselves
 
 
 class SimError(Exception):
@@ -66,10 +67,10 @@ def bench_kind(root, bench):
     folder = Path(root) / "benches"
     if (folder / f"{bench}.sp").is_file():
         return "deck"
-    if (folder / f"{bench}.py").is_file() and not bench.endswith("_post"):
+    if (folder / f"{bench}.py").is_file() and not bench.endswith("_post") and bench not in MODULES:
         return "command"
     known = sorted(path.stem for path in folder.glob("*.sp")) + sorted(
-        path.stem for path in folder.glob("*.py") if not path.stem.endswith("_post") and path.stem != "spectrum"
+        path.stem for path in folder.glob("*.py") if not path.stem.endswith("_post") and path.stem not in MODULES
     )
     raise SimError(f"unknown bench {bench!r} (one of {', '.join(known)})")
 

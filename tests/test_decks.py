@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cm_loop  # noqa: E402
 import noise  # noqa: E402
 import offset  # noqa: E402
+import rooms  # noqa: E402
+import supply  # noqa: E402
 import trim_dac  # noqa: E402
 import twotone  # noqa: E402
 
@@ -42,13 +44,14 @@ def rendered(folder):
     for path in sorted((ROOT / "benches").glob("*.sp")):
         found[path.name] = path.read_text().replace("$ROOT", str(ROOT))
     amplitude = twotone.amplitude_of(-40)
-    save, measures = twotone.rooms_control(twotone.rooms_of(NETLIST))
+    save, measures = rooms.rooms_control(rooms.rooms_of(NETLIST, twotone.PINS), twotone.START, twotone.STOP)
     found["twotone"] = twotone.DECK.format(
         run="lower", dbm=-40, amplitude=amplitude, negative=-amplitude, header=header, netlist=NETLIST,
         trim=twotone.trim_block(), trim_bias=8, trim_bleed=4, rooms_save=save, rooms_meas=measures,
     )
     for averaging in (False, True):
         found[f"split averaging={averaging}"] = split.deck(twotone, header, NETLIST, -40, twotone.trim_block(), (8, 4), averaging)
+    found["supply"] = supply.deck(header, NETLIST, 8, 4, *rooms.rooms_control(rooms.rooms_of(NETLIST, supply.PINS), supply.START, supply.STOP))
     found["offset"] = offset.deck(header, NETLIST, 8, 4)
     found["noise pass 1"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS1_CONTROL)
     found["noise pass 3"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS3_CONTROL)

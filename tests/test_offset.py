@@ -36,10 +36,14 @@ def test_a_missing_or_garbled_figure_voids_the_run(log, words):
         offset.figures(log)
 
 
-def test_a_supply_deck_without_control_is_refused(tmp_path):
-    (tmp_path / "supply.sp").write_text("supply\nR1 a 0 1k\n.end\n")
+def test_a_supply_deck_without_control_is_refused():
     with pytest.raises(offset.BenchError, match="no control block"):
-        offset.deck("h.spice", "n.spice", 8, 4, supply=tmp_path / "supply.sp")
+        offset.deck("h.spice", "n.spice", 8, 4, supply="supply\nR1 a 0 1k\n.end\n")
+
+
+def test_a_deck_carries_its_own_title():
+    assert offset.deck("h.spice", "n.spice", 8, 4, title="noise, pass 1").splitlines()[0] == "noise, pass 1"
+    assert offset.deck("h.spice", "n.spice", 8, 4).startswith("offset: ")
 
 
 def rppd_sigma(w_um, l_um):

@@ -6,6 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import rooms  # noqa: E402
+import supply  # noqa: E402
 import twotone  # noqa: E402
 
 SCHEMATIC = ROOT / "views" / "mixer.spice"
@@ -38,11 +40,11 @@ FINGERS = {
 
 
 def test_the_schematic_gives_the_named_devices():
-    assert sorted(twotone.rooms_of(SCHEMATIC)) == sorted(NAMED)
+    assert sorted(rooms.rooms_of(SCHEMATIC, twotone.PINS)) == sorted(NAMED)
 
 
 def test_an_extracted_netlist_gives_every_finger_of_every_kind():
-    assert sorted(twotone.rooms_of(EXTRACTED)) == sorted(room for rooms in FINGERS.values() for room in rooms)
+    assert sorted(rooms.rooms_of(EXTRACTED, twotone.PINS)) == sorted(room for found in FINGERS.values() for room in found)
 
 
 @pytest.mark.parametrize("kind", list(FINGERS))
@@ -51,49 +53,33 @@ def test_a_netlist_without_a_kind_fails_naming_it(tmp_path, kind):
     lines = EXTRACTED.read_text().replace("\n+", " ").splitlines()
     path = tmp_path / "mixer.spice"
     path.write_text("\n".join(line for line in lines if line.split()[0].lower() not in names) + "\n")
-    with pytest.raises(twotone.BenchError, match=f"holds no {kind} device"):
-        twotone.rooms_of(path)
+    with pytest.raises(rooms.BenchError, match=f"holds no {kind} device"):
+        rooms.rooms_of(path, twotone.PINS)
 
 
 def test_a_garbled_instance_line_fails(tmp_path):
     path = tmp_path / "mixer.spice"
     path.write_text(EXTRACTED.read_text().replace("X6 tp gln IFN VSS sg13_lv_nmos", "X6 tp gln sg13_lv_nmos"))
-    with pytest.raises(twotone.BenchError, match="X6: .* is not four nets and the model"):
-        twotone.rooms_of(path)
+    with pytest.raises(rooms.BenchError, match="X6: .* is not four nets and the model"):
+        rooms.rooms_of(path, twotone.PINS)
 
 
 def test_a_missing_netlist_or_cell_fails(tmp_path):
-    with pytest.raises(twotone.BenchError, match="cannot be read"):
-        twotone.rooms_of(tmp_path / "absent.spice")
+    with pytest.raises(rooms.BenchError, match="cannot be read"):
+        rooms.rooms_of(tmp_path / "absent.spice", twotone.PINS)
     path = tmp_path / "other.spice"
     path.write_text(EXTRACTED.read_text().replace("mixer", "other"))
-    with pytest.raises(twotone.BenchError, match="no subcircuit mixer"):
-        twotone.rooms_of(path)
+    with pytest.raises(rooms.BenchError, match="no subcircuit mixer"):
+        rooms.rooms_of(path, twotone.PINS)
 
 
-# SUPPLY DECK
-# A deck bench cannot list a netlist's devices, so the supply deck's room lines stay fixed text
-# and name the schematic's instances; they are held here to the devices that the nets give.
+# SUPPLY BENCH
+# The supply bench named these instances in its measures before it found its devices by their nets.
 
 
-def supply_rooms(text):
-    devices = {
-        name: (model, high, low or "0")
-        for name, high, low, instance, model in re.findall(r"(?m)^let r_(\w+) = v\(([\w.]+)\)(?: - v\(([\w.]+)\))? - @n\.xdut\.(\w+)\.(\w+)\[vdss\]$", text)
-        if name == instance
-    }
-    measured = dict(re.findall(r"(?m)^meas tran (room_\w+) min r_(\w+) ", text))
-    lets = dict(re.findall(r"(?m)^let (\w+) = (.*)$", text))
-
-    def under(word):
-        if word in measured:
-            return {measured[word]}
-        return set().union(*(under(other) for other in re.findall(r"\w+", lets[word]) if other in lets or other in measured))
-
-    return [(kind, name, *devices[name]) for kind in ("ms", "quad", "inj") for name in under(f"{kind}_room")]
-
-
-def test_the_supply_deck_names_the_devices_of_the_schematic():
-    text = (ROOT / "benches" / "supply.sp").read_text()
-    pins = re.search(r"(?m)^Xdut (.+) mixer$", text)[1].split()
-    assert sorted(supply_rooms(text)) == sorted(twotone.rooms_of(SCHEMATIC, pins))
+def test_the_supply_bench_measures_the_named_devices_of_the_schematic():
+    assert supply.PINS == twotone.PINS
+    text = supply.deck("h.spice", SCHEMATIC, 8, 4, *rooms.rooms_control(rooms.rooms_of(SCHEMATIC, supply.PINS), supply.START, supply.STOP))
+    lets = re.findall(r"(?m)^let room_(\w+) = v\(([\w.]+)\) - (?:v\(([\w.]+)\)|0) - @n\.xdut\.(\w+)\.(\w+)\[vdss\]$", text)
+    assert sorted((name, model, high, low or "0") for name, high, low, instance, model in lets if name == instance) == sorted(room[1:] for room in NAMED)
+    assert sorted(re.findall(r"(?m)^meas tran room_(\w+) min room_\1 from=1.6e-07 to=1.8e-07$", text)) == sorted(room[1] for room in NAMED)

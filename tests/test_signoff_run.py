@@ -17,9 +17,9 @@ def run(spec, bench, where, text, name="command.log"):
 
 def test_a_run_is_read_from_either_log(tmp_path):
     run(tmp_path, "cm_loop", "tt", "pm_deg = 79.8\ndc_gain_db = 37.8\n")
-    run(tmp_path, "supply", "tt", "Circuit: x\nidd_ma = 2.5\n", name="run.log")
+    run(tmp_path, "conv", "tt", "Circuit: x\ngain_db = 7.7\n", name="run.log")
     assert signoff_run.printed("cm_loop", "tt", tmp_path) == {"pm_deg": 79.8, "dc_gain_db": 37.8}
-    assert signoff_run.printed("supply", "tt", tmp_path) == {"idd_ma": 2.5}
+    assert signoff_run.printed("conv", "tt", tmp_path) == {"gain_db": 7.7}
 
 
 @pytest.mark.parametrize("logs, words", [([], "holds 0"), (["run.log", "command.log"], "holds 2"), (["command.log"], "holds no figure")])

@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import rooms  # noqa: E402
+import supply  # noqa: E402
 import twotone  # noqa: E402
 
 
@@ -34,9 +35,11 @@ def test_tone_amplitude_for_the_available_power():
 
 
 def test_a_missing_measure_voids_the_run():
-    with pytest.raises(twotone.BenchError, match="no ms_room"):
-        twotone.measured("quad_room = 0.2\nms_room = failed\n", "ms_room")
-    assert twotone.measured("ms_room          =  1.5e-01 at= 3e-7\n", "ms_room") == pytest.approx(0.15)
+    with pytest.raises(rooms.BenchError, match="no ms_room"):
+        rooms.measured("quad_room = 0.2\nms_room = failed\n", "ms_room")
+    with pytest.raises(rooms.BenchError, match="no ms_room, but 'nan'"):
+        rooms.measured("ms_room = nan\n", "ms_room")
+    assert rooms.measured("ms_room          =  1.5e-01 at= 3e-7\n", "ms_room") == pytest.approx(0.15)
 
 
 def test_a_run_without_im3_is_refused(tmp_path):
@@ -50,24 +53,24 @@ def room_log(values):
 
 
 def schematic_rooms():
-    return twotone.rooms_of(ROOT / "views" / "mixer.spice")
+    return rooms.rooms_of(ROOT / "views" / "mixer.spice", twotone.PINS)
 
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
 def test_least_room_of_each_kind_in_both_orders(first, second):
-    rooms = schematic_rooms()
-    values = {name: 0.3 for _, name, _, _, _ in rooms}
+    devices = schematic_rooms()
+    values = {name: 0.3 for _, name, _, _, _ in devices}
     values.update(xmsp=first, xmsn=second, xqpp=first, xqnn=second, xpip=second, xpin=first)
-    found = twotone.least_rooms(room_log(values), rooms)
+    found = rooms.least_rooms(room_log(values), devices)
     assert found == {"ms_room": pytest.approx(0.08), "quad_room": pytest.approx(0.08), "inj_room": pytest.approx(0.08)}
 
 
 def test_a_missing_room_voids_the_run():
-    rooms = schematic_rooms()
-    values = {name: 0.3 for _, name, _, _, _ in rooms}
+    devices = schematic_rooms()
+    values = {name: 0.3 for _, name, _, _, _ in devices}
     del values["xqnp"]
-    with pytest.raises(twotone.BenchError, match="no room_xqnp"):
-        twotone.least_rooms(room_log(values), rooms)
+    with pytest.raises(rooms.BenchError, match="no room_xqnp"):
+        rooms.least_rooms(room_log(values), devices)
 
 
 def saved_before_run(text):
@@ -82,20 +85,8 @@ def saved_before_run(text):
 def test_every_vdsat_the_benches_read_is_saved_over_time(netlist):
     # Unsaved, ngspice keeps a device parameter's last point only, and a room taken from it
     # misses the LO's swing of VDSAT (at ss_hot the quad room read 0.145 V so, and 0.088 V saved).
-    save, measures = twotone.rooms_control(twotone.rooms_of(ROOT / netlist))
-    for text in (save + "\ntran 10p 1u\n" + measures, (ROOT / "benches" / "supply.sp").read_text()):
+    save, measures = rooms.rooms_control(rooms.rooms_of(ROOT / netlist, twotone.PINS), twotone.START, twotone.STOP)
+    supply_deck = supply.deck("h.spice", ROOT / netlist, 8, 4, *rooms.rooms_control(rooms.rooms_of(ROOT / netlist, supply.PINS), supply.START, supply.STOP))
+    for text in (save + "\ntran 10p 1u\n" + measures, supply_deck):
         read, saved = saved_before_run(text)
         assert read and read <= saved
-
-
-@pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
-def test_supply_bench_takes_the_least_room_in_both_orders(tmp_path, first, second):
-    text = (ROOT / "benches" / "supply.sp").read_text()
-    lines = [line for line in text.splitlines() if line.startswith("let ") and "_room =" in line or line.startswith("let quad_pair")]
-    names = {name: (first if index % 2 == 0 else second) for index, name in enumerate(re.findall(r"(?m)^meas tran (room_\w+) min ", text))}
-    deck = ["least room", ".control", *[f"let {name} = {value}" for name, value in names.items()], *lines]
-    deck += [f'echo "{kind} = $&{kind}"' for kind in ("ms_room", "quad_room", "inj_room")] + [".endc", ".end"]
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    found = {line.split()[0]: float(line.split()[2]) for line in done.stdout.splitlines() if line.split()[:1] and line.split()[0].endswith("_room")}
-    assert found == {"ms_room": pytest.approx(0.08), "quad_room": pytest.approx(0.08), "inj_room": pytest.approx(0.08)}
