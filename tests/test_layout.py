@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 import kusp
@@ -182,3 +183,27 @@ def test_reach_just_inside_and_past(half, refused):
     assert farthest_from_ring(boxes, inner) == pytest.approx(half)
     assert farthest_from_ring(list(reversed(boxes)), inner) == pytest.approx(half)
     assert (farthest_from_ring(boxes, inner) > LATCHUP_REACH_UM) is refused
+
+
+def mirrored(box):
+    return db.DBox(-box.right, box.bottom, -box.left, box.top)
+
+
+def test_rf_core_is_mirrored_about_its_axis(kit, tmp_path):
+    gm = kusp.blocks.gm_ds(kit=kit)
+    quad = kusp.blocks.quad(kit=kit)
+    core = kusp.blocks.rf_core(gm, quad, kit=kit)
+    assert list(core.ports) == ["RFP", "RFN", "GLP", "GLN", "IFP", "IFN", "GSP", "GSN", "GWP", "GWN", "TP", "TN", "VSS"]
+    for left, right in (("TP", "TN"), ("RFP", "RFN")):
+        assert core.ports[left].box == mirrored(core.ports[right].box), f"{left} and {right} are not mirrored"
+    layout, top = read(core.write(tmp_path)["gds"])
+    assert set(pin_labels(layout, top, kit)) == set(core.ports)
+    couplings = [element for element in core.elements if element.name.startswith("XC")]
+    assert [element.nets for element in couplings] == [["RFP", "GSP"], ["RFP", "GWP"], ["RFN", "GSN"], ["RFN", "GWN"]]
+
+
+def test_rf_core_refuses_a_coupling_it_cannot_draw(kit):
+    gm = kusp.blocks.gm_ds(kit=kit)
+    quad = kusp.blocks.quad(kit=kit)
+    with pytest.raises(ValueError, match="w"):
+        kusp.blocks.rf_core(gm, quad, strong_ff=5, kit=kit)

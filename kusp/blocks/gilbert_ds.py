@@ -1,9 +1,11 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
+
 from .. import kit as kitmod
 from ..component import Component, Port
-from ..prims import diff_pair, guard_ring, route
+from ..prims import capacitor, diff_pair, guard_ring, route
 
 SIZING = Path(__file__).resolve().parents[2] / "sizing" / "mixer.toml"
 
@@ -112,4 +114,102 @@ def quad(switch=None, name="quad", kit=None):
 
     comp = guard_ring(core, kind="ptap", name=name, kit=kit)
     comp.info.update(switch=switch)
+    return comp
+
+
+
+CAP_GAP = 2.0  # between a coupling capacitor and the transconductor's ring
+TAIL_X = 2.0  # the tail straps either side of the axis, clear of the quad's Metal3 straps
+PAD = 0.4
+TOP_STRAP = 2.0  # TopMetal1 between the top plates of one side
+
+
+def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_core", kit=None):
+    """The mixer's RF path: the transconductor under the quad, and the four coupling capacitors
+    beside the transconductor, the P side's on the left and the N side's on the right.
+
+    The tails rise from the transconductor's Metal3 straps to the quad's Metal2 tracks on Metal4,
+    both to the same height so that TP and TN carry the same wiring. Each gate track meets its
+    capacitor's bottom plate on Metal5 at the track's outer end, and the top plates of one side
+    are joined on TopMetal1 into RFP or RFN. The quad's LO gates are the mixer's GLP and GLN.
+    """
+    from .mixer import cmim_side
+
+    kit = kit or kitmod.get()
+    coupling = sizing()["circuit"]["coupling"]
+    strong_side = f"{cmim_side(strong_ff or coupling['strong_ff']):g}u"
+    weak_side = f"{cmim_side(weak_ff or coupling['weak_ff']):g}u"
+    strong_cap = capacitor(w=strong_side, l=strong_side, name=f"{name}_cs", kit=kit)
+    weak_cap = capacitor(w=weak_side, l=weak_side, name=f"{name}_cw", kit=kit)
+
+    comp = Component(name, kit)
+    lower, upper = route.column(comp, [transconductor, switches], ROW_GAP)
+    gm = {net: port.moved(lower) for net, port in transconductor.ports.items()}
+    quad_ports = {net: port.moved(upper) for net, port in switches.ports.items()}
+    gm_box = transconductor.bbox().transformed(lower)
+    quad_box = switches.bbox().transformed(upper)
+
+    # RINGS JOINED ON METAL1
+    for x0, x1 in ((gm_box.left, gm_box.left + 1.0), (gm_box.right - 1.0, gm_box.right)):
+        comp.rect("Metal1", (x0, gm_box.top - 0.5, x1, quad_box.bottom + 0.5))
+
+    # TAILS ON METAL4
+    start = kit.snap(min(gm["TP"].box.top, gm["TN"].box.top) - 2 * PAD)
+    top = kit.snap(max(quad_ports["TP"].box.top, quad_ports["TN"].box.top))
+    tails = {}
+    for net, sign in (("TP", -1), ("TN", 1)):
+        strap = gm[net].box
+        x = sign * TAIL_X
+        route.via_stack(comp, "Metal3", "Metal4", db.DBox(strap.left, start, strap.right, start + PAD))
+        comp.rect("Metal4", (min(strap.left, x - PAD / 2), start, max(strap.right, x + PAD / 2), start + PAD))
+        tails[net] = comp.rect("Metal4", (x - PAD / 2, start, x + PAD / 2, top))
+        track = quad_ports[net].box
+        route.via_stack(comp, "Metal2", "Metal4", db.DBox(x - PAD / 2, track.bottom, x + PAD / 2, track.top))
+
+    # COUPLING CAPACITORS
+    gates = {key: gm[key].box for key in ("GSP", "GSN", "GWP", "GWN")}
+    weak_y = kit.snap(min(gates["GWP"].bottom, gates["GWN"].bottom) - 0.2)
+    tops = {}
+    for side in ("P", "N"):
+        tops[side] = []
+        for kind, cap, y in (("S", strong_cap, gm_box.bottom), ("W", weak_cap, weak_y)):
+            box = cap.bbox()
+            x = gm_box.left - CAP_GAP - box.right if side == "P" else gm_box.right + CAP_GAP - box.left
+            trans = comp.place(cap, kit.snap(x), kit.snap(y - box.bottom))
+            plate = cap.ports["MINUS"].box.transformed(trans)
+            tops[side].append(cap.ports["PLUS"].box.transformed(trans))
+            track = gates[f"G{kind}{side}"]
+            if side == "P":
+                landing = db.DBox(track.left, track.bottom, track.left + PAD, track.top)
+                comp.rect("Metal5", (plate.right - PAD, track.bottom, landing.right, track.top))
+            else:
+                landing = db.DBox(track.right - PAD, track.bottom, track.right, track.top)
+                comp.rect("Metal5", (landing.left, track.bottom, plate.left + PAD, track.top))
+            route.via_stack(comp, "Metal2", "Metal5", landing)
+
+    # RF INPUTS ON TOPMETAL1
+    # The N side's x, negated for the P side, so that rounding cannot part the two.
+    inputs = {}
+    right = kit.snap(tops["N"][1].center().x)
+    for side, (strong_top, weak_top) in tops.items():
+        x = right if side == "N" else -right
+        inputs[side] = comp.rect("TopMetal1", (x - TOP_STRAP / 2, strong_top.top - TOP_STRAP, x + TOP_STRAP / 2, weak_top.bottom + TOP_STRAP))
+
+    comp.add_port("RFP", "TopMetal1", inputs["P"])
+    comp.add_port("RFN", "TopMetal1", inputs["N"])
+    for net, quad_net in (("GLP", "LOP"), ("GLN", "LON"), ("IFP", "IFP"), ("IFN", "IFN")):
+        comp.ports[net] = quad_ports[quad_net].moved(db.DCplxTrans(), net)
+    for net in ("GSP", "GSN", "GWP", "GWN"):
+        comp.ports[net] = gm[net]
+    for net in ("TP", "TN"):
+        comp.add_port(net, "Metal4", tails[net])
+    comp.ports["VSS"] = gm["VSS"]
+    comp.add_instance("XGM", transconductor, list(transconductor.ports))
+    quad_nets = {"LOP": "GLP", "LON": "GLN"}
+    comp.add_instance("XQ", switches, [quad_nets.get(net, net) for net in switches.ports])
+    comp.add_instance("XCSP", strong_cap, ["RFP", "GSP"])
+    comp.add_instance("XCWP", weak_cap, ["RFP", "GWP"])
+    comp.add_instance("XCSN", strong_cap, ["RFN", "GSN"])
+    comp.add_instance("XCWN", weak_cap, ["RFN", "GWN"])
+    comp.info.update(strong_side=strong_side, weak_side=weak_side)
     return comp

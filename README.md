@@ -99,6 +99,29 @@ signoff run of 2026-12-24), 1.8 times the specification's 30,000 um2, and it is 
 symmetric floorplan with common-centroid arrays of the design; the specification's rows are
 still held on the schematic (signoff/pending says so).
 
+`kusp.blocks.rf_core(gm_ds(), quad())` draws the RF path of the symmetric floorplan, the centre
+column's lower part: the transconductor under the quad, joined rings, and the four coupling
+capacitors beside the transconductor (the P side's left, the N side's right). The tails rise on
+Metal4 to the quad, both to the same height, each gate track meets its capacitor's bottom plate
+on Metal5, and the top plates of a side join on TopMetal1 as RFP or RFN.
+
+| Port | Layer | Net of the mixer |
+|---|---|---|
+| RFP, RFN | TopMetal1 | RF inputs |
+| GLP, GLN | Metal3 | LO gates of the quad |
+| IFP, IFN | Metal3 | IF outputs |
+| GSP, GSN, GWP, GWN | Metal2 | MS and MW gates, for their bias resistors |
+| TP, TN | Metal4 | tails, for the bleed |
+| VSS | Metal1 | rings |
+
+`kusp build mixer` writes it as rf_core, 2,048 um2, which signoff holds in DRC, LVS, LEF and
+extraction and the own checks run on. The wiring that signoff's extraction finds in it (about
+10 fF at each MS gate, 26 fF at each tail) costs 0.48 dB of gain at tt and 0.47 dB at ss_hot
+when lumped onto the schematic, which leaves 0.42 dB above the gain row's limit at ss_hot for
+the rest of the layout (sizing report, wiring capacitance at the mixer's nets, made by `make
+wiring`). The first floorplan's wiring costs 4.8 to 4.9 dB the same way, most of it at the MS
+gates and the tails.
+
 ## Sizing
 
 `kusp size mixer` sweeps sg13_lv_nmos in ngspice at the corners of the specification, fits g1
@@ -285,9 +308,9 @@ Two findings for the benches: the headroom measures named the schematic's instan
 and the rest), which an extraction numbers X0 onwards, so the run above had them removed; and
 metal left floating in the extraction makes the operating point singular at the twotone bench's
 tolerances until rshunt is set. The twotone bench now finds its devices by the nets on their
-terminals. The supply bench is a plain deck that signoff runs as it stands, so its measures
-still name the schematic's instances, and so do the trim_dac bench and the crosscheck and split
-studies.
+terminals, and so does the supply bench, which is a command bench for that reason (signoff
+renumbers the devices of a plain deck's extracted netlist). The trim_dac bench and the
+crosscheck and split studies still name the schematic's instances.
 
 At 5.5 times, the mixer's spec group and faults of the 2-core run (4,251 CPU s) come to about
 23,400 CPU s, three and a quarter hours on 2 cores. The budget for the hour on 2 cores, with a
