@@ -43,8 +43,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
+from rooms import BenchError  # noqa: E402
 from spectrum import SpectrumError, amplitudes  # noqa: E402
-from supply import DECK as SUPPLY  # noqa: E402
+from supply import DECK as SUPPLY, number, run  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K, the noise figure's reference temperature
@@ -106,10 +107,6 @@ write pass3.raw vif
 .endc
 .end
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 # THE NETLIST
@@ -367,16 +364,6 @@ def noise_figure_db(output_density, gain, temperature_k=T0):
 # RUNNING
 
 
-def run(folder, name, text, timeout):
-    (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    log = done.stdout + done.stderr
-    (folder / name.replace(".sp", ".log")).write_text(log)
-    if done.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
-        raise BenchError(f"ngspice failed on {name} in {folder}")
-    return log
-
-
 def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, record_steps=RECORD_STEPS):
     pins = dut_pins(SUPPLY)
     ports, found = elements(Path(netlist).read_text())
@@ -435,17 +422,6 @@ def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, r
     }
 
 
-def number(name, default):
-    """A whole-number setting from the environment; signoff sets some to an empty string."""
-    value = os.environ.get(name, "")
-    if value == "":
-        return default
-    try:
-        return int(value)
-    except ValueError:
-        raise BenchError(f"{name} is {value!r}, not a whole number") from None
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
@@ -454,9 +430,6 @@ def main():
         # kusp sim's --param records=N and record_steps=N run a shorter bench, as a test may.
         records = number("SIGNOFF_RECORDS", RECORDS)
         record_steps = number("SIGNOFF_RECORD_STEPS", RECORD_STEPS)
-        spiceinit = folder / ".spiceinit"
-        if not spiceinit.is_file():
-            spiceinit.write_text((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
         # The noise sequences have their own fixed seed; SIGNOFF_SEED draws the mismatch.
         found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed, seed=NOISE_SEED, records=records, record_steps=record_steps)
     except (BenchError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:

@@ -125,8 +125,8 @@ def figures(log, devices):
     return found
 
 
-def code(name, default):
-    """A trim code from the environment; signoff sets some to an empty string."""
+def number(name, default):
+    """A whole-number setting from the environment; signoff sets some to an empty string."""
     value = os.environ.get(name, "")
     if value == "":
         return default
@@ -136,28 +136,29 @@ def code(name, default):
         raise BenchError(f"{name} is {value!r}, not a whole number") from None
 
 
-def run(folder, text):
+def run(folder, name, text, timeout=3600):
+    """ngspice on one deck in folder, its log beside it as NAME.log; any error fails the run."""
     spiceinit = folder / ".spiceinit"
     if not spiceinit.is_file():
         spiceinit.write_text((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-    (folder / "supply.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
-    (folder / "supply.log").write_text(log)
+    (folder / name.replace(".sp", ".log")).write_text(log)
     errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
     if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder}: {errors[0] if errors else f'exit {done.returncode}'}")
+        raise BenchError(f"ngspice failed on {name} in {folder}: {errors[0] if errors else f'exit {done.returncode}'}")
     return log
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        bias = code("SIGNOFF_TRIM_BIAS", BIAS)
-        bleed = code("SIGNOFF_TRIM_BLEED", BLEED)
+        bias = number("SIGNOFF_TRIM_BIAS", BIAS)
+        bleed = number("SIGNOFF_TRIM_BLEED", BLEED)
         netlist = os.environ["SIGNOFF_NETLIST"]
         devices = rooms_of(netlist, PINS)
-        log = run(folder, deck(os.environ["SIGNOFF_HEADER"], netlist, bias, bleed, *rooms_control(devices, START, STOP)))
+        log = run(folder, "supply.sp", deck(os.environ["SIGNOFF_HEADER"], netlist, bias, bleed, *rooms_control(devices, START, STOP)))
         found = figures(log, devices)
         if (found["trim_bias_loaded"], found["trim_bleed_loaded"]) != (bias, bleed):
             raise BenchError(f"the register loaded {found['trim_bias_loaded']:g} and {found['trim_bleed_loaded']:g}, not {bias} and {bleed}")

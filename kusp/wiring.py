@@ -159,10 +159,6 @@ def report(results, limit_db, divider, coupling_ff, bench_loss, hand_loss, comma
     ]
     for case, capacitances in cases.items():
         wiring = ", ".join(f"{net} {value:g}" for net, value in capacitances.items()) or "none"
-        if case == "first_floorplan":
-            wiring = "every net of the first floorplan (GSP 54.8, GSN 199, TP 222, TN 212 and ten more)"
-        if case == "rf_core":
-            wiring = "rf_core's own wiring (GSP 9.8, GSN 10.0, GWP 6.0, GWN 6.2, TP 27.4, TN 25.0, GLP and GLN 10.7, IFP and IFN 19.2, RFP and RFN 4.6)"
         gains = " | ".join(f"{results[case][label]['gain_db']:.2f} dB" for label in corners)
         losses = " / ".join(f"{results[case][label]['gain_db'] - results['schematic'][label]['gain_db']:+.2f}" for label in corners)
         margin = min(results[case][label]["gain_db"] for label in corners) - limit_db

@@ -41,7 +41,7 @@ def faked(monkeypatch, log):
     """The bench with its ngspice run replaced by a log; the decks it would have run."""
     decks = []
 
-    def run(folder, text):
+    def run(folder, name, text, timeout=3600):
         decks.append(text)
         return log
 

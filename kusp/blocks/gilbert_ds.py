@@ -23,6 +23,12 @@ ROW_GAP = 1.0
 STRAP_WIDTH = 0.4
 
 
+def join_rings(comp, lower, upper):
+    """Metal1 at both outer edges from the lower ring's top into the upper ring's bottom."""
+    for x0, x1 in ((upper.left, upper.left + 1.0), (upper.right - 1.0, upper.right)):
+        comp.rect("Metal1", (x0, lower.top - 0.5, x1, upper.bottom + 0.5))
+
+
 def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     """Both sides of the derivative-superposition transconductor.
 
@@ -56,10 +62,7 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     }
 
     # RINGS JOINED ON METAL1
-    lower = ring_strong.info["ring_outer"].transformed(trans_strong)
-    upper = ring_weak.info["ring_outer"].transformed(trans_weak)
-    for x0, x1 in ((upper.left, upper.left + 1.0), (upper.right - 1.0, upper.right)):
-        comp.rect("Metal1", (x0, lower.top - 0.5, x1, upper.bottom + 0.5))
+    join_rings(comp, ring_strong.info["ring_outer"].transformed(trans_strong), ring_weak.info["ring_outer"].transformed(trans_weak))
 
     for net in ("TP", "TN"):
         comp.add_port(net, "Metal3", straps[net])
@@ -150,8 +153,7 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     quad_box = switches.bbox().transformed(upper)
 
     # RINGS JOINED ON METAL1
-    for x0, x1 in ((gm_box.left, gm_box.left + 1.0), (gm_box.right - 1.0, gm_box.right)):
-        comp.rect("Metal1", (x0, gm_box.top - 0.5, x1, quad_box.bottom + 0.5))
+    join_rings(comp, gm_box, quad_box)
 
     # TAILS ON METAL4
     start = kit.snap(min(gm["TP"].box.top, gm["TN"].box.top) - 2 * PAD)

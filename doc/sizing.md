@@ -375,10 +375,10 @@ signoff's "c" extraction of mixer_fp, and the rf_core case's in its "rc" extract
 | mw_gates | GWP 184.7, GWN 174.1 | 7.16 dB | 6.39 dB | -0.56 / -0.50 dB | +0.39 dB |
 | tails | TP 221.8, TN 211.6 | 6.19 dB | 5.19 dB | -1.53 / -1.70 dB | -0.81 dB |
 | lo_gates | GLP 145.9, GLN 135.8 | 7.64 dB | 6.42 dB | -0.08 / -0.47 dB | +0.42 dB |
-| first_floorplan | every net of the first floorplan (GSP 54.8, GSN 199, TP 222, TN 212 and ten more) | 2.94 dB | 1.94 dB | -4.78 / -4.94 dB | -4.06 dB |
+| first_floorplan | GSP 54.8, GSN 199, GWP 184.7, GWN 174.1, TP 221.8, TN 211.6, GLP 145.9, GLN 135.8, IFP 263.4, IFN 260, VGINJ 493.4, VLOCM 264.6, RFP 85.7, RFN 114.1 | 2.94 dB | 1.94 dB | -4.78 / -4.94 dB | -4.06 dB |
 | budget | GSP 15, GSN 15, GWP 30, GWN 30, TP 30, TN 30, GLP 50, GLN 50, IFP 100, IFN 100 | 6.93 dB | 6.02 dB | -0.78 / -0.87 dB | +0.02 dB |
 | half_budget | GSP 7.5, GSN 7.5, GWP 15, GWN 15, TP 15, TN 15, GLP 25, GLN 25, IFP 50, IFN 50 | 7.32 dB | 6.45 dB | -0.40 / -0.44 dB | +0.45 dB |
-| rf_core | rf_core's own wiring (GSP 9.8, GSN 10.0, GWP 6.0, GWN 6.2, TP 27.4, TN 25.0, GLP and GLN 10.7, IFP and IFN 19.2, RFP and RFN 4.6) | 7.23 dB | 6.42 dB | -0.48 / -0.47 dB | +0.42 dB |
+| rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 27.36, TN 25, GLP 10.68, GLN 10.7, IFP 19.15, IFN 19.35, RFP 4.6, RFN 4.6 | 7.23 dB | 6.42 dB | -0.48 / -0.47 dB | +0.42 dB |
 
 At the MS gates the coupling divider alone, 0.935 by the crosscheck's probe at tt with
 300 fF of coupling, gives -2.67 dB for the ms_gates case, where the conv bench
