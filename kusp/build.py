@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import kit as kitmod
-from .blocks import gilbert_ds, gm_ds, placed, quad, rf_core
+from .blocks import floorplan, gilbert_ds, gm_ds, quad, rf_core
 from .prims import capacitor, common_centroid, device, diff_pair, guard_ring, interdigitated, mirror, resistor
 
 # PRIMITIVE CELLS SIGNED OFF IN signoff/prims.toml
@@ -58,10 +58,11 @@ RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
 def mixer_cells(kit):
-    """The mixer's arrays, its RF path (rf_core), its schematic, and its first floorplan
-    (mixer_fp), which draws every device of the schematic."""
+    """The mixer's arrays, its RF path (rf_core), its schematic, and the mixer drawn whole in
+    its symmetric floorplan (mixer_sym) about that RF path."""
     transconductor, switches = gm_ds(kit=kit), quad(kit=kit)
-    return [transconductor, switches, rf_core(transconductor, switches, kit=kit), gilbert_ds(kit=kit), placed.draw(gilbert_ds(kit=kit), kit=kit, name="mixer_fp")]
+    core = rf_core(transconductor, switches, kit=kit)
+    return [transconductor, switches, core, gilbert_ds(kit=kit), floorplan.draw(gilbert_ds(kit=kit), core, kit=kit, name="mixer_sym")]
 
 
 def prim_cells(kit):

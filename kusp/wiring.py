@@ -21,11 +21,17 @@ FIRST_FLOORPLAN = {
     "GSP": 54.8, "GSN": 199.0, "GWP": 184.7, "GWN": 174.1, "TP": 221.8, "TN": 211.6, "GLP": 145.9, "GLN": 135.8,
     "IFP": 263.4, "IFN": 260.0, "VGINJ": 493.4, "VLOCM": 264.6, "RFP": 85.7, "RFN": 114.1,
 }
-# rf_core holds the same sums for signoff's "rc" extraction of the drawn RF path (rf_core), which
-# are the wiring inside that cell alone.
+# rf_core and mixer_sym hold the same sums for signoff's "rc" extractions of the drawn RF path
+# (rf_core, the wiring inside that cell alone) and of the mixer drawn whole in its symmetric
+# floorplan (mixer_sym), in `signoff run signoff/mixer.toml --only pex` at the commit that drew
+# mixer_sym, summed by net_capacitance.
 RF_CORE = {
-    "GSP": 9.83, "GSN": 9.98, "GWP": 6.03, "GWN": 6.15, "TP": 27.36, "TN": 25.0, "GLP": 10.68, "GLN": 10.7,
-    "IFP": 19.15, "IFN": 19.35, "RFP": 4.6, "RFN": 4.6,
+    "GSP": 9.83, "GSN": 9.98, "GWP": 6.03, "GWN": 6.15, "TP": 33.52, "TN": 31.12, "GLP": 12.07, "GLN": 12.08,
+    "IFP": 24.69, "IFN": 24.89, "RFP": 4.6, "RFN": 4.6,
+}
+MIXER_SYM = {
+    "GSP": 55.95, "GSN": 53.44, "GWP": 51.83, "GWN": 50.55, "TP": 103.33, "TN": 93.6, "GLP": 79.49, "GLN": 74.45,
+    "IFP": 285.27, "IFN": 262.11, "VGINJ": 543.52, "VLOCM": 190.44, "RFP": 4.93, "RFN": 4.81, "LOP": 6.24, "LON": 6.25,
 }
 CASES = {
     "schematic": {},
@@ -37,6 +43,7 @@ CASES = {
     "budget": {"GSP": 15, "GSN": 15, "GWP": 30, "GWN": 30, "TP": 30, "TN": 30, "GLP": 50, "GLN": 50, "IFP": 100, "IFN": 100},
     "half_budget": {"GSP": 7.5, "GSN": 7.5, "GWP": 15, "GWN": 15, "TP": 15, "TN": 15, "GLP": 25, "GLN": 25, "IFP": 50, "IFN": 50},
     "rf_core": RF_CORE,
+    "mixer_sym": MIXER_SYM,
 }
 HAND_CASE = "ms_gates"
 HAND_WINDOW_DB = 0.6  # the divider alone against the conv bench, at tt
@@ -44,6 +51,35 @@ HAND_WINDOW_DB = 0.6  # the divider alone against the conv bench, at tt
 
 class WiringError(Exception):
     pass
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def net_capacitance(text):
+    """The wiring capacitance of each net of an extracted netlist in fF: the sum of its
+    capacitors to every other net, with the pieces NET__* of an "rc" extraction counted as NET
+    and a capacitor between two pieces of one net left out."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "cC" or words[0].startswith("*"):
+            continue
+        if len(words) < 4:
+            raise WiringError(f"line {number}: a capacitor needs two nets and a value: {line.strip()}")
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", words[3].lower())
+        try:
+            value = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) if match else None
+        except ValueError:
+            value = None
+        if value is None:
+            raise WiringError(f"line {number}: no capacitance in {words[3]!r}")
+        first, second = (word.split("__")[0].upper() for word in words[1:3])
+        if first == second:
+            continue
+        for net in (first, second):
+            found[net] = found.get(net, 0.0) + value * 1e15
+    return found
 
 
 def nets_of(netlist):
@@ -151,7 +187,8 @@ def report(results, limit_db, divider, coupling_ff, bench_loss, hand_loss, comma
         "",
         f"Made by `{command}`: the conv bench on the mixer's schematic with a capacitor from each named net to",
         "VSS, standing for the wiring of a layout. The first floorplan's values are each net's capacitance in",
-        "signoff's \"c\" extraction of mixer_fp, and the rf_core case's in its \"rc\" extraction of rf_core. The gain row's limit is "
+        "signoff's \"c\" extraction of mixer_fp, and the rf_core and mixer_sym cases' in its \"rc\" extractions of rf_core and of",
+        "the mixer drawn whole (mixer_sym). The gain row's limit is "
         f"{limit_db:g} dB.",
         "",
         f"| Case | Wiring, fF a net | {heads} | Loss at each corner | Least margin to the limit |",

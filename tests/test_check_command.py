@@ -98,9 +98,41 @@ def test_waiver_with_nothing_to_waive_fails(tmp_path, kit, capsys):
     assert "waiver: dummies on case waives no finding" in capsys.readouterr().out
 
 
+def built_two(tmp_path, kit):
+    """A top cell holding one pair drawn without dummies and one with them."""
+    top = kusp.component.Component("case", kit)
+    bare = kusp.prims.guard_ring(kusp.prims.diff_pair(dummies=0, kit=kit), name="bare")
+    full = kusp.prims.guard_ring(kusp.prims.diff_pair(dummies=1, kit=kit), name="full")
+    top.place(bare)
+    top.place(full, 0.0, full.bbox().height() - full.bbox().bottom + bare.bbox().top + 2.0)
+    top.add_instance("XBARE", bare, list(bare.ports))
+    top.add_instance("XFULL", full, list(full.ports))
+    top.ring = "each"
+    top.write(tmp_path / "build")
+
+
+def test_waiver_within_waives_that_cell_alone(tmp_path, kit, capsys):
+    waiver = '[[waiver]]\ncheck = "dummies"\ncell = "case"\nwithin = ["bare"]\nreason = "drawn without dummies"\n'
+    project(tmp_path, kit, waivers=waiver)
+    built_two(tmp_path, kit)
+    assert own_checks("case", tmp_path)
+    assert "dummies: case waived in bare, 2 finding(s): drawn without dummies" in capsys.readouterr().out
+
+
+def test_waiver_within_leaves_other_cells_findings(tmp_path, kit, capsys):
+    waiver = '[[waiver]]\ncheck = "dummies"\ncell = "case"\nwithin = ["full"]\nreason = "names the wrong cell"\n'
+    project(tmp_path, kit, waivers=waiver)
+    built_two(tmp_path, kit)
+    assert not own_checks("case", tmp_path)
+    out = capsys.readouterr().out
+    assert "dummies: bare at" in out and "waiver: dummies on case waives no finding" in out
+
+
 @pytest.mark.parametrize(
     "waiver",
     [
+        '[[waiver]]\ncheck = "dummies"\ncell = "case"\nwithin = "bare"\nreason = "x"\n',
+        '[[waiver]]\ncheck = "dummies"\ncell = "case"\nwithin = []\nreason = "x"\n',
         '[[waiver]]\ncheck = "dummies"\ncell = "case"\nreason = ""\n',
         '[[waiver]]\ncheck = "spacing"\ncell = "case"\nreason = "x"\n',
         '[[waiver]]\ncheck = "dummies"\ncell = "case"\n',

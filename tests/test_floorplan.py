@@ -1,5 +1,6 @@
 """The mixer's first floorplan (kusp.blocks.placed): the cells it draws for each schematic
-element, and the drawn cell's views. DRC, LVS and the LEF check are signoff's on mixer_fp."""
+element, and the drawn cell's views. The build draws the mixer in its symmetric floorplan
+(kusp.blocks.floorplan, tests/test_symmetric.py), which joins nets by the same router."""
 import pytest
 
 from kusp.blocks import gilbert_ds, placed

@@ -75,3 +75,25 @@ def test_report_gives_the_least_margin_over_the_corners_in_both_orders():
         found = {"schematic": {"mos_tt": {"gain_db": 7.7}, "mos_ss": {"gain_db": 6.9}}, "budget": {"mos_tt": {"gain_db": first}, "mos_ss": {"gain_db": second}}}
         text = wiring.report(found, 6.0, 0.9, 300, -2.3, -2.6, "make wiring", {"mos_tt": "tt", "mos_ss": "ss_hot"}, cases)
         assert "| budget | GSP 15 |" in text and text.rstrip().count("+0.10 dB |") == 1
+
+
+def test_net_capacitance_sums_each_net_to_every_other_net():
+    text = "\n".join(
+        [
+            "* an rc extraction's pieces",
+            ".subckt case A B",
+            "C0 A__1 B 2e-15",
+            "C1 A__2 VSS 0.5f",
+            "c2 A__1 A__2 9e-15",  # within one net: left out
+            "R0 A__1 A__2 10",
+            ".ends case",
+        ]
+    )
+    found = wiring.net_capacitance(text)
+    assert found["A"] == pytest.approx(2.5) and found["B"] == pytest.approx(2.0) and found["VSS"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("line", ["C0 A B", "C0 A B two", "C0 A B 1e-15x"])
+def test_net_capacitance_refuses_a_garbled_capacitor(line):
+    with pytest.raises(wiring.WiringError, match="line 1"):
+        wiring.net_capacitance(line)

@@ -16,7 +16,11 @@ def sizing(path=SIZING):
 
 
 def device_size(part, path=SIZING):
-    values = sizing(path)[part]
+    """A sized device as the mixer's schematic draws it: the sizing's values, redrawn by the
+    circuit's own section where it has one (the quad is drawn at twice the model's width)."""
+    from .mixer import defaults
+
+    values = defaults(path)[part]
     return {"w": values["w"], "l": values["l"], "nf": values["nf"]}
 
 ROW_GAP = 1.0
@@ -24,8 +28,10 @@ STRAP_WIDTH = 0.4
 
 
 def join_rings(comp, lower, upper):
-    """Metal1 at both outer edges from the lower ring's top into the upper ring's bottom."""
-    for x0, x1 in ((upper.left, upper.left + 1.0), (upper.right - 1.0, upper.right)):
+    """Metal1 at both outer edges of the narrower ring from the lower ring's top into the upper
+    ring's bottom."""
+    left, right = max(lower.left, upper.left), min(lower.right, upper.right)
+    for x0, x1 in ((left, left + 1.0), (right - 1.0, right)):
         comp.rect("Metal1", (x0, lower.top - 0.5, x1, upper.bottom + 0.5))
 
 
@@ -62,7 +68,8 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     }
 
     # RINGS JOINED ON METAL1
-    join_rings(comp, ring_strong.info["ring_outer"].transformed(trans_strong), ring_weak.info["ring_outer"].transformed(trans_weak))
+    top_ring = ring_weak.info["ring_outer"].transformed(trans_weak)
+    join_rings(comp, ring_strong.info["ring_outer"].transformed(trans_strong), top_ring)
 
     for net in ("TP", "TN"):
         comp.add_port(net, "Metal3", straps[net])
@@ -73,7 +80,7 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     comp.ports["VSS"] = strong_ports["VSS"]
     comp.add_instance("XMS", ring_strong, list(ring_strong.ports))
     comp.add_instance("XMW", ring_weak, list(ring_weak.ports))
-    comp.info.update(strong=strong, weak=weak)
+    comp.info.update(strong=strong, weak=weak, top_ring=top_ring)
     return comp
 
 
@@ -153,7 +160,7 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     quad_box = switches.bbox().transformed(upper)
 
     # RINGS JOINED ON METAL1
-    join_rings(comp, gm_box, quad_box)
+    join_rings(comp, transconductor.info["top_ring"].transformed(lower), quad_box)
 
     # TAILS ON METAL4
     start = kit.snap(min(gm["TP"].box.top, gm["TN"].box.top) - 2 * PAD)
@@ -172,6 +179,7 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     gates = {key: gm[key].box for key in ("GSP", "GSN", "GWP", "GWN")}
     weak_y = kit.snap(min(gates["GWP"].bottom, gates["GWN"].bottom) - 0.2)
     tops = {}
+    plates = {}
     for side in ("P", "N"):
         tops[side] = []
         for kind, cap, y in (("S", strong_cap, gm_box.bottom), ("W", weak_cap, weak_y)):
@@ -179,6 +187,7 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
             x = gm_box.left - CAP_GAP - box.right if side == "P" else gm_box.right + CAP_GAP - box.left
             trans = comp.place(cap, kit.snap(x), kit.snap(y - box.bottom))
             plate = cap.ports["MINUS"].box.transformed(trans)
+            plates[f"G{kind}{side}"] = plate
             tops[side].append(cap.ports["PLUS"].box.transformed(trans))
             track = gates[f"G{kind}{side}"]
             if side == "P":
@@ -213,5 +222,8 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     comp.add_instance("XCWP", weak_cap, ["RFP", "GWP"])
     comp.add_instance("XCSN", strong_cap, ["RFN", "GSN"])
     comp.add_instance("XCWN", weak_cap, ["RFN", "GWN"])
-    comp.info.update(strong_side=strong_side, weak_side=weak_side)
+    # The quad ring's top bar, on the side away from the transconductor.
+    outer, inner = (switches.info[key].transformed(upper) for key in ("ring_outer", "ring_inner"))
+    vss_bar = db.DBox(outer.left + 1.0, inner.top + 0.2, outer.right - 1.0, outer.top - 0.2)
+    comp.info.update(strong_side=strong_side, weak_side=weak_side, plates=plates, vss_bar=vss_bar)
     return comp

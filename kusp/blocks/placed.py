@@ -151,11 +151,32 @@ def draw(schematic, kit=None, name=None):
             trans = db.DCplxTrans(1.0, 0.0, False, kit.snap(x - box.left), kit.snap(y))
             placed.append([row, child, nets, trans])
             x += box.width() + GAP_UM
+    route(comp, placed, schematic, kit)
+    comp.ring = "each"  # every device sits in a ring of its own cell
+    comp.info.update(rows={row: [child.name for child, _ in members] for row, members in rows.items()})
+    return comp
 
+
+def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False):
+    """Draw placed cells and join their nets: vertical Metal4 lines from each pin towards the
+    channel, Metal5 trunks in it, and the schematic's ports as labelled pins on their trunks.
+
+    placed holds [row, child, nets, transformation]: row A's cells lie below y = 0 and row B's
+    above it, and row B is moved up past the channel here. A row's cells may stand one behind
+    another: a line from the farther cell crosses the nearer on Metal4, which no cell but those
+    named in blocked ((row, x low, x high) that no line may take) draws on. The schematic's
+    elements become the component's SPICE view, and its ports pins on their trunks, but for
+    those in elsewhere, which the caller draws.
+    """
     # VERTICAL LINES: one x a net and cell
     lines = []  # dict(net, row, x, jog: {port: pad x}, pins: [(layer, box)], child, trans)
     used = {"A": [], "B": []}  # lines of one row never meet the other's, so x is unique a row
-    jogs = {}  # per cell: (y, x span) of its Metal2 jogs
+    for row, low, high in blocked:
+        used[row] += [round(x * 0.005, 6) for x in range(int(round(low / 0.005)), int(round(high / 0.005)) + 1, 20)]
+    raised = {}  # per cell and metal: its jogs (y, x span) and its lines' landings (y, x)
+    # Cells that draw on Metal4 themselves: no line of a cell behind one may cross it.
+    shields = [(row, child.bbox().transformed(trans), box) for row, child, nets, trans in placed for box in _metal_spans(child, "Metal4", trans)]
+    requests = []
     for row, child, nets, trans in sorted(placed, key=lambda item: _freedom(item)):
         groups = {}
         for port, net in nets.items():
@@ -175,20 +196,55 @@ def draw(schematic, kit=None, name=None):
                 high = min(ranges[index][1] for index in others)
             else:
                 low, high = extent.left + 1.0, extent.right - 1.0
-            prefer = ranges[pads[0]][0] if pads else low
-            taken = jogs.setdefault(id(child), [])
-            x = None
-            for candidate in _candidates(used[row], prefer, low, high, kit):
-                spans = [(boxes[index][1].center().y, (min(candidate, ranges[index][0]) - 0.5, max(candidate, ranges[index][0]) + 0.5)) for index in pads if abs(candidate - ranges[index][0]) > 1e-9]
-                if all(not (abs(y - other_y) < 0.8 and span[0] < other[1] and other[0] < span[1]) for y, span in spans for other_y, other in taken):
+            requests.append((row, child, trans, net, ports, boxes, ranges, pads, low, high))
+    # Where the lines of cells one behind another compete, the line whose range ends first
+    # takes the lowest free x in it (earliest deadline first); with cells side by side the
+    # order is the cells' (freedom, then width).
+    # Resistors' pads choose before all, so that their jogs stay short.
+    order = sorted(range(len(requests)), key=lambda index: ((len(requests[index][7]) == 0, requests[index][9]) if crowded else (0, 0.0), index))
+    for index in order:
+        row, child, trans, net, ports, boxes, ranges, pads, low, high = requests[index]
+        prefer = ranges[pads[0]][0] if pads else low
+        own = child.bbox().transformed(trans)
+        shadows = [box for other_row, cell, box in shields if other_row == row and (cell.bottom >= own.top - 1e-9 if row == "A" else cell.top <= own.bottom + 1e-9)]
+        state = raised.setdefault(id(child), {"Metal2": ([], []), "Metal3": ([], [])})
+        x = None
+        jog3 = {}
+        for candidate in _candidates(used[row], prefer, low, high, kit):
+            new_jogs, new_lands = _shapes(boxes, ranges, pads, candidate)
+            if _fits(state, new_jogs, new_lands) and not _shaded(shadows, candidate):
+                x = candidate
+                break
+        if x is None and crowded and len(ports) == 1 and boxes[0][0] in ("Metal1", "Metal2"):
+            # A pin whose own range is full may reach a free x in its cell by a jog along it
+            # one metal up, where the cell draws nothing on that metal.
+            upper = ORDER[ORDER.index(boxes[0][0]) + 1]
+            extent = child.bbox().transformed(trans)
+            y = boxes[0][1].center().y
+            for candidate in _candidates(used[row], (low + high) / 2, extent.left + 0.5, extent.right - 0.5, kit) if _free_of(child, upper) else ():
+                end = low if candidate < low else high
+                if upper == "Metal2":
+                    new_jogs, new_lands = _shapes(boxes, [(end, end)], [0], candidate)
+                else:
+                    new_jogs, new_lands = [("Metal3", y, _span(end, candidate))], []
+                if _fits(state, new_jogs, new_lands) and not _shaded(shadows, candidate):
                     x = candidate
-                    taken.extend(spans)
+                    if upper == "Metal2":
+                        pads, ranges = [0], [(end, end)]
+                    else:
+                        jog3 = {ports[0]: end}
                     break
-            if x is None:
-                raise FloorplanError(f"{child.name}: no free x for net {net} between {low:g} and {high:g} um")
-            used[row].append(x)
-            jog = {ports[index]: ranges[index][0] for index in pads if abs(x - ranges[index][0]) > 1e-9}
-            lines.append(dict(net=net, row=row, x=x, jog=jog, pins=list(zip(ports, boxes)), child=child, trans=trans))
+        if x is not None:
+            for layer, y, span in new_jogs:
+                state[layer][0].append((y, span))
+            for layer, y, at in new_lands:
+                state[layer][1].append((y, at))
+        if x is None:
+            near = [(line["child"].name, line["net"], line["x"]) for line in lines if line["row"] == row and low - 0.7 < line["x"] < high + 0.7]
+            raise FloorplanError(f"{child.name}: no free x for net {net} between {low:g} and {high:g} um; taken: {near}")
+        used[row].append(x)
+        jog = {ports[index]: ranges[index][0] for index in pads if abs(x - ranges[index][0]) > 1e-9}
+        lines.append(dict(net=net, row=row, x=x, jog=jog, jog3=jog3, pins=list(zip(ports, boxes)), child=child, trans=trans))
 
     # TRACKS: left edge first, row A's trunks in the channel's lower half and row B's in its
     # upper half, so that no line of one row enters the other's half. A net in both rows joins
@@ -203,7 +259,7 @@ def draw(schematic, kit=None, name=None):
         low = max(spans["A"][net][0], spans["B"][net][0])
         high = min(spans["A"][net][1], spans["B"][net][1])
         prefer = (low + high) / 2 if low <= high else (spans["A"][net][0] + spans["A"][net][1]) / 2
-        x = next(_candidates(every, prefer, 0.0, max(every) + 10.0, kit), None)
+        x = next(_candidates(every, prefer, min(every + [0.0]) - 10.0, max(every) + 10.0, kit), None)
         if x is None:
             raise FloorplanError(f"no free x for the jumper of net {net}")
         every.append(x)
@@ -260,6 +316,12 @@ def draw(schematic, kit=None, name=None):
                 comp.rect("Metal2", (min(x, start) - half, y - 0.15, max(x, start) + half, y + 0.15))
                 ends.append(_land(comp, line["child"], line["trans"], port, "Metal2", db.DBox(x - half, y - 0.15, x + half, y + 0.15), x, line["row"], kit))
                 continue
+            if port in line["jog3"]:
+                start, y = line["jog3"][port], box.center().y
+                _via(comp, "Via2", start, y)
+                comp.rect("Metal3", (min(x, start) - half, y - half, max(x, start) + half, y + half))
+                ends.append(_land(comp, line["child"], line["trans"], port, "Metal3", db.DBox(x - half, y - half, x + half, y + half), x, line["row"], kit))
+                continue
             ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit))
         y_track = track_y[(line["row"], line["net"])]
         if line["row"] == "A":
@@ -281,15 +343,13 @@ def draw(schematic, kit=None, name=None):
         comp.rect("Metal5", box)
         if net in schematic.ports and net not in comp.ports:
             comp.add_port(net, "Metal5", box)
-    missing = [port for port in schematic.ports if port not in comp.ports]
+    missing = [port for port in schematic.ports if port not in comp.ports and port not in elsewhere]
     if missing:
         raise FloorplanError(f"ports {', '.join(missing)} reach no device")
-    comp.ports = {port: comp.ports[port] for port in schematic.ports}
+    comp.ports = {port: comp.ports[port] for port in schematic.ports if port not in elsewhere}
     for element in schematic.elements:
         comp.add_element(element)
-    comp.ring = "each"  # every device sits in a ring of its own cell
-    comp.info.update(rows={row: [child.name for child, _ in members] for row, members in rows.items()}, tracks=counts, jumpers=len(jumpers))
-    return comp
+    comp.info.update(tracks=counts, jumpers=len(jumpers))
 
 
 def _freedom(item):
@@ -303,10 +363,62 @@ def _range(child, port, box):
     plate, by half the TopMetal1 stub."""
     layer = child.ports[port].layer
     margin = 1.0 if layer == "TopMetal1" else PAD_UM / 2 + 0.05
-    if layer == "Metal1" and box.width() < 2 * margin:
+    if box.width() < 2 * margin:
         centre = round(round(box.center().x / 0.005) * 0.005, 6)
         return centre, centre
     return box.left + margin, box.right - margin
+
+
+def _span(a, b):
+    return (min(a, b) - 0.5, max(a, b) + 0.5)
+
+
+def _shapes(boxes, ranges, pads, x):
+    """The Metal2 and Metal3 jogs (metal, y, x span) and landings (metal, y, x) that a line at x
+    draws in its cell: a pad off the line jogs on Metal2, and each via stack from a Metal1 or
+    Metal2 pin leaves a landing on each metal it passes."""
+    jogs, lands = [], []
+    for index, (layer, box) in enumerate(boxes):
+        y = box.center().y
+        if index in pads and abs(x - ranges[index][0]) > 1e-9:
+            jogs.append(("Metal2", y, _span(ranges[index][0], x)))
+            lands.append(("Metal3", y, x))
+        elif layer == "Metal1":
+            lands += [("Metal2", y, x), ("Metal3", y, x)]
+        elif layer == "Metal2":
+            lands.append(("Metal3", y, x))
+    return jogs, lands
+
+
+def _fits(state, jogs, lands):
+    """Whether new jogs and landings keep clear of a cell's jogs, and new jogs of its landings,
+    on the same metal within 0.8 um in y."""
+    for layer, y, (low, high) in jogs:
+        old_jogs, old_lands = state[layer]
+        if any(abs(y - other_y) < 0.8 and low < other[1] and other[0] < high for other_y, other in old_jogs):
+            return False
+        if any(abs(y - other_y) < 0.8 and low - 0.2 < at < high + 0.2 for other_y, at in old_lands):
+            return False
+    for layer, y, at in lands:
+        old_jogs = state[layer][0]
+        if any(abs(y - other_y) < 0.8 and other[0] - 0.2 < at < other[1] + 0.2 for other_y, other in old_jogs):
+            return False
+    return True
+
+
+def _shaded(shadows, x):
+    return any(box.left - PAD_UM - 0.3 < x < box.right + PAD_UM + 0.3 for box in shadows)
+
+
+def _metal_spans(child, layer, trans):
+    """The boxes of a cell's merged shapes on a metal, placed."""
+    region = db.Region(child.cell.begin_shapes_rec(child.layer(layer))).merged()
+    return [polygon.bbox().to_dtype(child.layout.dbu).transformed(trans) for polygon in region.each()]
+
+
+def _free_of(child, layer):
+    """Whether a cell draws nothing on layer, at any depth."""
+    return child.cell.begin_shapes_rec(child.layer(layer)).at_end()
 
 
 def _candidates(used, prefer, low, high, kit, step=0.005):

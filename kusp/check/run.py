@@ -39,14 +39,19 @@ def cells_of(configuration, root):
 
 
 def waivers_of(configuration, root):
-    """Waivers of signoff/NAME.own.toml, each a check, a top cell and a reason."""
+    """Waivers of signoff/NAME.own.toml, each a check, a top cell and a reason, and optionally
+    within: the cells under the top cell whose findings alone it waives."""
     path = Path(root) / "signoff" / f"{configuration}.own.toml"
     if not path.is_file():
         return []
     entries = tomllib.loads(path.read_text()).get("waiver", [])
     for entry in entries:
-        if set(entry) != {"check", "cell", "reason"} or entry["check"] not in CHECK_NAMES or not entry["reason"].strip():
+        keys = set(entry) - {"within"}
+        if keys != {"check", "cell", "reason"} or entry["check"] not in CHECK_NAMES or not entry["reason"].strip():
             raise CheckError(f"{path}: a waiver needs a known check, a cell and a reason: {entry}")
+        within = entry.get("within", [])
+        if "within" in entry and (not isinstance(within, list) or not within or not all(isinstance(name, str) and name for name in within)):
+            raise CheckError(f"{path}: a waiver's within must list the names of cells: {entry}")
     return entries
 
 
@@ -68,13 +73,17 @@ def own_checks(configuration, root=".", out=None):
         layout, top = load(path, cell)
         checked += 1
         for name, check in run_checks.items():
-            waiver = next((index for index, entry in enumerate(waivers) if entry["check"] == name and entry["cell"] == cell), None)
             findings = check(layout, top, kit)
-            if waiver is not None and findings:
-                used.add(waiver)
-                reason = waivers[waiver]["reason"]
-                print(f"{name}: {cell} waived, {len(findings)} finding(s): {reason}", file=out)
-                continue
+            for index, entry in enumerate(waivers):
+                if entry["check"] != name or entry["cell"] != cell:
+                    continue
+                hit = [finding for finding in findings if "within" not in entry or finding.cell in entry["within"]]
+                if not hit:
+                    continue
+                used.add(index)
+                where = f" in {', '.join(sorted({finding.cell for finding in hit}))}" if "within" in entry else ""
+                print(f"{name}: {cell} waived{where}, {len(hit)} finding(s): {entry['reason']}", file=out)
+                findings = [finding for finding in findings if finding not in hit]
             results[name] += findings
     if not checked:
         print(f"{configuration}: no cell is laid out, so no own check ran", file=out)

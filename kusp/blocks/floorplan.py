@@ -1,0 +1,342 @@
+"""The mixer drawn whole, in a floorplan symmetric about a vertical axis.
+
+The RF path (rf_core: the transconductor under the quad, with the coupling capacitors beside
+it) stands on the axis under the channel, the IF injection devices of both sides in one
+common-centroid array over it. Every other element of one side has its mirror image on the
+other side, the N side's drawn as the P side's reflected, and the elements that both sides
+share stand about the axis. Resistors of one width share a ring, their segments side by side
+with a dummy segment at each end; small devices of one kind and one bulk share a ring.
+
+Nets are joined as in the first floorplan (kusp.blocks.placed.route): a vertical Metal4 line a
+net and cell into the channel, Metal5 trunks in it. Cells stand in columns, one behind another
+away from the channel, and the lines of a farther cell cross the nearer ones on Metal4.
+"""
+import math
+
+import klayout.db as db
+
+from .. import kit as kitmod
+from ..component import Component, Port
+from ..kit import format_um, parse_um
+from ..prims import capacitor, common_centroid, device, guard_ring, resistor
+from . import placed
+
+COLUMN_GAP_UM = 2.5  # between neighbouring columns, as between the first floorplan's cells
+STACK_GAP_UM = 4.0  # between cells of one column: a capacitor's landing lies 2 um off its plate
+MAX_SEGMENT_UM = 20.0
+CORE_HOLE_UM = 20.0  # about the axis behind the RF path, whose Metal4 lies within 8 um of it
+INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
+INJECTION_FINGERS = 8
+RF_CORE = {"XMSP", "XMWP", "XMSN", "XMWN", "XCSP", "XCWP", "XCSN", "XCWN", "XQPP", "XQPN", "XQNP", "XQNN"}
+INJECTION = ("XPIP", "XPIN")
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+# CELLS
+
+
+def resistor_bank(groups, kit, name):
+    """Resistors of one width side by side in one ptap ring, a shorted dummy segment at each end.
+
+    groups lists (element, segments) or (element, segments, nets) where a chain of the
+    schematic (several elements in series) is drawn as one resistor: nets then gives its two
+    end nets. Ports are INDEX_PLUS and INDEX_MINUS for the resistor at INDEX, and B.
+    """
+    comp = Component(name, kit)
+    widths = {parse_um(group[0].params["w"], "w") for group in groups}
+    if len(widths) != 1:
+        raise FloorplanError(f"{name}: resistors of widths {sorted(widths)} cannot share a bank")
+    width = widths.pop()
+    cores = []
+    for index, group in enumerate(groups):
+        element, segments = group[0], group[1]
+        length = sum(parse_um(item.params["l"], "l") for item in (group[3] if len(group) > 3 else [element]))
+        segment = round(round(length / segments / kit.grid) * kit.grid, 6)
+        if segment > MAX_SEGMENT_UM + 1e-9 or abs(segment * segments - length) > 0.01 * length:
+            raise FloorplanError(f"{element.name}: {segments} segments of {segment:g} um do not draw {length:g} um")
+        core = resistor(w=format_um(width), l=format_um(segment), segments=segments, connection="series", dummies=0, name=f"{name}_{index}", kit=kit)
+        cores.append((core, group[2] if len(group) > 2 else element.nets[:2]))
+    longest = max(core.info["resistor"]["l"] for core, _ in cores)
+    dummy = resistor(w=format_um(width), l=format_um(longest), segments=1, connection="series", dummies=0, name=f"{name}_dummy", kit=kit)
+    pitch = kit.snap_up(width + 1.0)
+    nets = {}
+    x = 0.0
+    for index, (core, core_nets) in enumerate([(dummy, None)] + cores + [(dummy, None)]):
+        box = core.bbox()
+        trans = comp.place(core, kit.snap(x), 0.0)
+        if core_nets is None:
+            plus, minus = core.ports["PLUS"].box.transformed(trans), core.ports["MINUS"].box.transformed(trans)
+            comp.rect("Metal1", (plus.left, plus.bottom, plus.right, minus.top))
+        else:
+            key = index - 1
+            for port, net in zip(("PLUS", "MINUS"), core_nets):
+                comp.ports[f"{key}_{port}"] = core.ports[port].moved(trans, f"{key}_{port}")
+                nets[f"{key}_{port}"] = net
+            comp.add_instance(f"X{key}", core, [f"{key}_PLUS", f"{key}_MINUS", "B"])
+        x += core.info["resistor"]["segments"] * pitch
+    comp.add_port("B", None, None)
+    comp.info.update(bulk="B")
+    ring = guard_ring(comp, kind="ptap", name=f"{name}_ring", kit=kit)
+    nets["B"] = "VSS"
+    return ring, nets
+
+
+def device_ring(elements, kit, name):
+    """Devices of one kind and one bulk side by side in one ring, in the order given."""
+    kind = elements[0].model.rsplit("_", 1)[1]
+    comp = Component(name, kit)
+    nets = {}
+    x = 0.0
+    for index, element in enumerate(elements):
+        if element.model != elements[0].model or element.nets[3] != elements[0].nets[3]:
+            raise FloorplanError(f"{name}: {element.name} differs in kind or bulk from {elements[0].name}")
+        core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{name}_{element.name.lower()}", kit=kit)
+        box = core.bbox()
+        trans = comp.place(core, kit.snap(x - box.left), kit.snap(-box.center().y))
+        x += box.width() + placed.SHARED_GAP_UM
+        for port, net in zip(("D", "G", "S"), element.nets[:3]):
+            comp.ports[f"{index}_{port}"] = core.ports[port].moved(trans, f"{index}_{port}")
+            nets[f"{index}_{port}"] = net
+        comp.add_instance(f"X{index}", core, [f"{index}_D", f"{index}_G", f"{index}_S", "B"])
+    comp.add_port("B", None, None)
+    comp.info.update(kind=kind, bulk="B")
+    ring = guard_ring(comp, kind="ptap" if kind == "nmos" else "ntap", name=f"{name}_ring", kit=kit)
+    nets["B"] = elements[0].nets[3]
+    return ring, nets
+
+
+def injection(elements, kit, name):
+    """The IF injection devices of both sides as one common-centroid array in one ntap ring."""
+    first, second = elements
+    fingers = int(first.params["ng"])
+    units = sum(row.count("A") for row in INJECTION_ROWS)
+    if fingers != units * INJECTION_FINGERS or first.params != second.params or first.nets[1:] != second.nets[1:]:
+        raise FloorplanError(f"{first.name} and {second.name} are not one pair of {units} units of {INJECTION_FINGERS} fingers")
+    width = parse_um(first.params["w"], "w") / units
+    drain_a, gate, source, bulk = first.nets
+    nets = {"DA": drain_a, "DB": second.nets[0], "GA": gate, "GB": gate, "S": source, "B": bulk}
+    core = common_centroid(w=format_um(width), l=first.params["l"], nf=INJECTION_FINGERS, rows=INJECTION_ROWS, dummies=1, kind="pmos", nets=nets, name=f"{name}_array", kit=kit)
+    ring = guard_ring(core, kind="ntap", name=name, kit=kit)
+    # The lines reach the first row's Metal2 tracks, which span the array, rather than the
+    # Metal3 straps that join the rows at fixed places.
+    first_row = next(element.child for element in core.elements if element.name == "XR0")
+    for net in (drain_a, second.nets[0], gate):
+        ring.ports[net] = first_row.ports[net]
+    return ring, {net: net for net in ring.ports}
+
+
+def core_ports(core, kit):
+    """rf_core with the pins that the channel's lines reach: the coupling capacitors' bottom
+    plates for the gates, the tails' Metal4, the quad's IF and LO straps, and the quad ring's
+    top bar for VSS. RF stays on its TopMetal1 straps, labelled in the top cell."""
+    wrapper = Component(f"{core.name}_pins", kit)
+    wrapper.place(core)
+    for net in ("GSP", "GSN", "GWP", "GWN"):
+        wrapper.ports[net] = Port(net, "Metal5", core.info["plates"][net])
+    for net in ("TP", "TN", "GLP", "GLN", "IFP", "IFN", "RFP", "RFN"):
+        wrapper.ports[net] = core.ports[net]
+    wrapper.ports["VSS"] = Port("VSS", "Metal1", core.info["vss_bar"])
+    wrapper.add_instance("XCORE", core, list(core.ports))
+    wrapper.info.update(core.info)
+    return wrapper
+
+
+# FLOORPLAN
+
+
+def _find(schematic, name):
+    for element in schematic.elements:
+        if element.name == name:
+            return element
+    raise FloorplanError(f"the schematic has no element {name}")
+
+
+def mirror_name(key):
+    """The N side's element for a P side's: XRBSP -> XRBSN, XPBP1 -> XPBN1, XNBSP0 -> XNBSN0."""
+    for index in range(len(key) - 1, 0, -1):
+        if key[index] == "P" and (index == len(key) - 1 or key[index + 1 :].isdigit()):
+            return key[:index] + "N" + key[index + 1 :]
+    raise FloorplanError(f"{key} names no P side element")
+
+
+def _side_cells(schematic, kit, name, letter):
+    """One side's cells, from the P side's element names, as the N side's where letter is N."""
+    def find(key):
+        return _find(schematic, key if letter == "P" else mirror_name(key))
+
+    tag = f"{name}_{letter.lower()}"
+    return {
+        "bleed": device_ring([find(key) for key in ("XPBP", "XPBP2", "XPBP1", "XPBP0")], kit, f"{tag}_bleed"),
+        "dac": device_ring([find(key) for key in ("XNBSP2", "XNBSP1", "XNBSP0")], kit, f"{tag}_dac"),
+        "bank": resistor_bank([(find("XRSP"), 5), (find("XRLBP"), 2), (find("XRBWP"), 2), (find("XRBSP"), 1)], kit, f"{tag}_bank"),
+        "los": _capacitor(find("XCLSP"), kit, f"{tag}_los"),
+        "loh": _capacitor(find("XCLHP"), kit, f"{tag}_loh"),
+    }
+
+
+def _capacitor(element, kit, name):
+    cap = capacitor(w=element.params["w"], l=element.params["l"], name=name, kit=kit)
+    return cap, dict(zip(("PLUS", "MINUS"), element.nets))
+
+
+SIDE = ("XPBP", "XPBP2", "XPBP1", "XPBP0", "XNBSP2", "XNBSP1", "XNBSP0", "XRSP", "XRLBP", "XRBWP", "XRBSP", "XCLSP", "XCLHP")
+
+
+def _centre_cells(schematic, kit, name):
+    """The cells that both sides share: the reference chains' bank, the load and the replica
+    resistors, the capacitors, and the bias, DAC, replica and amplifier devices."""
+    find = lambda key: _find(schematic, key)  # noqa: E731
+    chain = [find(f"XRT{index}") for index in range(8)]
+    common = [find(f"XRC{index}") for index in range(4)]
+    cells = {
+        "core": None,
+        "inj": injection([find(key) for key in INJECTION], kit, f"{name}_inj"),
+        "loads": resistor_bank([(find("XRLDP"), 1), (find("XRLDN"), 1)], kit, f"{name}_loads"),
+        "refs": resistor_bank(
+            [(chain[0], 5, ("VDD", "VTREF"), chain[:5]), (chain[5], 3, ("VTREF", "VSS"), chain[5:]), (common[0], 1, ("VDD", "VCMREF"), common[:1]), (common[1], 3, ("VCMREF", "VSS"), common[1:])],
+            kit,
+            f"{name}_refs",
+        ),
+        "replica_load": resistor_bank([(find("XRQRL"), 4)], kit, f"{name}_rql"),
+        "ca1m": _capacitor(find("XCA1M"), kit, f"{name}_ca1m"),
+        "clocm": _capacitor(find("XCLOCM"), kit, f"{name}_clocm"),
+    }
+    taken = set(SIDE) | {mirror_name(key) for key in SIDE} | RF_CORE | set(INJECTION)
+    taken |= {"XRLDP", "XRLDN", "XRQRL", "XCA1M", "XCLOCM"} | {element.name for element in chain + common}
+    rest = [element for element in schematic.elements if element.name not in taken]
+    small = [element for element in rest if placed._small(element)]
+    for element in rest:
+        if element not in small:
+            cells[element.name.lower()] = device_ring([element], kit, f"{name}_{element.name.lower()}")
+    for index, (ring, nets) in enumerate(placed.shared_rings(small, kit)):
+        cells[f"shared{index}"] = (ring, nets)
+    return cells
+
+
+def _stack(entries, row, x_centre, y_start, flip, kit):
+    """Cells one behind another from the channel: their transformations about x_centre."""
+    result = []
+    y = y_start
+    for child, nets in entries:
+        box = child.bbox()
+        if flip:
+            trans = db.DCplxTrans(1.0, 180.0, True, kit.snap(x_centre + box.center().x), 0.0)
+        else:
+            trans = db.DCplxTrans(1.0, 0.0, False, kit.snap(x_centre - box.center().x), 0.0)
+        if row == "A":
+            shift = y - box.top
+            y = y - box.height() - STACK_GAP_UM
+        else:
+            shift = y - box.bottom
+            y = y + box.height() + STACK_GAP_UM
+        result.append([row, child, nets, db.DCplxTrans(0.0, kit.snap(shift)) * trans])
+    return result
+
+
+def _width(item):
+    return max((child.bbox().width() for child, _ in item), default=0.0)
+
+
+def _height(item):
+    return sum(child.bbox().height() for child, _ in item) + STACK_GAP_UM * max(len(item) - 1, 0)
+
+
+def shelves(plan, kit):
+    """Place a plan: for each row, shelves from the channel outwards, each shelf a list of
+    centre items and of side items (P side, from the centre outwards; the N side's items,
+    reflected, stand at the same distance on the right), and optionally the width of a hole
+    about the axis that the side items keep clear of. An item is a list of (cell, nets) one
+    behind another."""
+    result = []
+    for row, row_shelves in plan.items():
+        start = 0.0
+        for shelf in row_shelves:
+            centre, left, right = shelf[:3]
+            hole = shelf[3] if len(shelf) > 3 else 0.0
+            widths = [_width(item) for item in centre]
+            total = sum(widths) + COLUMN_GAP_UM * max(len(centre) - 1, 0)
+            x = -total / 2
+            depth = 0.0
+            for item, width in zip(centre, widths):
+                result += _stack(item, row, x + width / 2, start, False, kit)
+                depth = max(depth, _height(item))
+                x += width + COLUMN_GAP_UM
+            edge = max(total / 2 + (COLUMN_GAP_UM if centre else 0.0), hole / 2 + COLUMN_GAP_UM if hole else 0.0)
+            for item_left, item_right in zip(left, right):
+                width = max(_width(item_left), _width(item_right))
+                result += _stack(item_left, row, -(edge + width / 2), start, False, kit)
+                result += _stack(item_right, row, edge + width / 2, start, True, kit)
+                depth = max(depth, _height(item_left), _height(item_right))
+                edge += width + COLUMN_GAP_UM
+            start = start - depth - STACK_GAP_UM if row == "A" else start + depth + STACK_GAP_UM
+    return result
+
+
+def draw(schematic, core, kit=None, name="mixer", plan=None):
+    """The mixer drawn whole from its schematic's device list and its RF path, rf_core.
+
+    plan (default plan_mixer) takes the centre's and the sides' cells and returns the shelves
+    of each row. The SPICE view is the schematic's device list; every port is a labelled pin
+    in the top cell, on its Metal5 trunk, and RF on rf_core's TopMetal1 straps.
+    """
+    kit = kit or kitmod.get()
+    comp = Component(name, kit)
+    wrapped = core_ports(core, kit)
+    centre = _centre_cells(schematic, kit, name)
+    centre["core"] = (wrapped, {net: net for net in ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "IFP", "IFN", "VSS")})
+    sides = {letter: _side_cells(schematic, kit, name, letter) for letter in "PN"}
+    layout = (plan or plan_mixer)(centre, sides)
+    items = shelves(layout, kit)
+    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True)
+    core_trans = next(trans for row, child, nets, trans in items if child is wrapped)
+    for net in ("RFP", "RFN"):
+        box = comp.rect("TopMetal1", wrapped.ports[net].box.transformed(core_trans))
+        comp.add_port(net, "TopMetal1", box)
+    comp.ports = {port: comp.ports[port] for port in schematic.ports}
+    comp.ring = "each"  # every device sits in a ring of its own cell
+    comp.info.update(shelves={row: len(row_shelves) for row, row_shelves in layout.items()})
+    return comp
+
+
+def _fill(keys, centre, width):
+    """Shelves of centre cells side by side, greedily, each at most width wide."""
+    result, shelf, span = [], [], 0.0
+    for key in keys:
+        item = [centre[key]]
+        if shelf and span + _width(item) > width:
+            result.append(shelf)
+            shelf, span = [], 0.0
+        shelf.append(item)
+        span += _width(item) + COLUMN_GAP_UM
+    if shelf:
+        result.append(shelf)
+    return result
+
+
+def plan_mixer(centre, sides):
+    """The mixer's floorplan: shelves from the channel outwards in row A (under the channel)
+    and row B (over it). Row A's first shelf is the RF path with each side's LO capacitors,
+    bleed and DAC, and resistor bank; row B's the injection array with the largest capacitor
+    and the reference bank. The shared rings of small devices, whose lines are dense, and the
+    other cells stand behind."""
+    p, n = sides["P"], sides["N"]
+    side_items = lambda s: [[s["los"], s["loh"]], [s["bleed"], s["dac"]], [s["bank"]]]  # noqa: E731
+    first = ([[centre["core"]]], side_items(p), side_items(n))
+    width = _width([centre["core"]]) + 2 * sum(_width(item) + COLUMN_GAP_UM for item in side_items(p))
+    dense = sorted((key for key in centre if key.startswith("shared")), key=lambda key: -_width([centre[key]]))
+    sparse = sorted((key for key in centre if key not in dense and key not in ("core", "inj")), key=lambda key: -centre[key][0].bbox().height())
+    near = _fill(["inj"] + sparse, centre, width)
+    outer = _fill(dense, centre, width)
+    row_b = [(near[0], [], []), (outer[0], [], [])]
+    # Behind the RF path the shelves leave a hole about the axis, where its tails and gate
+    # landings lie on Metal4, and put their items alternately left and right of it.
+    # Across the hole the items alternate left and right.
+    row_a = [first]
+    for shelf in outer[1:] + near[1:]:
+        left, right = shelf[0::2], shelf[1::2]
+        right += [[]] * (len(left) - len(right))
+        row_a.append(([], left, right, CORE_HOLE_UM))
+    return {"A": row_a, "B": row_b}

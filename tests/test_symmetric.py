@@ -1,0 +1,127 @@
+"""The mixer drawn whole in its symmetric floorplan (kusp.blocks.floorplan): its cells, their
+refusals, the drawn cell's ports and device list, and its symmetry. DRC, LVS, the LEF check
+and extraction are signoff's on mixer_sym; the own checks run on it in kusp check mixer."""
+import klayout.db as db
+import pytest
+
+import kusp
+from kusp.blocks import floorplan, gilbert_ds, placed
+from kusp.component import Element
+from kusp.views import lef
+
+METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+
+
+def metal_nets(comp):
+    """Metal connectivity of a drawn cell, Metal1 to Metal5 through their vias."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(comp.layout, comp.cell, []))
+    layers = {name: l2n.make_layer(comp.layer(name), name) for name in METALS}
+    for name in METALS:
+        l2n.connect(layers[name])
+    for lower, cut, upper in zip(METALS[0::2], METALS[1::2], METALS[2::2]):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def test_quad_is_drawn_at_the_schematic_width(kit):
+    switch = kusp.blocks.quad(kit=kit).info["switch"]
+    schematic = {element.name: element for element in gilbert_ds(kit=kit).elements}
+    assert switch["w"] == schematic["XQPP"].params["w"] and int(switch["nf"]) == int(schematic["XQPP"].params["ng"])
+
+
+def test_rf_core_joins_the_transconductor_and_quad_rings_on_metal(kit):
+    core = kusp.blocks.rf_core(kusp.blocks.gm_ds(kit=kit), kusp.blocks.quad(kit=kit), kit=kit)
+    l2n, layers = metal_nets(core)
+    bottom = core.bbox().bottom + 0.5  # the transconductor's lowest ring bar
+    ring = l2n.probe_net(layers["Metal1"], db.DPoint(0.0, bottom))
+    bar = l2n.probe_net(layers["Metal1"], core.info["vss_bar"].center())
+    assert ring is not None and bar is not None
+    assert ring.cluster_id == bar.cluster_id
+
+
+@pytest.mark.parametrize("p_side, n_side", [("XRBSP", "XRBSN"), ("XPBP1", "XPBN1"), ("XNBSP0", "XNBSN0"), ("XCLSP", "XCLSN"), ("XPBP", "XPBN")])
+def test_mirror_name(p_side, n_side):
+    assert floorplan.mirror_name(p_side) == n_side
+
+
+def test_mirror_name_refuses_a_shared_element():
+    with pytest.raises(floorplan.FloorplanError, match="XNMSC names no P side element"):
+        floorplan.mirror_name("XNMSC")
+
+
+def resistor_element(name, w, l):
+    return Element(name, [f"{name}_A", f"{name}_B", "VSS"], "rppd", {"w": w, "l": l})
+
+
+def test_a_bank_draws_each_resistor_at_its_length_between_two_dummies(kit):
+    ring, nets = floorplan.resistor_bank([(resistor_element("XR1", "0.5u", "38.19u"), 2), (resistor_element("XR2", "0.5u", "18.96u"), 1)], kit, "bank_case")
+    assert nets == {"0_PLUS": "XR1_A", "0_MINUS": "XR1_B", "1_PLUS": "XR2_A", "1_MINUS": "XR2_B", "B": "VSS"}
+    core = ring.elements[0].child
+    lengths = [sum(float(item.params["l"].rstrip("u")) for item in element.child.elements) for element in core.elements]
+    assert lengths == pytest.approx([38.19, 18.96], abs=0.01)
+    # two resistors and two dummies: the dummies are drawn but have no SPICE element
+    assert len(core.elements) == 2 and core.bbox().width() > (3 + 2) * 1.5 - 1.0
+
+
+def test_a_bank_refuses_two_widths_and_too_long_a_segment(kit):
+    with pytest.raises(floorplan.FloorplanError, match="widths"):
+        floorplan.resistor_bank([(resistor_element("XR1", "0.5u", "10u"), 1), (resistor_element("XR2", "2u", "10u"), 1)], kit, "bank_widths")
+    with pytest.raises(floorplan.FloorplanError, match="XR3: 1 segments of 20.005 um"):
+        floorplan.resistor_bank([(resistor_element("XR3", "0.5u", "20.005u"), 1)], kit, "bank_long")
+    floorplan.resistor_bank([(resistor_element("XR4", "0.5u", "20u"), 1)], kit, "bank_limit")
+
+
+def test_a_device_ring_refuses_another_bulk(kit):
+    first = Element("XA", ["A", "G", "VDD", "VDD"], "sg13_lv_pmos", {"w": "1u", "l": "0.13u", "ng": "1"})
+    second = Element("XB", ["B", "G", "VDDL", "VDDL"], "sg13_lv_pmos", {"w": "1u", "l": "0.13u", "ng": "1"})
+    with pytest.raises(floorplan.FloorplanError, match="XB differs in kind or bulk from XA"):
+        floorplan.device_ring([first, second], kit, "ring_case")
+
+
+def test_the_injection_array_refuses_another_finger_count(kit):
+    left = Element("XPIP", ["IFP", "VGINJ", "VDDL", "VDDL"], "sg13_lv_pmos", {"w": "880u", "l": "1u", "ng": "88"})
+    right = Element("XPIN", ["IFN", "VGINJ", "VDDL", "VDDL"], "sg13_lv_pmos", {"w": "880u", "l": "1u", "ng": "88"})
+    with pytest.raises(floorplan.FloorplanError, match="not one pair of 12 units of 8 fingers"):
+        floorplan.injection([left, right], kit, "inj_case")
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    kit = kusp.kit.Kit()
+    schematic = gilbert_ds(kit=kit)
+    core = kusp.blocks.rf_core(kusp.blocks.gm_ds(kit=kit), kusp.blocks.quad(kit=kit), kit=kit)
+    captured = {}
+    route = placed.route
+
+    def spy(comp, items, *args, **kwargs):
+        captured["items"] = items
+        return route(comp, items, *args, **kwargs)
+
+    placed.route = spy
+    try:
+        comp = floorplan.draw(schematic, core, kit=kit, name="mixer_sym_case")
+    finally:
+        placed.route = route
+    return schematic, comp, captured["items"]
+
+
+def test_the_drawn_mixer_has_the_schematic_devices_and_a_pin_on_every_port(drawn):
+    schematic, comp, _ = drawn
+    assert list(comp.ports) == list(schematic.ports)
+    assert comp.ports["RFP"].layer == "TopMetal1" and comp.ports["LOP"].layer == "Metal5"
+    assert [element.line() for element in comp.elements] == [element.line() for element in schematic.elements]
+    assert sorted(lef.pins(lef.text(comp), "mixer_sym_case")) == sorted(schematic.ports)
+
+
+def test_each_n_side_cell_is_the_p_side_cell_reflected(drawn):
+    _, comp, items = drawn
+    boxes = {child.name: child.bbox().transformed(trans) for row, child, nets, trans in items}
+    pairs = [name for name in boxes if "_p_" in name]
+    assert len(pairs) == 5  # LO series and shunt capacitors, bleed, DAC and resistor bank
+    for name in pairs:
+        left, right = boxes[name], boxes[name.replace("_p_", "_n_")]
+        assert (right.left, right.bottom, right.right, right.top) == pytest.approx((-left.right, left.bottom, -left.left, left.top), abs=0.01)
+    core = boxes["rf_core_pins"]
+    assert core.left == pytest.approx(-core.right, abs=0.01)
