@@ -23,15 +23,15 @@ FIRST_FLOORPLAN = {
 }
 # rf_core and mixer_sym hold the same sums for signoff's "rc" extractions of the drawn RF path
 # (rf_core, the wiring inside that cell alone) and of the mixer drawn whole in its symmetric
-# floorplan (mixer_sym), in `signoff run signoff/mixer.toml --only pex` at the commit that drew
-# mixer_sym, summed by net_capacitance.
+# floorplan (mixer_sym), in `signoff run signoff/mixer.toml --only pex` on the layout of the
+# commit that set these figures, summed by net_capacitance.
 RF_CORE = {
     "GSP": 9.83, "GSN": 9.98, "GWP": 6.03, "GWN": 6.15, "TP": 33.52, "TN": 31.12, "GLP": 12.07, "GLN": 12.08,
     "IFP": 24.69, "IFN": 24.89, "RFP": 4.6, "RFN": 4.6,
 }
 MIXER_SYM = {
-    "GSP": 55.95, "GSN": 53.44, "GWP": 51.83, "GWN": 50.55, "TP": 103.33, "TN": 93.6, "GLP": 79.49, "GLN": 74.45,
-    "IFP": 285.27, "IFN": 262.11, "VGINJ": 543.52, "VLOCM": 190.44, "RFP": 4.93, "RFN": 4.81, "LOP": 6.24, "LON": 6.25,
+    "GSP": 21.02, "GSN": 26.57, "GWP": 17.24, "GWN": 26.1, "TP": 76.19, "TN": 68.05, "GLP": 53.26, "GLN": 43.54,
+    "IFP": 280.38, "IFN": 269.09, "VGINJ": 551.42, "VLOCM": 164.01, "RFP": 4.6, "RFN": 4.62, "LOP": 5.25, "LON": 4.59,
 }
 CASES = {
     "schematic": {},

@@ -119,9 +119,45 @@ def test_each_n_side_cell_is_the_p_side_cell_reflected(drawn):
     _, comp, items = drawn
     boxes = {child.name: child.bbox().transformed(trans) for row, child, nets, trans in items}
     pairs = [name for name in boxes if "_p_" in name]
-    assert len(pairs) == 5  # LO series and shunt capacitors, bleed, DAC and resistor bank
+    assert len(pairs) == 6  # gate bias resistors, bleed, DAC, LO series and shunt capacitors, other resistors
     for name in pairs:
         left, right = boxes[name], boxes[name.replace("_p_", "_n_")]
         assert (right.left, right.bottom, right.right, right.top) == pytest.approx((-left.right, left.bottom, -left.left, left.top), abs=0.01)
     core = boxes["rf_core_pins"]
     assert core.left == pytest.approx(-core.right, abs=0.01)
+
+
+def test_no_trunk_runs_beside_a_quiet_trunk(drawn):
+    _, comp, _ = drawn
+    trunks = comp.info["trunks"]
+    space = placed.TRACK_PITCH_UM + placed.PAD_UM
+    for (row, net), (index, (low, high)) in trunks.items():
+        if net not in floorplan.QUIET:
+            continue
+        for (other_row, other), (other_index, (start, end)) in trunks.items():
+            if other_row == row and other != net and abs(other_index - index) <= 1:
+                assert high + space <= start or end + space <= low, f"{other} runs beside {net} in row {row}"
+
+
+def test_busy_holds_a_pitch_either_side_of_a_quiet_line():
+    used = [(0.0, 0.0, 10.0, False), (5.0, 0.0, 10.0, True), (9.0, 20.0, 30.0, False)]
+    assert placed._busy(used, 0.0, 10.0) == [0.0, 5.0 - placed.PITCH_UM, 5.0, 5.0 + placed.PITCH_UM]
+    assert placed._busy(used, 0.0, 10.0, hush=True) == [-placed.PITCH_UM, 0.0, placed.PITCH_UM, 5.0 - placed.PITCH_UM, 5.0, 5.0 + placed.PITCH_UM]
+    # a hold that ends more than half a um before the line's begins is no conflict
+    assert placed._busy(used, 10.6, 19.4) == []
+    assert placed._busy(used, 10.4, 19.4) == [0.0, 5.0 - placed.PITCH_UM, 5.0, 5.0 + placed.PITCH_UM]
+
+
+@pytest.mark.parametrize("layer, apart", [("Metal2", 0.8), ("Metal3", 0.65)])
+def test_a_jog_keeps_clear_of_landings_on_its_metal_just_past_its_spacing(layer, apart):
+    state = {"Metal2": ([], []), "Metal3": ([], [])}
+    state[layer][1].append((0.0, 5.0))  # a landing at x = 5
+    jog = [(layer, apart - 0.01, (0.0, 10.0), 0.0)]
+    assert not placed._fits(state, jog, [])
+    assert placed._fits(state, [(layer, apart + 0.01, (0.0, 10.0), 0.0)], [])
+    # the jog's own pad, kept among the landings, is no conflict
+    assert placed._fits(state, [(layer, 0.0, (4.5, 10.0), 5.0)], [])
+    # a landing under an existing jog is refused, in either order of drawing
+    state[layer][0].append((3.0, (0.0, 10.0)))
+    assert not placed._fits(state, [], [(layer, 3.0 + apart - 0.01, 4.0)])
+    assert placed._fits(state, [], [(layer, 3.0 + apart + 0.01, 4.0)])

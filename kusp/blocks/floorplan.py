@@ -24,9 +24,13 @@ from . import placed
 COLUMN_GAP_UM = 2.5  # between neighbouring columns, as between the first floorplan's cells
 STACK_GAP_UM = 4.0  # between cells of one column: a capacitor's landing lies 2 um off its plate
 MAX_SEGMENT_UM = 20.0
-CORE_HOLE_UM = 20.0  # about the axis behind the RF path, whose Metal4 lies within 8 um of it
 INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
 INJECTION_FINGERS = 8
+# Nets whose wiring capacitance costs gain or couples the LO: no trunk runs beside theirs.
+QUIET = ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "LOP", "LON")
+# Of those, the nets whose lines keep two pitches from others (the tails leave the bleed and DAC
+# devices, whose pins are too narrow for that).
+HUSHED = ("GSP", "GSN", "GWP", "GWN", "GLP", "GLN", "LOP", "LON")
 RF_CORE = {"XMSP", "XMWP", "XMSN", "XMWN", "XCSP", "XCWP", "XCSN", "XCWN", "XQPP", "XQPN", "XQNP", "XQNN"}
 INJECTION = ("XPIP", "XPIN")
 
@@ -101,6 +105,17 @@ def device_ring(elements, kit, name):
             comp.ports[f"{index}_{port}"] = core.ports[port].moved(trans, f"{index}_{port}")
             nets[f"{index}_{port}"] = net
         comp.add_instance(f"X{index}", core, [f"{index}_D", f"{index}_G", f"{index}_S", "B"])
+    # A terminal on one net in every device, on tracks at one height, is joined across the ring
+    # on Metal2 and leaves it on one line (port J_D, J_G or J_S).
+    for terminal in ("D", "G", "S") if len(elements) > 1 else ():
+        keys = [f"{index}_{terminal}" for index in range(len(elements))]
+        boxes = [comp.ports[key].box for key in keys]
+        if len({nets[key] for key in keys}) == 1 and len({(round(box.bottom, 6), round(box.top, 6)) for box in boxes}) == 1:
+            bar = comp.rect("Metal2", (min(box.left for box in boxes), boxes[0].bottom, max(box.right for box in boxes), boxes[0].top))
+            comp.ports[f"J_{terminal}"] = Port(f"J_{terminal}", "Metal2", bar)
+            nets[f"J_{terminal}"] = nets[keys[0]]
+            for key in keys:
+                del nets[key]
     comp.add_port("B", None, None)
     comp.info.update(kind=kind, bulk="B")
     ring = guard_ring(comp, kind="ptap" if kind == "nmos" else "ntap", name=f"{name}_ring", kit=kit)
@@ -171,7 +186,8 @@ def _side_cells(schematic, kit, name, letter):
     return {
         "bleed": device_ring([find(key) for key in ("XPBP", "XPBP2", "XPBP1", "XPBP0")], kit, f"{tag}_bleed"),
         "dac": device_ring([find(key) for key in ("XNBSP2", "XNBSP1", "XNBSP0")], kit, f"{tag}_dac"),
-        "bank": resistor_bank([(find("XRSP"), 5), (find("XRLBP"), 2), (find("XRBWP"), 2), (find("XRBSP"), 1)], kit, f"{tag}_bank"),
+        "gates": resistor_bank([(find("XRBWP"), 2), (find("XRBSP"), 1)], kit, f"{tag}_gates"),
+        "bank": resistor_bank([(find("XRSP"), 5), (find("XRLBP"), 2)], kit, f"{tag}_bank"),
         "los": _capacitor(find("XCLSP"), kit, f"{tag}_los"),
         "loh": _capacitor(find("XCLHP"), kit, f"{tag}_loh"),
     }
@@ -290,7 +306,7 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     sides = {letter: _side_cells(schematic, kit, name, letter) for letter in "PN"}
     layout = (plan or plan_mixer)(centre, sides)
     items = shelves(layout, kit)
-    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True)
+    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED)
     core_trans = next(trans for row, child, nets, trans in items if child is wrapped)
     for net in ("RFP", "RFN"):
         box = comp.rect("TopMetal1", wrapped.ports[net].box.transformed(core_trans))
@@ -299,6 +315,20 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     comp.ring = "each"  # every device sits in a ring of its own cell
     comp.info.update(shelves={row: len(row_shelves) for row, row_shelves in layout.items()})
     return comp
+
+
+def _fill_items(items, width):
+    """Shelves of items side by side, greedily, each at most width wide."""
+    result, shelf, span = [], [], 0.0
+    for item in items:
+        if shelf and span + _width(item) > width:
+            result.append(shelf)
+            shelf, span = [], 0.0
+        shelf.append(item)
+        span += _width(item) + COLUMN_GAP_UM
+    if shelf:
+        result.append(shelf)
+    return result
 
 
 def _fill(keys, centre, width):
@@ -318,25 +348,32 @@ def _fill(keys, centre, width):
 
 def plan_mixer(centre, sides):
     """The mixer's floorplan: shelves from the channel outwards in row A (under the channel)
-    and row B (over it). Row A's first shelf is the RF path with each side's LO capacitors,
-    bleed and DAC, and resistor bank; row B's the injection array with the largest capacitor
-    and the reference bank. The shared rings of small devices, whose lines are dense, and the
-    other cells stand behind."""
+    and row B (over it). Row A's first shelf is the RF path with, on each side from the axis
+    outwards, the MS and MW gate bias resistors, the bleed and its DAC, the LO capacitors, and
+    the other resistors; nothing stands behind the RF path, so that no other line passes under
+    its coupling capacitors. Row B holds the injection array with the largest capacitors and
+    the reference bank, and behind it the shared rings of small devices, whose lines are dense.
+    The rest stands behind row A's side cells, left and right of the RF path."""
     p, n = sides["P"], sides["N"]
-    side_items = lambda s: [[s["los"], s["loh"]], [s["bleed"], s["dac"]], [s["bank"]]]  # noqa: E731
+    side_items = lambda s: [[s["gates"]], [s["bleed"], s["dac"]], [s["los"], s["loh"]], [s["bank"]]]  # noqa: E731
     first = ([[centre["core"]]], side_items(p), side_items(n))
-    width = _width([centre["core"]]) + 2 * sum(_width(item) + COLUMN_GAP_UM for item in side_items(p))
+    core_width = _width([centre["core"]])
+    width = core_width + 2 * sum(_width(item) + COLUMN_GAP_UM for item in side_items(p))
     dense = sorted((key for key in centre if key.startswith("shared")), key=lambda key: -_width([centre[key]]))
     sparse = sorted((key for key in centre if key not in dense and key not in ("core", "inj")), key=lambda key: -centre[key][0].bbox().height())
-    near = _fill(["inj"] + sparse, centre, width)
+    # In front of the dense rings stand only cells whose few lines may rise anywhere on them.
+    open_lines = [key for key in sparse if key in ("ca1m", "clocm")]
+    near = _fill(["inj"] + open_lines, centre, width)
+    near += [[[centre[key]]] for key in sparse if key not in open_lines]
     outer = _fill(dense, centre, width)
     row_b = [(near[0], [], []), (outer[0], [], [])]
-    # Behind the RF path the shelves leave a hole about the axis, where its tails and gate
-    # landings lie on Metal4, and put their items alternately left and right of it.
-    # Across the hole the items alternate left and right.
+    # Behind the RF path: a hole as wide as it, with the items of a shelf alternately left and
+    # right of it, widest first, so that facing items are of about one width.
     row_a = [first]
-    for shelf in outer[1:] + near[1:]:
+    side_width = (width - core_width) / 2 - COLUMN_GAP_UM
+    rest = sorted((item for shelf in outer[1:] + near[1:] for item in shelf), key=lambda item: -_width(item))
+    for shelf in _fill_items(rest, 2 * side_width):
         left, right = shelf[0::2], shelf[1::2]
         right += [[]] * (len(left) - len(right))
-        row_a.append(([], left, right, CORE_HOLE_UM))
+        row_a.append(([], left, right, core_width + 2 * COLUMN_GAP_UM))
     return {"A": row_a, "B": row_b}

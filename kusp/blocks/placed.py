@@ -157,7 +157,7 @@ def draw(schematic, kit=None, name=None):
     return comp
 
 
-def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False):
+def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False, quiet=(), hushed=()):
     """Draw placed cells and join their nets: vertical Metal4 lines from each pin towards the
     channel, Metal5 trunks in it, and the schematic's ports as labelled pins on their trunks.
 
@@ -166,13 +166,22 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
     another: a line from the farther cell crosses the nearer on Metal4, which no cell but those
     named in blocked ((row, x low, x high) that no line may take) draws on. The schematic's
     elements become the component's SPICE view, and its ports pins on their trunks, but for
-    those in elsewhere, which the caller draws.
+    those in elsewhere, which the caller draws. crowded turns on the search for cells one
+    behind another; the trunks of quiet nets have no trunk beside them, and the lines of hushed
+    nets keep two pitches from other lines.
     """
     # VERTICAL LINES: one x a net and cell
     lines = []  # dict(net, row, x, jog: {port: pad x}, pins: [(layer, box)], child, trans)
-    used = {"A": [], "B": []}  # lines of one row never meet the other's, so x is unique a row
+    # Lines of one row never meet the other's. Within a row a line holds its x from its cell's
+    # far edge to the channel, or, where it jogs in front of its cell, one x up to the jog and
+    # another from there: (x, y low, y high) before row B moves up.
+    used = {"A": [], "B": []}
     for row, low, high in blocked:
-        used[row] += [round(x * 0.005, 6) for x in range(int(round(low / 0.005)), int(round(high / 0.005)) + 1, 20)]
+        used[row] += [(round(x * 0.005, 6), -FAR, FAR, False) for x in range(int(round(low / 0.005)), int(round(high / 0.005)) + 1, 20)]
+    gap_jogs = {"A": [], "B": []}  # (y, x span) of the Metal3 jogs in front of cells
+    cells_of = {"A": [], "B": []}
+    for row, child, nets, trans in placed:
+        cells_of[row].append(child.bbox().transformed(trans))
     raised = {}  # per cell and metal: its jogs (y, x span) and its lines' landings (y, x)
     # Cells that draw on Metal4 themselves: no line of a cell behind one may cross it.
     shields = [(row, child.bbox().transformed(trans), box) for row, child, nets, trans in placed for box in _metal_spans(child, "Metal4", trans)]
@@ -197,36 +206,55 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
             else:
                 low, high = extent.left + 1.0, extent.right - 1.0
             requests.append((row, child, trans, net, ports, boxes, ranges, pads, low, high))
+            # Every pad of a cell is kept from the start, so that no jog crosses one that has
+            # no line yet.
+            state = raised.setdefault(id(child), {"Metal2": ([], []), "Metal3": ([], [])})
+            state["Metal2"][1].extend((boxes[index][1].center().y, ranges[index][0]) for index in pads)
     # Where the lines of cells one behind another compete, the line whose range ends first
-    # takes the lowest free x in it (earliest deadline first); with cells side by side the
-    # order is the cells' (freedom, then width).
-    # Resistors' pads choose before all, so that their jogs stay short.
-    order = sorted(range(len(requests)), key=lambda index: ((len(requests[index][7]) == 0, requests[index][9]) if crowded else (0, 0.0), index))
+    # takes the lowest free x in it (earliest deadline first), cell depth by depth; with cells
+    # side by side the order is the cells' (freedom, then width).
+    # A pad's own x counts as its range's end, since off it the pad needs a jog.
+    def deadline(request):
+        ranges, pads, low, high = request[6:10]
+        return min([high] + [ranges[index][0] for index in pads])
+
+    # Nearer cells choose first, so that a farther cell's line is the one to jog in front of it.
+    def depth(request):
+        row, child, trans = request[:3]
+        box = child.bbox().transformed(trans)
+        return round(-box.top if row == "A" else box.bottom, 3)
+
+    order = sorted(range(len(requests)), key=lambda index: ((depth(requests[index]), deadline(requests[index])) if crowded else (0.0, 0.0), index))
     for index in order:
         row, child, trans, net, ports, boxes, ranges, pads, low, high = requests[index]
         prefer = ranges[pads[0]][0] if pads else low
         own = child.bbox().transformed(trans)
         shadows = [box for other_row, cell, box in shields if other_row == row and (cell.bottom >= own.top - 1e-9 if row == "A" else cell.top <= own.bottom + 1e-9)]
         state = raised.setdefault(id(child), {"Metal2": ([], []), "Metal3": ([], [])})
+        reach = (own.bottom, FAR) if row == "A" else (-FAR, own.top)
         x = None
         jog3 = {}
-        for candidate in _candidates(used[row], prefer, low, high, kit):
+        gap = None
+        # A hushed net's line keeps two pitches from others where its pin leaves room for that
+        # (3 um of range); a pin fixed at one x, a strap or a resistor's pad, stands where it is.
+        hush = net in hushed and high - low >= HUSH_RANGE_UM and not pads
+        for candidate in _candidates(_busy(used[row], *reach, hush), prefer, low, high, kit):
             new_jogs, new_lands = _shapes(boxes, ranges, pads, candidate)
             if _fits(state, new_jogs, new_lands) and not _shaded(shadows, candidate):
                 x = candidate
                 break
-        if x is None and crowded and len(ports) == 1 and boxes[0][0] in ("Metal1", "Metal2"):
+        if x is None and crowded and len(ports) == 1 and not pads and boxes[0][0] in ("Metal1", "Metal2"):
             # A pin whose own range is full may reach a free x in its cell by a jog along it
             # one metal up, where the cell draws nothing on that metal.
             upper = ORDER[ORDER.index(boxes[0][0]) + 1]
             extent = child.bbox().transformed(trans)
             y = boxes[0][1].center().y
-            for candidate in _candidates(used[row], (low + high) / 2, extent.left + 0.5, extent.right - 0.5, kit) if _free_of(child, upper) else ():
+            for candidate in _candidates(_busy(used[row], *reach, hush), (low + high) / 2, extent.left + 0.5, extent.right - 0.5, kit) if _free_of(child, upper) else ():
                 end = low if candidate < low else high
                 if upper == "Metal2":
                     new_jogs, new_lands = _shapes(boxes, [(end, end)], [0], candidate)
                 else:
-                    new_jogs, new_lands = [("Metal3", y, _span(end, candidate))], []
+                    new_jogs, new_lands = [("Metal3", y, _span(end, candidate), end)], []
                 if _fits(state, new_jogs, new_lands) and not _shaded(shadows, candidate):
                     x = candidate
                     if upper == "Metal2":
@@ -234,26 +262,41 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
                     else:
                         jog3 = {ports[0]: end}
                     break
+        if x is None and crowded:
+            # A line of a cell that others stand in front of may jog on Metal3 in the gap in
+            # front of it, to an x that is free past those cells.
+            found = _gap_jog(row, own, cells_of[row], used[row], gap_jogs[row], shadows, state, boxes, ranges, pads, prefer, low, high, hush, kit)
+            if found:
+                x, gap, new_jogs, new_lands = found
         if x is not None:
-            for layer, y, span in new_jogs:
+            for layer, y, span, _ in new_jogs:
                 state[layer][0].append((y, span))
             for layer, y, at in new_lands:
                 state[layer][1].append((y, at))
         if x is None:
             near = [(line["child"].name, line["net"], line["x"]) for line in lines if line["row"] == row and low - 0.7 < line["x"] < high + 0.7]
             raise FloorplanError(f"{child.name}: no free x for net {net} between {low:g} and {high:g} um; taken: {near}")
-        used[row].append(x)
+        if gap is None:
+            used[row].append((x, *reach, hush))
+            channel_x = x
+        else:
+            gap_y, channel_x = gap
+            if row == "A":
+                used[row] += [(x, own.bottom, gap_y, hush), (channel_x, gap_y, FAR, hush)]
+            else:
+                used[row] += [(x, gap_y, own.top, hush), (channel_x, -FAR, gap_y, hush)]
+            gap_jogs[row].append((gap_y, _span(x, channel_x)))
         jog = {ports[index]: ranges[index][0] for index in pads if abs(x - ranges[index][0]) > 1e-9}
-        lines.append(dict(net=net, row=row, x=x, jog=jog, jog3=jog3, pins=list(zip(ports, boxes)), child=child, trans=trans))
+        lines.append(dict(net=net, row=row, x=x, cx=channel_x, gap=gap, jog=jog, jog3=jog3, pins=list(zip(ports, boxes)), child=child, trans=trans))
 
     # TRACKS: left edge first, row A's trunks in the channel's lower half and row B's in its
     # upper half, so that no line of one row enters the other's half. A net in both rows joins
     # its two trunks by a jumper at an x that no line holds.
     spans = {"A": {}, "B": {}}
     for line in lines:
-        low, high = spans[line["row"]].get(line["net"], (line["x"], line["x"]))
-        spans[line["row"]][line["net"]] = (min(low, line["x"]), max(high, line["x"]))
-    every = used["A"] + used["B"]
+        low, high = spans[line["row"]].get(line["net"], (line["cx"], line["cx"]))
+        spans[line["row"]][line["net"]] = (min(low, line["cx"]), max(high, line["cx"]))
+    every = [x for row in ("A", "B") for x, low, high, _ in used[row] if (high >= FAR if row == "A" else low <= -FAR)]
     jumpers = {}
     for net in sorted(set(spans["A"]) & set(spans["B"])):
         low = max(spans["A"][net][0], spans["B"][net][0])
@@ -269,17 +312,24 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
             spans[row][net] = (min(a, x), max(b, x))
     track_of = {}
     counts = {}
+    # A quiet net's trunk keeps the tracks on both sides of it free along its length, so that
+    # no other trunk runs beside it.
+    space = TRACK_PITCH_UM + PAD_UM
     for row in ("A", "B"):
-        tracks = []
+        tracks = []  # the (low, high) spans held on each track, reservations beside quiet trunks included
         for net, (low, high) in sorted(spans[row].items(), key=lambda item: item[1][0]):
-            for index, right in enumerate(tracks):
-                if low - right >= TRACK_PITCH_UM + PAD_UM:
-                    tracks[index] = high
-                    track_of[(row, net)] = index
-                    break
-            else:
-                track_of[(row, net)] = len(tracks)
-                tracks.append(high)
+            def free(index):
+                return index < 0 or index >= len(tracks) or all(high + space <= start or end + space <= low for start, end in tracks[index])
+
+            index = 0
+            while not (free(index) and (net not in quiet or (free(index - 1) and free(index + 1)))):
+                index += 1
+            while len(tracks) <= index + (1 if net in quiet else 0):
+                tracks.append([])
+            for taken in [index] + ([index - 1, index + 1] if net in quiet else []):
+                if taken >= 0:
+                    tracks[taken].append((low, high))
+            track_of[(row, net)] = index
         counts[row] = len(tracks)
     channel_bottom = BAND_UM
     middle = channel_bottom + TRACK_PITCH_UM * (counts["A"] + 1)
@@ -292,6 +342,8 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
         if line["row"] == "B":
             move = db.DCplxTrans(0.0, row_b_bottom)
             line["trans"] = move * line["trans"]
+            if line["gap"] is not None:
+                line["gap"] = (line["gap"][0] + row_b_bottom, line["gap"][1])
             line["pins"] = [(port, (layer, box.transformed(move))) for port, (layer, box) in line["pins"]]
 
     for row, child, nets, trans in placed:
@@ -324,6 +376,15 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
                 continue
             ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit))
         y_track = track_y[(line["row"], line["net"])]
+        if line["gap"] is not None:
+            # Up to the gap in front of the cell at x, across it on Metal3, on at the channel's x.
+            gap_y, channel_x = line["gap"]
+            far = min(ends) - half if line["row"] == "A" else max(ends) + half
+            comp.rect("Metal4", (x - half, min(far, gap_y - half), x + half, max(far, gap_y + half)))
+            comp.rect("Metal3", (min(x, channel_x) - half, gap_y - half, max(x, channel_x) + half, gap_y + half))
+            _via(comp, "Via3", x, gap_y)
+            _via(comp, "Via3", channel_x, gap_y)
+            ends, x = [gap_y], channel_x
         if line["row"] == "A":
             bottom, top = min(ends) - half, y_track + half
         else:
@@ -349,7 +410,7 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False)
     comp.ports = {port: comp.ports[port] for port in schematic.ports if port not in elsewhere}
     for element in schematic.elements:
         comp.add_element(element)
-    comp.info.update(tracks=counts, jumpers=len(jumpers))
+    comp.info.update(tracks=counts, jumpers=len(jumpers), trunks={key: (track_of[key], spans[key[0]][key[1]]) for key in track_of}, jogs=sum(line["gap"] is not None for line in lines))
 
 
 def _freedom(item):
@@ -381,7 +442,7 @@ def _shapes(boxes, ranges, pads, x):
     for index, (layer, box) in enumerate(boxes):
         y = box.center().y
         if index in pads and abs(x - ranges[index][0]) > 1e-9:
-            jogs.append(("Metal2", y, _span(ranges[index][0], x)))
+            jogs.append(("Metal2", y, _span(ranges[index][0], x), ranges[index][0]))
             lands.append(("Metal3", y, x))
         elif layer == "Metal1":
             lands += [("Metal2", y, x), ("Metal3", y, x)]
@@ -390,18 +451,22 @@ def _shapes(boxes, ranges, pads, x):
     return jogs, lands
 
 
+APART = {"Metal2": 0.8, "Metal3": 0.65}  # um in y between jogs and landings of one metal
+
+
 def _fits(state, jogs, lands):
     """Whether new jogs and landings keep clear of a cell's jogs, and new jogs of its landings,
-    on the same metal within 0.8 um in y."""
-    for layer, y, (low, high) in jogs:
+    on the same metal (Metal2 jogs are 0.3 um and Metal3 jogs 0.4 um tall, landings 0.4 um)."""
+    for layer, y, (low, high), start in jogs:
         old_jogs, old_lands = state[layer]
-        if any(abs(y - other_y) < 0.8 and low < other[1] and other[0] < high for other_y, other in old_jogs):
+        if any(abs(y - other_y) < APART[layer] and low < other[1] and other[0] < high for other_y, other in old_jogs):
             return False
-        if any(abs(y - other_y) < 0.8 and low - 0.2 < at < high + 0.2 for other_y, at in old_lands):
+        # A jog leaves its own pad, which is kept among the landings.
+        if any(abs(y - other_y) < APART[layer] and low - 0.2 < at < high + 0.2 and not (abs(at - start) < 1e-9 and abs(y - other_y) < 1e-9) for other_y, at in old_lands):
             return False
     for layer, y, at in lands:
         old_jogs = state[layer][0]
-        if any(abs(y - other_y) < 0.8 and other[0] - 0.2 < at < other[1] + 0.2 for other_y, other in old_jogs):
+        if any(abs(y - other_y) < APART[layer] and other[0] - 0.2 < at < other[1] + 0.2 for other_y, other in old_jogs):
             return False
     return True
 
@@ -419,6 +484,47 @@ def _metal_spans(child, layer, trans):
 def _free_of(child, layer):
     """Whether a cell draws nothing on layer, at any depth."""
     return child.cell.begin_shapes_rec(child.layer(layer)).at_end()
+
+
+FAR = 1e6  # um: a line's reach into its channel
+HUSH_RANGE_UM = 3.0
+GAP_LEVELS = (0.6, 1.25, 1.9, 2.55, 3.2)  # um from a cell's edge: the Metal3 jogs in front of it, 0.65 um apart
+
+
+def _busy(used, low, high, hush=False):
+    """The x of every line whose hold overlaps low to high in y, with half a um to spare; a
+    quiet line, or any line where the one to place is quiet, also holds a pitch either side."""
+    found = []
+    for x, start, end, quiet in used:
+        if start < high + 0.5 and low < end + 0.5:
+            found += [x - PITCH_UM, x, x + PITCH_UM] if quiet or hush else [x]
+    return found
+
+
+def _gap_jog(row, own, cells, used, gap_jogs, shadows, state, boxes, ranges, pads, prefer, low, high, hush, kit):
+    """A line that rises at x in its cell's range to a jog in front of the cell and on at
+    another x: (x, (jog y, channel x), jogs, landings), or None."""
+    front = [box for box in cells if box.right > own.left and box.left < own.right and (box.bottom >= own.top - 1e-9 if row == "A" else box.top <= own.bottom + 1e-9)]
+    if not front:
+        return None
+    room = (min(box.bottom for box in front) - own.top) if row == "A" else (own.bottom - max(box.top for box in front))
+    for level in GAP_LEVELS:
+        if level > room - 0.6:
+            break
+        gap_y = kit.snap(own.top + level if row == "A" else own.bottom - level)
+        lower = (own.bottom, gap_y) if row == "A" else (gap_y, own.top)
+        upper = (gap_y, FAR) if row == "A" else (-FAR, gap_y)
+        for x in _candidates(_busy(used, *lower, hush), prefer, low, high, kit):
+            new_jogs, new_lands = _shapes(boxes, ranges, pads, x)
+            if not _fits(state, new_jogs, new_lands):
+                continue
+            for channel_x in _candidates(_busy(used, *upper, hush), x, own.left - 40.0, own.right + 40.0, kit):
+                span = _span(x, channel_x)
+                if _shaded(shadows, channel_x) or any(abs(gap_y - y) < 0.6 and span[0] < other[1] and other[0] < span[1] for y, other in gap_jogs):
+                    continue
+                return x, (gap_y, channel_x), new_jogs, new_lands
+            break
+    return None
 
 
 def _candidates(used, prefer, low, high, kit, step=0.005):

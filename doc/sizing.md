@@ -366,7 +366,8 @@ that the bench reports is the circuit's.
 
 Made by `make wiring`: the conv bench on the mixer's schematic with a capacitor from each named net to
 VSS, standing for the wiring of a layout. The first floorplan's values are each net's capacitance in
-signoff's "c" extraction of mixer_fp, and the rf_core case's in its "rc" extraction of rf_core. The gain row's limit is 6 dB.
+signoff's "c" extraction of mixer_fp, and the rf_core and mixer_sym cases' in its "rc" extractions of rf_core and of
+the mixer drawn whole (mixer_sym). The gain row's limit is 6 dB.
 
 | Case | Wiring, fF a net | Gain tt | Gain ss_hot | Loss at each corner | Least margin to the limit |
 |---|---|---|---|---|---|
@@ -378,7 +379,8 @@ signoff's "c" extraction of mixer_fp, and the rf_core case's in its "rc" extract
 | first_floorplan | GSP 54.8, GSN 199, GWP 184.7, GWN 174.1, TP 221.8, TN 211.6, GLP 145.9, GLN 135.8, IFP 263.4, IFN 260, VGINJ 493.4, VLOCM 264.6, RFP 85.7, RFN 114.1 | 2.94 dB | 1.94 dB | -4.78 / -4.94 dB | -4.06 dB |
 | budget | GSP 15, GSN 15, GWP 30, GWN 30, TP 30, TN 30, GLP 50, GLN 50, IFP 100, IFN 100 | 6.93 dB | 6.02 dB | -0.78 / -0.87 dB | +0.02 dB |
 | half_budget | GSP 7.5, GSN 7.5, GWP 15, GWN 15, TP 15, TN 15, GLP 25, GLN 25, IFP 50, IFN 50 | 7.32 dB | 6.45 dB | -0.40 / -0.44 dB | +0.45 dB |
-| rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 27.36, TN 25, GLP 10.68, GLN 10.7, IFP 19.15, IFN 19.35, RFP 4.6, RFN 4.6 | 7.23 dB | 6.42 dB | -0.48 / -0.47 dB | +0.42 dB |
+| rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 33.52, TN 31.12, GLP 12.07, GLN 12.08, IFP 24.69, IFN 24.89, RFP 4.6, RFN 4.6 | 7.19 dB | 6.37 dB | -0.53 / -0.52 dB | +0.37 dB |
+| mixer_sym | GSP 21.02, GSN 26.57, GWP 17.24, GWN 26.1, TP 76.19, TN 68.05, GLP 53.26, GLN 43.54, IFP 280.38, IFN 269.09, VGINJ 551.42, VLOCM 164.01, RFP 4.6, RFN 4.62, LOP 5.25, LON 4.59 | 6.45 dB | 5.56 dB | -1.27 / -1.33 dB | -0.44 dB |
 
 At the MS gates the coupling divider alone, 0.935 by the crosscheck's probe at tt with
 300 fF of coupling, gives -2.67 dB for the ms_gates case, where the conv bench
