@@ -110,7 +110,10 @@ def drawn():
 def test_the_drawn_mixer_has_the_schematic_devices_and_a_pin_on_every_port(drawn):
     schematic, comp, _ = drawn
     assert list(comp.ports) == list(schematic.ports)
-    assert comp.ports["RFP"].layer == "TopMetal1" and comp.ports["LOP"].layer == "Metal5"
+    assert comp.ports["RFP"].layer == "TopMetal1" and comp.ports["LOP"].layer in ("Metal5", "Metal3")
+    # the LO pins of the two sides lie on one trunk layer at one height
+    lop, lon = comp.ports["LOP"], comp.ports["LON"]
+    assert lop.layer == lon.layer and lop.box.center().y == pytest.approx(lon.box.center().y)
     assert [element.line() for element in comp.elements] == [element.line() for element in schematic.elements]
     assert sorted(lef.pins(lef.text(comp), "mixer_sym_case")) == sorted(schematic.ports)
 
@@ -131,12 +134,23 @@ def test_no_trunk_runs_beside_a_quiet_trunk(drawn):
     _, comp, _ = drawn
     trunks = comp.info["trunks"]
     space = placed.TRACK_PITCH_UM + placed.PAD_UM
-    for (row, net), (index, (low, high)) in trunks.items():
+    checked = 0
+    for (row, net), ((index, layer), (low, high)) in trunks.items():
         if net not in floorplan.QUIET:
             continue
-        for (other_row, other), (other_index, (start, end)) in trunks.items():
-            if other_row == row and other != net and abs(other_index - index) <= 1:
+        checked += 1
+        for (other_row, other), ((other_index, other_layer), (start, end)) in trunks.items():
+            beside = (other_layer == layer and abs(other_index - index) == 1) or (other_layer != layer and other_index == index)
+            if other_row == row and other != net and beside:
                 assert high + space <= start or end + space <= low, f"{other} runs beside {net} in row {row}"
+    assert checked >= 8
+
+
+def test_the_pairs_share_a_track_where_they_do_not_meet(drawn):
+    _, comp, _ = drawn
+    trunks = comp.info["trunks"]
+    for first, second in (("GSP", "GSN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "LON")):
+        assert trunks[("A", first)][0] == trunks[("A", second)][0], f"{first} and {second}"
 
 
 def test_busy_holds_a_pitch_either_side_of_a_quiet_line():
@@ -161,3 +175,23 @@ def test_a_jog_keeps_clear_of_landings_on_its_metal_just_past_its_spacing(layer,
     state[layer][0].append((3.0, (0.0, 10.0)))
     assert not placed._fits(state, [], [(layer, 3.0 + apart - 0.01, 4.0)])
     assert placed._fits(state, [], [(layer, 3.0 + apart + 0.01, 4.0)])
+
+
+def test_packing_keeps_items_apart_and_off_the_hole(kit):
+    def cap(name, side):
+        return (kusp.prims.capacitor(w=f"{side}u", l=f"{side}u", name=name, kit=kit), {"PLUS": "A", "MINUS": "B"})
+
+    first = cap("pack_first", 20)
+    rest = [[cap(f"pack_{index}", side)] for index, side in enumerate((12, 9, 9, 6, 5))]
+    plan = {"A": [([[first]], [[cap("pack_left", 10)]], [[cap("pack_right", 10)]])], "B": [([[cap("pack_b", 30)]], [], [])], "rest": rest, "hole": 22.0}
+    items = floorplan.shelves(plan, kit)
+    boxes = [(row, child.bbox().transformed(trans)) for row, child, nets, trans in items]
+    assert len(boxes) == 9
+    for index, (row, box) in enumerate(boxes):
+        for other_row, other in boxes[index + 1 :]:
+            # row B moves up past the channel later, so only cells of one row can meet
+            assert other_row != row or (box & other).empty() or (box & other).area() < 1e-9, f"{box} overlaps {other}"
+        if row == "A" and box.top < -1e-6:  # behind the first shelf, so never behind the hole
+            assert box.right <= -11.0 + 1e-6 or box.left >= 11.0 - 1e-6
+    # row A stays below the channel's edge and row B above it
+    assert all(box.top <= 1e-6 for row, box in boxes if row == "A") and all(box.bottom >= -1e-6 for row, box in boxes if row == "B")

@@ -22,6 +22,7 @@ from ..prims import capacitor, common_centroid, device, guard_ring, resistor
 from . import placed
 
 COLUMN_GAP_UM = 2.5  # between neighbouring columns, as between the first floorplan's cells
+PACK_STEP_UM = 0.5
 STACK_GAP_UM = 4.0  # between cells of one column: a capacitor's landing lies 2 um off its plate
 MAX_SEGMENT_UM = 20.0
 INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
@@ -31,6 +32,8 @@ QUIET = ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "LOP", "LON")
 # Of those, the nets whose lines keep two pitches from others (the tails leave the bleed and DAC
 # devices, whose pins are too narrow for that).
 HUSHED = ("GSP", "GSN", "GWP", "GWN", "GLP", "GLN", "LOP", "LON")
+# The differential nets, whose P and N trunks share one track and layer where they do not meet.
+PAIRS = (("GSP", "GSN"), ("GWP", "GWN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "LON"), ("IFP", "IFN"))
 RF_CORE = {"XMSP", "XMWP", "XMSN", "XMWN", "XCSP", "XCWP", "XCSN", "XCWN", "XQPP", "XQPN", "XQNP", "XQNN"}
 INJECTION = ("XPIP", "XPIN")
 
@@ -265,29 +268,60 @@ def shelves(plan, kit):
     centre items and of side items (P side, from the centre outwards; the N side's items,
     reflected, stand at the same distance on the right), and optionally the width of a hole
     about the axis that the side items keep clear of. An item is a list of (cell, nets) one
-    behind another."""
+    behind another. Each item stands as near the channel as the items of earlier shelves that
+    it overlaps in x, a column gap included, let it. The plan's rest, largest first, goes where
+    it adds least to its row's depth, then where it ends nearest the channel and the axis,
+    within the width of the shelves and off the hole in row A."""
     result = []
-    for row, row_shelves in plan.items():
-        start = 0.0
-        for shelf in row_shelves:
+    skylines = {}  # per row: (x left, x right, depth from the channel where the next item may start)
+
+    def start_of(row, left, right):
+        return max((depth for low, high, depth in skylines[row] if low < right + COLUMN_GAP_UM - 1e-6 and left < high + COLUMN_GAP_UM - 1e-6), default=0.0)
+
+    def place(row, item, x_centre, flip):
+        width = _width(item)
+        left, right = x_centre - width / 2, x_centre + width / 2
+        start = start_of(row, left, right)
+        skylines[row].append((left, right, start + _height(item) + STACK_GAP_UM))
+        return _stack(item, row, x_centre, -start if row == "A" else start, flip, kit)
+
+    for row in ("A", "B"):
+        skylines[row] = []
+        for shelf in plan.get(row, []):
             centre, left, right = shelf[:3]
             hole = shelf[3] if len(shelf) > 3 else 0.0
             widths = [_width(item) for item in centre]
             total = sum(widths) + COLUMN_GAP_UM * max(len(centre) - 1, 0)
             x = -total / 2
-            depth = 0.0
             for item, width in zip(centre, widths):
-                result += _stack(item, row, x + width / 2, start, False, kit)
-                depth = max(depth, _height(item))
+                result += place(row, item, x + width / 2, False)
                 x += width + COLUMN_GAP_UM
             edge = max(total / 2 + (COLUMN_GAP_UM if centre else 0.0), hole / 2 + COLUMN_GAP_UM if hole else 0.0)
             for item_left, item_right in zip(left, right):
                 width = max(_width(item_left), _width(item_right))
-                result += _stack(item_left, row, -(edge + width / 2), start, False, kit)
-                result += _stack(item_right, row, edge + width / 2, start, True, kit)
-                depth = max(depth, _height(item_left), _height(item_right))
+                result += place(row, item_left, -(edge + width / 2), False)
+                result += place(row, item_right, edge + width / 2, True)
                 edge += width + COLUMN_GAP_UM
-            start = start - depth - STACK_GAP_UM if row == "A" else start + depth + STACK_GAP_UM
+    half = max((max(-low, high) for line in skylines.values() for low, high, _ in line), default=0.0)
+    hole = plan.get("hole", 0.0) / 2
+    for item in sorted(plan.get("rest", []), key=lambda item: -_width(item) * _height(item)):
+        width, height = _width(item), _height(item)
+        best = None
+        for row in ("A", "B"):
+            deepest = max((depth for _, _, depth in skylines[row]), default=0.0)
+            for step in range(int((2 * half - width) / PACK_STEP_UM) + 1):
+                left = -half + step * PACK_STEP_UM
+                right = left + width
+                if row == "A" and left < hole and -hole < right:
+                    continue
+                end = start_of(row, left, right) + height + STACK_GAP_UM
+                key = (max(end - deepest, 0.0), end, abs(left + width / 2))
+                if best is None or key < best[0]:
+                    best = (key, row, left + width / 2)
+        if best is None:
+            raise FloorplanError(f"{item[0][0].name}: no place within {2 * half:g} um")
+        _, row, x_centre = best
+        result += place(row, item, kit.snap(x_centre), False)
     return result
 
 
@@ -306,14 +340,14 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     sides = {letter: _side_cells(schematic, kit, name, letter) for letter in "PN"}
     layout = (plan or plan_mixer)(centre, sides)
     items = shelves(layout, kit)
-    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED)
+    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED, pairs=PAIRS)
     core_trans = next(trans for row, child, nets, trans in items if child is wrapped)
     for net in ("RFP", "RFN"):
         box = comp.rect("TopMetal1", wrapped.ports[net].box.transformed(core_trans))
         comp.add_port(net, "TopMetal1", box)
     comp.ports = {port: comp.ports[port] for port in schematic.ports}
     comp.ring = "each"  # every device sits in a ring of its own cell
-    comp.info.update(shelves={row: len(row_shelves) for row, row_shelves in layout.items()})
+    comp.info.update(shelves={row: len(layout.get(row, [])) for row in ("A", "B")}, packed=len(layout.get("rest", [])))
     return comp
 
 
@@ -353,7 +387,7 @@ def plan_mixer(centre, sides):
     the other resistors; nothing stands behind the RF path, so that no other line passes under
     its coupling capacitors. Row B holds the injection array with the largest capacitors and
     the reference bank, and behind it the shared rings of small devices, whose lines are dense.
-    The rest stands behind row A's side cells, left and right of the RF path."""
+    The rest is packed behind the side cells of either row, where it adds least depth."""
     p, n = sides["P"], sides["N"]
     side_items = lambda s: [[s["gates"]], [s["bleed"], s["dac"]], [s["los"], s["loh"]], [s["bank"]]]  # noqa: E731
     first = ([[centre["core"]]], side_items(p), side_items(n))
@@ -362,18 +396,12 @@ def plan_mixer(centre, sides):
     dense = sorted((key for key in centre if key.startswith("shared")), key=lambda key: -_width([centre[key]]))
     sparse = sorted((key for key in centre if key not in dense and key not in ("core", "inj")), key=lambda key: -centre[key][0].bbox().height())
     # In front of the dense rings stand only cells whose few lines may rise anywhere on them.
-    open_lines = [key for key in sparse if key in ("ca1m", "clocm")]
+    open_lines = [key for key in sparse if key in ("ca1m", "clocm", "refs")]
     near = _fill(["inj"] + open_lines, centre, width)
     near += [[[centre[key]]] for key in sparse if key not in open_lines]
     outer = _fill(dense, centre, width)
     row_b = [(near[0], [], []), (outer[0], [], [])]
-    # Behind the RF path: a hole as wide as it, with the items of a shelf alternately left and
-    # right of it, widest first, so that facing items are of about one width.
-    row_a = [first]
-    side_width = (width - core_width) / 2 - COLUMN_GAP_UM
-    rest = sorted((item for shelf in outer[1:] + near[1:] for item in shelf), key=lambda item: -_width(item))
-    for shelf in _fill_items(rest, 2 * side_width):
-        left, right = shelf[0::2], shelf[1::2]
-        right += [[]] * (len(left) - len(right))
-        row_a.append(([], left, right, core_width + 2 * COLUMN_GAP_UM))
-    return {"A": row_a, "B": row_b}
+    # The rest is packed behind: none behind the RF path, whose coupling capacitors no other
+    # line may pass under.
+    rest = [item for shelf in outer[1:] + near[1:] for item in shelf]
+    return {"A": [first], "B": row_b, "rest": rest, "hole": core_width + 2 * COLUMN_GAP_UM}

@@ -157,7 +157,7 @@ def draw(schematic, kit=None, name=None):
     return comp
 
 
-def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False, quiet=(), hushed=()):
+def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False, quiet=(), hushed=(), pairs=()):
     """Draw placed cells and join their nets: vertical Metal4 lines from each pin towards the
     channel, Metal5 trunks in it, and the schematic's ports as labelled pins on their trunks.
 
@@ -167,8 +167,9 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False,
     named in blocked ((row, x low, x high) that no line may take) draws on. The schematic's
     elements become the component's SPICE view, and its ports pins on their trunks, but for
     those in elsewhere, which the caller draws. crowded turns on the search for cells one
-    behind another; the trunks of quiet nets have no trunk beside them, and the lines of hushed
-    nets keep two pitches from other lines.
+    behind another; the trunks of quiet nets have no trunk beside them, the lines of hushed
+    nets keep two pitches from other lines, and the two nets of each of pairs share a track
+    and its layer where their trunks do not meet.
     """
     # VERTICAL LINES: one x a net and cell
     lines = []  # dict(net, row, x, jog: {port: pad x}, pins: [(layer, box)], child, trans)
@@ -312,25 +313,46 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False,
             spans[row][net] = (min(a, x), max(b, x))
     track_of = {}
     counts = {}
-    # A quiet net's trunk keeps the tracks on both sides of it free along its length, so that
-    # no other trunk runs beside it.
+    # A quiet net's trunk keeps the tracks on both sides of it, and the other layer's track at
+    # its height, free along its length, so that no other trunk runs beside it. Where crowded,
+    # trunks lie on Metal5 and on Metal3, two to a track's height.
     space = TRACK_PITCH_UM + PAD_UM
+    layers = TRUNK_LAYERS if crowded else TRUNK_LAYERS[:1]
     for row in ("A", "B"):
-        tracks = []  # the (low, high) spans held on each track, reservations beside quiet trunks included
-        for net, (low, high) in sorted(spans[row].items(), key=lambda item: item[1][0]):
-            def free(index):
-                return index < 0 or index >= len(tracks) or all(high + space <= start or end + space <= low for start, end in tracks[index])
+        tracks = {layer: [] for layer in layers}  # the (low, high) spans held on each track
 
-            index = 0
-            while not (free(index) and (net not in quiet or (free(index - 1) and free(index + 1)))):
-                index += 1
-            while len(tracks) <= index + (1 if net in quiet else 0):
-                tracks.append([])
-            for taken in [index] + ([index - 1, index + 1] if net in quiet else []):
-                if taken >= 0:
-                    tracks[taken].append((low, high))
-            track_of[(row, net)] = index
-        counts[row] = len(tracks)
+        def free(layer, index, low, high):
+            held = tracks[layer]
+            return index < 0 or index >= len(held) or all(high + space <= start or end + space <= low for start, end in held[index])
+
+        partner_of = {first: second for first, second in pairs}
+        for net, (low, high) in sorted(spans[row].items(), key=lambda item: item[1][0]):
+            if (row, net) in track_of:
+                continue
+            # The two nets of a pair whose trunks do not meet share one track and layer.
+            group = [(net, low, high)]
+            partner = partner_of.get(net) or next((first for first, second in pairs if second == net), None)
+            if partner in spans[row]:
+                start, end = spans[row][partner]
+                if high + space <= start or end + space <= low:
+                    group.append((partner, start, end))
+            index, chosen = 0, None
+            while chosen is None:
+                for layer in layers:
+                    beside = [(layer, index - 1), (layer, index + 1)] + [(other, index) for other in layers if other != layer]
+                    if all(free(layer, index, a, b) and (name not in quiet or all(free(*place, a, b) for place in beside)) for name, a, b in group):
+                        chosen = layer
+                        break
+                else:
+                    index += 1
+            for name, a, b in group:
+                for layer, taken in [(chosen, index)] + ([(chosen, index - 1), (chosen, index + 1)] + [(other, index) for other in layers if other != chosen] if name in quiet else []):
+                    if taken >= 0:
+                        while len(tracks[layer]) <= taken:
+                            tracks[layer].append([])
+                        tracks[layer][taken].append((a, b))
+                track_of[(row, name)] = (index, chosen)
+        counts[row] = max(len(held) for held in tracks.values())
     channel_bottom = BAND_UM
     middle = channel_bottom + TRACK_PITCH_UM * (counts["A"] + 1)
     channel_top = middle + TRACK_PITCH_UM * (counts["B"] + 1)
@@ -353,7 +375,7 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False,
     half = PAD_UM / 2
     # Row A's first track lies next to row A, row B's first next to row B.
     track_y = {}
-    for (row, net), index in track_of.items():
+    for (row, net), (index, _) in track_of.items():
         if row == "A":
             track_y[(row, net)] = kit.snap(channel_bottom + TRACK_PITCH_UM * (index + 1))
         else:
@@ -390,20 +412,21 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False,
         else:
             bottom, top = y_track - half, max(ends) + half
         comp.rect("Metal4", (x - half, bottom, x + half, top))
-        _via(comp, "Via4", x, y_track)
+        _via(comp, TRUNK_VIA[track_of[(line["row"], line["net"])][1]], x, y_track)
     for net, x in jumpers.items():
         low, high = track_y[("A", net)], track_y[("B", net)]
         comp.rect("Metal4", (x - half, low - half, x + half, high + half))
-        _via(comp, "Via4", x, low)
-        _via(comp, "Via4", x, high)
+        _via(comp, TRUNK_VIA[track_of[("A", net)][1]], x, low)
+        _via(comp, TRUNK_VIA[track_of[("B", net)][1]], x, high)
     for (row, net), y in track_y.items():
         low, high = spans[row][net]
-        # A trunk of one line is its landing, drawn long enough for Metal5's least area (M5.d).
+        layer = track_of[(row, net)][1]
+        # A trunk of one line is its landing, drawn long enough for its metal's least area (Mn.d).
         reach = max(half, kit.snap_up(kit.rule("Mn_d") / TRUNK_UM / 2 + 0.01))
         box = db.DBox(low - reach, y - TRUNK_UM / 2, high + reach, y + TRUNK_UM / 2)
-        comp.rect("Metal5", box)
+        comp.rect(layer, box)
         if net in schematic.ports and net not in comp.ports:
-            comp.add_port(net, "Metal5", box)
+            comp.add_port(net, layer, box)
     missing = [port for port in schematic.ports if port not in comp.ports and port not in elsewhere]
     if missing:
         raise FloorplanError(f"ports {', '.join(missing)} reach no device")
@@ -486,6 +509,8 @@ def _free_of(child, layer):
     return child.cell.begin_shapes_rec(child.layer(layer)).at_end()
 
 
+TRUNK_LAYERS = ("Metal5", "Metal3")
+TRUNK_VIA = {"Metal5": "Via4", "Metal3": "Via3"}
 FAR = 1e6  # um: a line's reach into its channel
 HUSH_RANGE_UM = 3.0
 GAP_LEVELS = (0.6, 1.25, 1.9, 2.55, 3.2)  # um from a cell's edge: the Metal3 jogs in front of it, 0.65 um apart

@@ -85,19 +85,40 @@ mix.write("build/mine")   # build/mine/mixer.spice
 | TRIM_BIAS3 to TRIM_BIAS0 | input | MW bias code, 1.2 V logic; code 0 turns MW off |
 | TRIM_BLEED2 to TRIM_BLEED0 | input | bleed current code, 1.2 V logic |
 
-`kusp.blocks.placed.draw(mix, name="mixer_fp")` draws the schematic's devices as the mixer's
-first floorplan, which `kusp build mixer` writes as mixer_fp (SPICE, GDS, LEF, symbol). Each
-larger device, resistor and capacitor is a primitive in a ring of its own (a device of more
-than 48 fingers as equal parallel parts, a resistor longer than 20 um as series segments), and
-small devices (up to 8 um and 4 fingers) of one kind and bulk stand side by side in shared
-rings. The cells stand in two rows about one channel, the tallest in the lower row, and each
-net leaves a device on a Metal4 line of its own to a Metal5 trunk in the channel; every port
-is a labelled Metal5 pin on its trunk. signoff holds mixer_fp in DRC, LVS, LEF and extraction
-as a cell of its own, and the own checks run on it (signoff/mixer.own.toml waives centroid and
-dummies for the shared rings, which hold no arrays). It is 660.7 by 82.8 um (54,683 um2, the
-signoff run of 2026-12-24), 1.8 times the specification's 30,000 um2, and it is not the
-symmetric floorplan with common-centroid arrays of the design; the specification's rows are
-still held on the schematic (signoff/pending says so).
+`kusp.blocks.floorplan.draw(mix, rf_core(...), name="mixer_sym")` draws the mixer whole, in a
+floorplan symmetric about a vertical axis, and `kusp build mixer` writes it as mixer_sym
+(SPICE, GDS, LEF, symbol). The RF path (rf_core, below) stands on the axis under a routing
+channel; on each side of it, from the axis outwards, stand the MS and MW gate bias resistors,
+the bleed source with its DAC sources and, behind them, its DAC switches, the LO series and
+shunt capacitors, and the CM sense and LO bias resistors, the N side's cells the P side's
+reflected. Over the channel the IF injection devices of both sides form one common-centroid
+array of 24 units of 8 fingers (ABBA rows with a dummy at each end) in one ntap ring, beside
+the two largest capacitors and the reference bank, and behind them the shared rings of small
+bias, replica and amplifier devices. The other cells are packed behind either row where they
+add least depth, none behind the RF path. Resistors of one width share a ring between two
+shorted dummy segments.
+
+Each net leaves a cell on a Metal4 line to a trunk in the channel, on Metal5 or Metal3 (two
+trunks to a track's height); a line from a cell behind another may jog on Metal3 in the gap in
+front of its cell, and no line crosses the RF path. The trunks of the gate, tail and LO nets
+have no trunk beside them, their lines keep two pitches from others where the pin leaves room,
+and the P and N trunks of each differential net share one track and layer. Every port is a
+labelled pin in the top cell (on its trunk, RF on TopMetal1). signoff holds mixer_sym in DRC,
+LVS, LEF and extraction as a cell of its own, and its own row drawn_area holds it to the
+specification's 30,000 um2 while the mixer cell has no layout; the own checks run on it
+(signoff/mixer.own.toml waives centroid and dummies within the shared, bleed and DAC rings,
+which hold unmatched devices of different sizes).
+
+It is 226.2 by 128.0 um, 28,945 um2 (signoff's LVS figure for this layout). The wiring that
+signoff's "rc" extraction finds at the nets that carry gain, P / N, is 19.7 / 24.4 fF at the MS
+gates, 20.7 / 22.5 at the MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates;
+its cost in gain is in the sizing report (wiring capacitance at the mixer's nets) and under
+Times, below, with the benches run on the extracted netlist outside CI. The mixer cell that
+the specification's rows judge keeps no layout in signoff/mixer.toml until its extracted
+benches fit the CI hour (Times), so the rows are still held on its schematic and
+signoff/pending says why. `kusp.blocks.placed.draw` is the first floorplan (every device in a
+ring of its own, two rows about one channel, 54,683 um2), whose router mixer_sym extends; it
+is no longer built.
 
 `kusp.blocks.rf_core(gm_ds(), quad())` draws the RF path of the symmetric floorplan, the centre
 column's lower part: the transconductor under the quad, joined rings, and the four coupling
@@ -114,13 +135,15 @@ on Metal5, and the top plates of a side join on TopMetal1 as RFP or RFN.
 | TP, TN | Metal4 | tails, for the bleed |
 | VSS | Metal1 | rings |
 
-`kusp build mixer` writes it as rf_core, 2,048 um2, which signoff holds in DRC, LVS, LEF and
-extraction and the own checks run on. The wiring that signoff's extraction finds in it (about
-10 fF at each MS gate, 26 fF at each tail) costs 0.48 dB of gain at tt and 0.47 dB at ss_hot
-when lumped onto the schematic, which leaves 0.42 dB above the gain row's limit at ss_hot for
-the rest of the layout (sizing report, wiring capacitance at the mixer's nets, made by `make
-wiring`). The first floorplan's wiring costs 4.8 to 4.9 dB the same way, most of it at the MS
-gates and the tails.
+`kusp build mixer` writes it as rf_core, 2,355 um2, which signoff holds in DRC, LVS, LEF and
+extraction and the own checks run on. Its quad is drawn at the schematic's 48 um a switch
+(the circuit's redrawn width; it was drawn at the sizing model's 24 um until mixer_sym's LVS
+found it), and the transconductor's top ring meets the quad's on Metal1. The wiring that
+signoff's extraction finds in it (about 10 fF at each MS gate, 32 fF at each tail) costs 0.53
+dB of gain at tt and 0.52 dB at ss_hot when lumped onto the schematic, which leaves 0.37 dB
+above the gain row's limit at ss_hot for the rest of the layout (sizing report, wiring
+capacitance at the mixer's nets, made by `make wiring`). The first floorplan's wiring costs
+4.8 to 4.9 dB the same way, most of it at the MS gates and the tails.
 
 ## Sizing
 
@@ -190,7 +213,8 @@ klayout.db extraction, and never from the generator.
 
 Rows of devices that share a class form one array, and a lone device is none. A cell that
 fails a check by its design is waived in signoff/NAME.own.toml, with the reason, and every
-waiver is printed when it is used. When an own check fails or cannot run, `kusp check`
+waiver is printed when it is used. A waiver names a top cell and may name, under `within`,
+the cells inside it whose findings alone it waives; one that waives nothing fails. When an own check fails or cannot run, `kusp check`
 exits 1 without starting signoff. Otherwise it runs `signoff run signoff/NAME.toml` once,
 and its last line and exit code are signoff's own.
 
