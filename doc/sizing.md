@@ -380,7 +380,7 @@ the mixer drawn whole (mixer_sym). The gain row's limit is 6 dB.
 | budget | GSP 15, GSN 15, GWP 30, GWN 30, TP 30, TN 30, GLP 50, GLN 50, IFP 100, IFN 100 | 6.93 dB | 6.02 dB | -0.78 / -0.87 dB | +0.02 dB |
 | half_budget | GSP 7.5, GSN 7.5, GWP 15, GWN 15, TP 15, TN 15, GLP 25, GLN 25, IFP 50, IFN 50 | 7.32 dB | 6.45 dB | -0.40 / -0.44 dB | +0.45 dB |
 | rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 33.52, TN 31.12, GLP 12.07, GLN 12.08, IFP 24.69, IFN 24.89, RFP 4.6, RFN 4.6 | 7.19 dB | 6.37 dB | -0.53 / -0.52 dB | +0.37 dB |
-| mixer_sym | GSP 21.02, GSN 26.57, GWP 17.24, GWN 26.1, TP 76.19, TN 68.05, GLP 53.26, GLN 43.54, IFP 280.38, IFN 269.09, VGINJ 551.42, VLOCM 164.01, RFP 4.6, RFN 4.62, LOP 5.25, LON 4.59 | 6.45 dB | 5.56 dB | -1.27 / -1.33 dB | -0.44 dB |
+| mixer_sym | GSP 19.72, GSN 24.4, GWP 20.65, GWN 22.47, TP 72.54, TN 62.58, GLP 56.64, GLN 42.55, IFP 324.94, IFN 251.84, VGINJ 514.88, VLOCM 140.56, RFP 4.6, RFN 4.63, LOP 5.2, LON 4.79 | 6.52 dB | 5.63 dB | -1.20 / -1.26 dB | -0.37 dB |
 
 At the MS gates the coupling divider alone, 0.935 by the crosscheck's probe at tt with
 300 fF of coupling, gives -2.67 dB for the ms_gates case, where the conv bench
