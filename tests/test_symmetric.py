@@ -195,3 +195,12 @@ def test_packing_keeps_items_apart_and_off_the_hole(kit):
             assert box.right <= -11.0 + 1e-6 or box.left >= 11.0 - 1e-6
     # row A stays below the channel's edge and row B above it
     assert all(box.top <= 1e-6 for row, box in boxes if row == "A") and all(box.bottom >= -1e-6 for row, box in boxes if row == "B")
+
+
+def test_a_terminal_on_one_net_in_every_device_leaves_the_ring_once(kit):
+    switches = [Element(f"XS{index}", ["TP", f"T{index}", f"D{index}", "VSS"], "sg13_lv_nmos", {"w": "2u", "l": "0.13u", "ng": "1"}) for index in range(3)]
+    ring, nets = floorplan.device_ring(switches, kit, "join_case")
+    assert nets["J_D"] == "TP" and not any(key.endswith("_D") and key != "J_D" for key in nets)
+    assert {nets[f"{index}_G"] for index in range(3)} == {"T0", "T1", "T2"}
+    # a terminal whose nets differ is not joined
+    assert "J_S" not in nets and "J_G" not in nets

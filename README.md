@@ -305,7 +305,7 @@ A 15 or 20 ps step alone, without the default trtol, saved nothing; KLU saved no
 schematic (22.3 against 22.5 s for one offset run, 99.9 against 101.4 s for the conv bench at
 tt).
 
-### Forecast of the extracted benches
+### Extracted runs of the first floorplan
 
 One extracted run of each kind, on signoff's extractions of the drawn cells (Magic, in
 build/signoff/mixer/netlists of `signoff run signoff/mixer.toml --only pex`), against the same
@@ -336,27 +336,59 @@ terminals, and so does the supply bench, which is a command bench for that reaso
 renumbers the devices of a plain deck's extracted netlist). The trim_dac bench and the
 crosscheck and split studies still name the schematic's instances.
 
-At 5.5 times, the mixer's spec group and faults of the 2-core run (4,251 CPU s) come to about
-23,400 CPU s, three and a quarter hours on 2 cores. The budget for the hour on 2 cores, with a
-tenth kept for the cores left idle at the ends of the groups:
+### Benches on the drawn mixer's extraction, outside CI
 
-| Part | CPU s allowed | Schematic now | Extracted at 5.5 times |
+The supply, conv and twotone benches on signoff's "c" extraction of mixer_sym as laid out at
+09db674 (517 devices, every finger one, against the schematic's 110 instances), each by
+`signoff sim` of a configuration that gives the mixer cell that layout, with `[spice] options
+= "klu rshunt=1e12"`, one run folder a corner, eight cores shared by nine runs
+(2026-12-25). The schematic's figures are those of the CI run at a605c20, and its CPU that
+of the 2-core run above. The supply bench ran at each corner's own supply (1.14 V at ss_hot,
+1.26 V at ff_cold), not at the 1.2 V of the supply current row.
+
+| Bench, corner | Schematic | Extracted | CPU s extracted | Ratio to the schematic's CPU |
+|---|---|---|---|---|
+| conv, tt | gain 7.72 dB, LO to IF 158.4 dB | gain 6.43 dB, LO to IF 79.7 dB | 620 | 6.4 |
+| conv, ss_hot | gain 6.89 dB | gain 5.70 dB, 0.30 dB under the row's 6 dB | 611 | 6.2 |
+| conv, ff_cold | gain 8.50 dB | gain 7.08 dB | 618 | 6.2 |
+| supply, tt | 2.50 mA, quad share 48.4 % | 2.50 mA, 48.2 % | 146 | 3.6 |
+| supply, ss_hot | quad share 50.8 % | 2.41 mA at 1.14 V, 50.4 % | 149 | 3.8 |
+| supply, ff_cold | quad share 46.0 % | 2.55 mA at 1.26 V, 45.9 % | 155 | 3.7 |
+| twotone, tt (3 runs) | IIP3 +1.01 / +1.16 dBm, IM3 slope 3.027, DS gain -0.21 dB | +1.25 / +1.32 dBm, 3.013, -0.05 dB | 4,034 | 7.1 |
+| twotone, ss_hot | -0.43 / -0.20 dBm, 3.043 | +0.04 / +0.20 dBm, 3.028 | 2,682 | 6.8 |
+| twotone, ff_cold | -1.53 / -1.46 dBm, 3.011 | -0.03 / -0.03 dBm, 2.997 | 2,680 | 7.1 |
+
+The band rows hold on the extraction (within 1 dB of the 2.41 GHz gain at every corner), and
+the rooms at ss_hot in the twotone run are 0.156 / 0.051 / 0.062 V (MS / quad / injection).
+Extraction costs 1.2 to 1.4 dB of gain and gives 0.2 to 1.5 dB of IIP3; the gain row misses
+at ss_hot. The same wiring lumped onto the schematic (`make wiring`, mixer_sym case) gives
+6.52 / 5.63 dB at tt / ss_hot, within 0.1 dB of the extracted runs.
+
+### Forecast of the extracted benches
+
+At the ratios above (supply 3.7, conv 6.3, twotone 7.0, and 6.3 for the offset, noise and
+fault runs, which were not run on the extraction), the mixer's spec group and faults of the
+2-core run (4,251 CPU s) come to about 27,000 CPU s, three and three quarter hours on 2 cores. The
+budget for the hour on 2 cores, with a tenth kept for the cores left idle at the ends of the
+groups:
+
+| Part | CPU s allowed | Schematic now | Extracted, mixer_sym |
 |---|---|---|---|
 | set-up, drawing, DRC, LVS, extraction, prims | 400 | 243 | |
 | pytest | 700 | 632 | |
-| twotone, 7 runs | 2,100 | 1,344 | 7,400 |
-| offset, 123 runs | 1,800 | 1,461 | 8,000 |
-| noise | 700 | 683 | 3,800 |
+| twotone, 7 runs | 2,100 | 1,344 | 9,400 |
+| offset, 123 runs | 1,800 | 1,461 | 9,200 |
+| noise | 700 | 683 | 4,300 |
 | conv, supply, cm_loop | 400 | 420 | 2,300 |
-| spec faults (three runs of one bench each) | 400 | 343 | 1,900 |
-| sum | 6,500 | 5,126 | about 24,300 |
+| spec faults (three runs of one bench each) | 400 | 343 | 2,000 |
+| sum | 6,500 | 5,126 | about 28,000 |
 
 So the extracted benches must cost about a quarter of what the forecast gives before the
-mixer's rows move onto them in CI, and the layout issue meets that or keeps the rows open.
-The levers measured or counted so far: KLU in every deck (2.3 times on an extracted netlist,
-in the 5.5 already); the offset bench's settling (160 of its 180 ns, where the trim register
-has loaded by 87 ns); the twotone bench's 0.5 us of settling before its 1 us window, which
-the specification's 1 MHz spacing fixes; and the device count of the layout. Until the
-extracted benches fit, the mixer's rows stay open in signoff/pending on the schematic's
-figures, and the layout issue moves them onto the extracted netlist only with this budget met
-(the open list is locked, so the budget has no row of its own).
+mixer's rows move onto them in CI, and until then the mixer cell keeps no layout in
+signoff/mixer.toml and its rows stay open in signoff/pending on the schematic's figures. The
+cost follows the device count: signoff's extraction gives every finger a device (the
+injection array alone 196 of mixer_sym's 517), and KLU is already in the ratios. The lever
+left is an extraction that keeps each schematic device whole and adds the wiring, which
+signoff takes as a cell's `extracted` netlist if it matches the schematic and holds at least
+half of Magic's capacitance; that is the own extraction of the next issue (signoff/pending,
+kusp:extract). The open list is locked, so the budget has no row of its own.
