@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 
 from kusp import crosscheck  # noqa: E402
+from kusp.blocks.mixer import defaults  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
 import signoff_run  # noqa: E402
@@ -242,11 +243,12 @@ def test_the_noise_figure_against_the_hand_estimate(tmp_path):
     steered = crosscheck.estimate(ROOT / "views" / "mixer.spice", tmp_path / "xc")
     found = signoff_run.printed("noise", "tt")
     drop = 1.2 - supply["if_cm_v"]
+    r_load = float(defaults()["load"]["ohms"])
     i_quad = supply["quad_share_pct"] / 100 * supply["idd_ma"] * 1e-3 / 2
     factor, terms = hand_noise_factor(
         gain=10 ** (found["gain_emf_db"] / 20), gm_ms=steered.gm_ms, gm_mw=steered.gm_mw, divider=steered.divider_ms,
         share=steered.share, z_if=steered.z_if, i_quad=i_quad, lo_diff_peak=0.46,
-        i_inj=i_quad - drop / 999.0, vov_inj=0.2, i_bleed=380e-6, vov_bleed=0.2, r_load=999.0, r_sense=50e3,
+        i_inj=i_quad - drop / r_load, vov_inj=0.2, i_bleed=380e-6, vov_bleed=0.2, r_load=r_load, r_sense=50e3,
     )
     hand_db = 10 * math.log10(factor)
     print(f"noise figure: bench {found['nf_dsb_db']:.2f} dB, hand {hand_db:.2f} dB; hand terms over the source " + ", ".join(f"{key} {value:.2f}" for key, value in terms.items()))

@@ -70,6 +70,25 @@ def hand_sigma_mv(drop_v, z_if, r_load, w_load, l_load, i_quad, w_quad, l_quad, 
     return 1000 * math.sqrt(load**2 + quad**2 + injection**2)
 
 
+def load_of(schematic):
+    """The IF load's ohms (from the sizing file), width and length in um (from the schematic's XRLDP)."""
+    from kusp.blocks.mixer import defaults
+
+    line = next(line for line in Path(schematic).read_text().splitlines() if line.startswith("XRLDP "))
+    params = dict(word.split("=") for word in line.split() if "=" in word)
+    return float(defaults()["load"]["ohms"]), float(params["w"].rstrip("u")), float(params["l"].rstrip("u"))
+
+
+def test_load_of_reads_the_schematic(tmp_path):
+    case = tmp_path / "mixer.spice"
+    case.write_text(".subckt mixer IFP VDDL VSS\nXRLDP VDDL IFP VSS rppd w=2u l=7.415u\n.ends mixer\n")
+    ohms, width, length = load_of(case)
+    assert (width, length) == (2.0, 7.415) and ohms > 0
+    case.write_text(".subckt mixer IFP VDDL VSS\n.ends mixer\n")
+    with pytest.raises(StopIteration):
+        load_of(case)
+
+
 @pytest.mark.after_signoff
 def test_offset_sigma_against_the_hand_estimate(tmp_path):
     """The sigma of vos_mv over the 40 samples at tt of the mixer's signoff run (the if_offset
@@ -78,10 +97,10 @@ def test_offset_sigma_against_the_hand_estimate(tmp_path):
     supply = signoff_run.printed("supply", "tt")
     steered = crosscheck.estimate(ROOT / "views" / "mixer.spice", tmp_path / "xc")
     drop = 1.2 - supply["if_cm_v"]
-    r_load = 999.0
+    r_load, w_load, l_load = load_of(ROOT / "views" / "mixer.spice")
     i_quad = supply["quad_share_pct"] / 100 * supply["idd_ma"] * 1e-3 / 2
     hand = hand_sigma_mv(
-        drop_v=drop, z_if=steered.z_if, r_load=r_load, w_load=2, l_load=7.415,
+        drop_v=drop, z_if=steered.z_if, r_load=r_load, w_load=w_load, l_load=l_load,
         i_quad=i_quad, w_quad=48, l_quad=0.13, lo_diff_peak=0.46,
         i_inj=i_quad - drop / r_load, w_inj=960, l_inj=1,
     )

@@ -360,9 +360,16 @@ of the 2-core run above. The supply bench ran at each corner's own supply (1.14 
 
 The band rows hold on the extraction (within 1 dB of the 2.41 GHz gain at every corner), and
 the rooms at ss_hot in the twotone run are 0.156 / 0.051 / 0.062 V (MS / quad / injection).
-Extraction costs 1.2 to 1.4 dB of gain and gives 0.2 to 1.5 dB of IIP3; the gain row misses
-at ss_hot. The same wiring lumped onto the schematic (`make wiring`, mixer_sym case) gives
-6.52 / 5.63 dB at tt / ss_hot, within 0.1 dB of the extracted runs.
+Extraction costs 1.2 to 1.4 dB of gain and gives 0.2 to 1.5 dB of IIP3; at 09db674 the gain
+row misses at ss_hot. The same wiring lumped onto the schematic (`make wiring`, mixer_sym
+case) gives 6.52 / 5.63 dB at tt / ss_hot, within 0.1 dB of the extracted runs.
+
+The landed design raises the IF load from 999 to 1100 ohm (attempt 5 of the re-sizing on the
+extracted figures, in the sizing report). The same runs on its mixer_sym give gain 7.01 /
+6.26 / 7.69 dB (0.26 dB above the row at ss_hot), IIP3 +0.75 / -0.59 / -0.32 dBm at the upper level
+(1.41 dB above the row at ss_hot), IM3 slope 3.018 / 3.036 / 3.000, supply 2.50 / 2.41 / 2.55
+mA and quad share 48.2 / 50.4 / 45.9 %, at 700 to 705 CPU s a conv run and 4,227 for the
+three twotone runs at tt (more cores were shared than above).
 
 ### Forecast of the extracted benches
 

@@ -80,7 +80,7 @@ the LO peak, so its rooms are lower than those read at a single point before).
 | coupling | strong_ff 300, weak_ff 100, strong_kohm 10, weak_kohm 20 |
 | lo | series_ff 390, shunt_ff 300, bias_kohm 20 |
 | bleed | base_ua 300, step_ua 20, code 4, codes 8 |
-| load | ohms 999, w 2u |
+| load | ohms 1100, w 2u |
 | injection | w 960u, l 1u, nf 96 |
 | loop | sense_kohm 50, tail_ratio [3, 8], cm_ratio [3, 4] |
 
@@ -217,6 +217,34 @@ current grew faster than the RF current. It gave the gain at every corner, but t
 swing took the quad and the injection to within 0.026 and 0.043 V of VDSAT at ss_hot, and IIP3
 fell 2.5 dB at tt and ss_hot, under the specification's -2 dBm. Attempt 3 carried attempt 1
 further; it is the landed design.
+
+#### Re-sizing on the drawn mixer's extraction
+
+The drawn mixer (mixer_sym at 09db674) lost 1.2 to 1.4 dB of gain on signoff's "c"
+extraction and missed the gain row at ss_hot by 0.30 dB, while its IIP3 rose by 0.2 to 1.5 dB
+(README, Times). The attempts below start from that design (attempt 3 with the layout) and
+spend the IIP3 that the extraction gave on gain, through the IF load alone, which moves the
+gain at every corner and nothing at DC (the common-mode loop holds the IF common mode, so the
+quad keeps its room and current). Each attempt is a copy of the project with the change named,
+its layout redrawn by `kusp build mixer`, and runs of `signoff sim` at tt, ss_hot and ff_cold
+on the schematic (`--schematic`) and on the extraction of its mixer_sym ("c", KLU, rshunt
+1e12), 2026-12-25. Gains are tt / ss_hot / ff_cold; IIP3 is upper / lower level; rooms are
+the quad's and the injection's least VDS above VDSAT at ss_hot in the twotone run.
+
+| Attempt | Change | Gain, schematic dB | Gain, extracted dB | IIP3, schematic dBm | IIP3, extracted dBm | Rooms at ss_hot, schematic V |
+|---|---|---|---|---|---|---|
+| 3 with layout | none | 7.72 / 6.89 / 8.50 | 6.43 / 5.70 / 7.08 | +1.01 / +1.16, -0.43 / -0.20, -1.53 / -1.46 | +1.25 / +1.32, +0.04 / +0.20, -0.03 / -0.03 | 0.035 / 0.055 |
+| 4 | load 999 to 1050 ohm | 8.03 / 7.19 / 8.83 | 6.73 / 5.99 / 7.40 | +0.73 / +0.90, -0.84 / -0.58, -1.66 / -1.58 | not run (stopped for attempt 5) | 0.033 / 0.052 |
+| 5, landed | load 999 to 1100 ohm | 8.32 / 7.46 / 9.12 | 7.01 / 6.26 / 7.69 | +0.45 / +0.65, -1.22 / -0.93, -1.78 / -1.70 | +0.75 / +0.85, -0.59 / -0.40, -0.32 / -0.31 | 0.031 / 0.050 |
+
+Attempt 4 missed the gain row on the extraction by 0.01 dB at ss_hot. Attempt 5 meets it with
+0.26 dB to spare there and keeps IIP3 above the row at every corner on both netlists; on the
+schematic its IIP3 at ff_cold has 0.22 dB to spare, where attempt 3 had 0.47 dB, since the
+gain that the schematic keeps costs IIP3 there. The supply bench on attempt 5's extraction
+gives 2.50 / 2.41 / 2.55 mA (at 1.2 / 1.14 / 1.26 V) and a quad share of 48.2 / 50.4 / 45.9 %,
+as attempt 3's did. The gain and IIP3 margins of the layout (1.5 dB and 1 dB, which the
+attempts above sought on the schematic) are not both reached: on the extraction the gain has
+0.26 dB and the IIP3 1.41 dB (at ss_hot), and on the schematic 1.46 and 0.22 dB.
 
 #### What the attempts show
 
@@ -371,16 +399,16 @@ the mixer drawn whole (mixer_sym). The gain row's limit is 6 dB.
 
 | Case | Wiring, fF a net | Gain tt | Gain ss_hot | Loss at each corner | Least margin to the limit |
 |---|---|---|---|---|---|
-| schematic | none | 7.72 dB | 6.89 dB | +0.00 / +0.00 dB | +0.89 dB |
-| ms_gates | GSP 54.8, GSN 199 | 5.38 dB | 4.69 dB | -2.34 / -2.20 dB | -1.31 dB |
-| mw_gates | GWP 184.7, GWN 174.1 | 7.16 dB | 6.39 dB | -0.56 / -0.50 dB | +0.39 dB |
-| tails | TP 221.8, TN 211.6 | 6.19 dB | 5.19 dB | -1.53 / -1.70 dB | -0.81 dB |
-| lo_gates | GLP 145.9, GLN 135.8 | 7.64 dB | 6.42 dB | -0.08 / -0.47 dB | +0.42 dB |
-| first_floorplan | GSP 54.8, GSN 199, GWP 184.7, GWN 174.1, TP 221.8, TN 211.6, GLP 145.9, GLN 135.8, IFP 263.4, IFN 260, VGINJ 493.4, VLOCM 264.6, RFP 85.7, RFN 114.1 | 2.94 dB | 1.94 dB | -4.78 / -4.94 dB | -4.06 dB |
-| budget | GSP 15, GSN 15, GWP 30, GWN 30, TP 30, TN 30, GLP 50, GLN 50, IFP 100, IFN 100 | 6.93 dB | 6.02 dB | -0.78 / -0.87 dB | +0.02 dB |
-| half_budget | GSP 7.5, GSN 7.5, GWP 15, GWN 15, TP 15, TN 15, GLP 25, GLN 25, IFP 50, IFN 50 | 7.32 dB | 6.45 dB | -0.40 / -0.44 dB | +0.45 dB |
-| rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 33.52, TN 31.12, GLP 12.07, GLN 12.08, IFP 24.69, IFN 24.89, RFP 4.6, RFN 4.6 | 7.19 dB | 6.37 dB | -0.53 / -0.52 dB | +0.37 dB |
-| mixer_sym | GSP 19.72, GSN 24.4, GWP 20.65, GWN 22.47, TP 72.54, TN 62.58, GLP 56.64, GLN 42.55, IFP 324.94, IFN 251.84, VGINJ 514.88, VLOCM 140.56, RFP 4.6, RFN 4.63, LOP 5.2, LON 4.79 | 6.52 dB | 5.63 dB | -1.20 / -1.26 dB | -0.37 dB |
+| schematic | none | 8.32 dB | 7.46 dB | +0.00 / +0.00 dB | +1.46 dB |
+| ms_gates | GSP 54.8, GSN 199 | 5.98 dB | 5.27 dB | -2.34 / -2.20 dB | -0.73 dB |
+| mw_gates | GWP 184.7, GWN 174.1 | 7.76 dB | 6.96 dB | -0.56 / -0.50 dB | +0.96 dB |
+| tails | TP 221.8, TN 211.6 | 6.75 dB | 5.73 dB | -1.57 / -1.73 dB | -0.27 dB |
+| lo_gates | GLP 145.9, GLN 135.8 | 8.24 dB | 6.98 dB | -0.08 / -0.48 dB | +0.98 dB |
+| first_floorplan | GSP 54.8, GSN 199, GWP 184.7, GWN 174.1, TP 221.8, TN 211.6, GLP 145.9, GLN 135.8, IFP 263.4, IFN 260, VGINJ 493.4, VLOCM 264.6, RFP 85.7, RFN 114.1 | 3.50 dB | 2.48 dB | -4.82 / -4.99 dB | -3.52 dB |
+| budget | GSP 15, GSN 15, GWP 30, GWN 30, TP 30, TN 30, GLP 50, GLN 50, IFP 100, IFN 100 | 7.53 dB | 6.59 dB | -0.79 / -0.87 dB | +0.59 dB |
+| half_budget | GSP 7.5, GSN 7.5, GWP 15, GWN 15, TP 15, TN 15, GLP 25, GLN 25, IFP 50, IFN 50 | 7.91 dB | 7.02 dB | -0.40 / -0.44 dB | +1.02 dB |
+| rf_core | GSP 9.83, GSN 9.98, GWP 6.03, GWN 6.15, TP 33.52, TN 31.12, GLP 12.07, GLN 12.08, IFP 24.69, IFN 24.89, RFP 4.6, RFN 4.6 | 7.78 dB | 6.94 dB | -0.53 / -0.52 dB | +0.94 dB |
+| mixer_sym | GSP 19.72, GSN 24.4, GWP 20.65, GWN 22.47, TP 72.54, TN 62.58, GLP 56.64, GLN 42.55, IFP 324.94, IFN 251.84, VGINJ 514.88, VLOCM 140.56, RFP 4.6, RFN 4.63, LOP 5.2, LON 4.79 | 7.11 dB | 6.19 dB | -1.21 / -1.28 dB | +0.19 dB |
 
 At the MS gates the coupling divider alone, 0.935 by the crosscheck's probe at tt with
 300 fF of coupling, gives -2.67 dB for the ms_gates case, where the conv bench

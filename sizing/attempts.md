@@ -31,6 +31,34 @@ swing took the quad and the injection to within 0.026 and 0.043 V of VDSAT at ss
 fell 2.5 dB at tt and ss_hot, under the specification's -2 dBm. Attempt 3 carried attempt 1
 further; it is the landed design.
 
+#### Re-sizing on the drawn mixer's extraction
+
+The drawn mixer (mixer_sym at 09db674) lost 1.2 to 1.4 dB of gain on signoff's "c"
+extraction and missed the gain row at ss_hot by 0.30 dB, while its IIP3 rose by 0.2 to 1.5 dB
+(README, Times). The attempts below start from that design (attempt 3 with the layout) and
+spend the IIP3 that the extraction gave on gain, through the IF load alone, which moves the
+gain at every corner and nothing at DC (the common-mode loop holds the IF common mode, so the
+quad keeps its room and current). Each attempt is a copy of the project with the change named,
+its layout redrawn by `kusp build mixer`, and runs of `signoff sim` at tt, ss_hot and ff_cold
+on the schematic (`--schematic`) and on the extraction of its mixer_sym ("c", KLU, rshunt
+1e12), 2026-12-25. Gains are tt / ss_hot / ff_cold; IIP3 is upper / lower level; rooms are
+the quad's and the injection's least VDS above VDSAT at ss_hot in the twotone run.
+
+| Attempt | Change | Gain, schematic dB | Gain, extracted dB | IIP3, schematic dBm | IIP3, extracted dBm | Rooms at ss_hot, schematic V |
+|---|---|---|---|---|---|---|
+| 3 with layout | none | 7.72 / 6.89 / 8.50 | 6.43 / 5.70 / 7.08 | +1.01 / +1.16, -0.43 / -0.20, -1.53 / -1.46 | +1.25 / +1.32, +0.04 / +0.20, -0.03 / -0.03 | 0.035 / 0.055 |
+| 4 | load 999 to 1050 ohm | 8.03 / 7.19 / 8.83 | 6.73 / 5.99 / 7.40 | +0.73 / +0.90, -0.84 / -0.58, -1.66 / -1.58 | not run (stopped for attempt 5) | 0.033 / 0.052 |
+| 5, landed | load 999 to 1100 ohm | 8.32 / 7.46 / 9.12 | 7.01 / 6.26 / 7.69 | +0.45 / +0.65, -1.22 / -0.93, -1.78 / -1.70 | +0.75 / +0.85, -0.59 / -0.40, -0.32 / -0.31 | 0.031 / 0.050 |
+
+Attempt 4 missed the gain row on the extraction by 0.01 dB at ss_hot. Attempt 5 meets it with
+0.26 dB to spare there and keeps IIP3 above the row at every corner on both netlists; on the
+schematic its IIP3 at ff_cold has 0.22 dB to spare, where attempt 3 had 0.47 dB, since the
+gain that the schematic keeps costs IIP3 there. The supply bench on attempt 5's extraction
+gives 2.50 / 2.41 / 2.55 mA (at 1.2 / 1.14 / 1.26 V) and a quad share of 48.2 / 50.4 / 45.9 %,
+as attempt 3's did. The gain and IIP3 margins of the layout (1.5 dB and 1 dB, which the
+attempts above sought on the schematic) are not both reached: on the extraction the gain has
+0.26 dB and the IIP3 1.41 dB (at ss_hot), and on the schematic 1.46 and 0.22 dB.
+
 #### What the attempts show
 
 The gain's spread over the corners is the gm of MS: the ideal-quad runs of the IM3 split
