@@ -140,10 +140,11 @@ extraction and the own checks run on. Its quad is drawn at the schematic's 48 um
 (the circuit's redrawn width; it was drawn at the sizing model's 24 um until mixer_sym's LVS
 found it), and the transconductor's top ring meets the quad's on Metal1. The wiring that
 signoff's extraction finds in it (about 10 fF at each MS gate, 32 fF at each tail) costs 0.53
-dB of gain at tt and 0.52 dB at ss_hot when lumped onto the schematic, which leaves 0.37 dB
-above the gain row's limit at ss_hot for the rest of the layout (sizing report, wiring
-capacitance at the mixer's nets, made by `make wiring`). The first floorplan's wiring costs
-4.8 to 4.9 dB the same way, most of it at the MS gates and the tails.
+dB of gain at tt and 0.52 dB at ss_hot when lumped onto the schematic, which leaves 0.94 dB
+above the gain row's limit at ss_hot for the rest of the layout with the 1100 ohm load (0.37
+dB with the 999 ohm load before it; sizing report, wiring capacitance at the mixer's nets,
+made by `make wiring`). The first floorplan's wiring costs 4.8 to 4.9 dB the same way, most of
+it at the MS gates and the tails.
 
 ## Sizing
 
