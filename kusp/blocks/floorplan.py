@@ -11,8 +11,6 @@ Nets are joined as in the first floorplan (kusp.blocks.placed.route): a vertical
 net and cell into the channel, Metal5 trunks in it. Cells stand in columns, one behind another
 away from the channel, and the lines of a farther cell cross the nearer ones on Metal4.
 """
-import math
-
 import klayout.db as db
 
 from .. import kit as kitmod
@@ -349,20 +347,6 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     comp.ring = "each"  # every device sits in a ring of its own cell
     comp.info.update(shelves={row: len(layout.get(row, [])) for row in ("A", "B")}, packed=len(layout.get("rest", [])))
     return comp
-
-
-def _fill_items(items, width):
-    """Shelves of items side by side, greedily, each at most width wide."""
-    result, shelf, span = [], [], 0.0
-    for item in items:
-        if shelf and span + _width(item) > width:
-            result.append(shelf)
-            shelf, span = [], 0.0
-        shelf.append(item)
-        span += _width(item) + COLUMN_GAP_UM
-    if shelf:
-        result.append(shelf)
-    return result
 
 
 def _fill(keys, centre, width):

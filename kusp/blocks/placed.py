@@ -157,14 +157,14 @@ def draw(schematic, kit=None, name=None):
     return comp
 
 
-def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False, quiet=(), hushed=(), pairs=()):
+def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), hushed=(), pairs=()):
     """Draw placed cells and join their nets: vertical Metal4 lines from each pin towards the
     channel, Metal5 trunks in it, and the schematic's ports as labelled pins on their trunks.
 
     placed holds [row, child, nets, transformation]: row A's cells lie below y = 0 and row B's
     above it, and row B is moved up past the channel here. A row's cells may stand one behind
-    another: a line from the farther cell crosses the nearer on Metal4, which no cell but those
-    named in blocked ((row, x low, x high) that no line may take) draws on. The schematic's
+    another: a line from the farther cell crosses the nearer on Metal4, but never over a cell's
+    own Metal4 (rf_core's tails and gate landings). The schematic's
     elements become the component's SPICE view, and its ports pins on their trunks, but for
     those in elsewhere, which the caller draws. crowded turns on the search for cells one
     behind another; the trunks of quiet nets have no trunk beside them, the lines of hushed
@@ -177,8 +177,6 @@ def route(comp, placed, schematic, kit, blocked=(), elsewhere=(), crowded=False,
     # far edge to the channel, or, where it jogs in front of its cell, one x up to the jog and
     # another from there: (x, y low, y high) before row B moves up.
     used = {"A": [], "B": []}
-    for row, low, high in blocked:
-        used[row] += [(round(x * 0.005, 6), -FAR, FAR, False) for x in range(int(round(low / 0.005)), int(round(high / 0.005)) + 1, 20)]
     gap_jogs = {"A": [], "B": []}  # (y, x span) of the Metal3 jogs in front of cells
     cells_of = {"A": [], "B": []}
     for row, child, nets, trans in placed:
