@@ -27,7 +27,7 @@ $(VENV)/stamp: pyproject.toml
 # BUILD
 # Each step reruns only when its inputs change; signoff's rebuilt check still compares
 # the results with the committed views on every run.
-build: build/sizing/mixer.toml build/mixer/stamp build/prims/stamp build/rtl/trim_defaults.vh build/rtl/model/trim_reg.so
+build: build/sizing/mixer.toml build/mixer/stamp build/pex/mixer.spice build/prims/stamp build/rtl/trim_defaults.vh build/rtl/model/trim_reg.so
 
 build/sizing/mixer.toml: $(SIZING_SOURCES) $(VENV)/stamp
 	$(KUSP) size mixer
@@ -35,6 +35,11 @@ build/sizing/mixer.toml: $(SIZING_SOURCES) $(VENV)/stamp
 build/mixer/stamp: $(SOURCES) sizing/mixer.toml $(VENV)/stamp
 	$(KUSP) build mixer
 	touch $@
+
+# The netlist that signoff runs the mixer's benches on: signoff's extraction of the drawn
+# mixer with each transistor's parallel fingers combined (kusp.reduce).
+build/pex/mixer.spice: build/mixer/stamp views/mixer.spice signoff/mixer.toml
+	$(KUSP) extract mixer
 
 build/prims/stamp: $(SOURCES) $(VENV)/stamp
 	$(KUSP) build prims

@@ -50,26 +50,29 @@ class BenchError(Exception):
 
 
 def broken(netlist, cell="mixer"):
-    """The netlist with the common-mode amplifier's input moved off the sense node onto a probe."""
+    """The netlist with the common-mode amplifier's input moved off the sense node onto a probe.
+    Net and cell names match in any case (an extraction writes internal nets in lower case); an
+    extraction may give the input device as several fingers, which must share their drain,
+    source and bulk, so that one device's gate moves."""
     lines = netlist.splitlines()
     inside = False
-    moved = 0
+    moved = []
     out = []
     for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", cell]:
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             inside = True
-        elif inside and words[:1] == [".ends"]:
+        elif inside and words[:1] and words[0].lower() == ".ends":
             out.append(f"VPROBE {BROKEN} {SENSE} DC 0 AC 1")
             out.append(f"IPROBE 0 {SENSE} DC 0 AC 0")
             inside = False
-        elif inside and len(words) > 4 and words[0][0] in "XxMm" and words[2] == SENSE and any(word.startswith("sg13_lv_") for word in words):
+        elif inside and len(words) > 5 and words[0][0] in "XxMm" and words[2].lower() == SENSE.lower() and any(word.startswith("sg13_lv_") for word in words):
             words[2] = BROKEN
             line = " ".join(words)
-            moved += 1
+            moved.append((frozenset((words[1].lower(), words[3].lower())), words[4].lower(), words[5].lower()))
         out.append(line)
-    if moved != 1:
-        raise BenchError(f"{moved} devices of {cell} have their gate on {SENSE}, where the loop needs exactly one")
+    if len(set(moved)) != 1:
+        raise BenchError(f"{len(set(moved))} devices of {cell} have their gate on {SENSE}, where the loop needs exactly one")
     return "\n".join(out) + "\n"
 
 

@@ -73,17 +73,30 @@ NOISE_SEED = 1  # the first record's; record i draws from NOISE_SEED + i
 NT = 25e-12
 BAND = (5e6, 15e6)
 
-# The noisy elements: the netlist's instance, and where its noise reaches the IF.
-NOISY = {
-    "XMSP": "RF", "XMSN": "RF", "XMWP": "RF", "XMWN": "RF",
-    "XPBP": "RF", "XPBN": "RF",
-    "XPBP0": "RF", "XPBP1": "RF", "XPBP2": "RF", "XPBN0": "RF", "XPBN1": "RF", "XPBN2": "RF",
-    "XRBSP": "RF", "XRBSN": "RF", "XRBWP": "RF", "XRBWN": "RF",
-    "XQPP": "QUAD", "XQPN": "QUAD", "XQNP": "QUAD", "XQNN": "QUAD",
-    "XPIP": "IF", "XPIN": "IF", "XRLDP": "IF", "XRLDN": "IF", "XRSP": "IF", "XRSN": "IF",
+# The noisy elements, found by the nets on their terminals so that the bench runs on the
+# schematic and on an extracted netlist alike: a schematic instance's name, where its noise
+# reaches the IF, and its model with its gate and channel nets (a transistor) or its two ends
+# (a resistor). An extraction may give a transistor as several devices (fingers) and a resistor
+# as a chain of segments in series; each is then a noisy element of its own.
+DEVICES = {
+    "XMSP": ("RF", "sg13_lv_nmos", "gsp", "tp", "vss"), "XMSN": ("RF", "sg13_lv_nmos", "gsn", "tn", "vss"),
+    "XMWP": ("RF", "sg13_lv_nmos", "gwp", "tp", "vss"), "XMWN": ("RF", "sg13_lv_nmos", "gwn", "tn", "vss"),
+    "XPBP": ("RF", "sg13_lv_pmos", "vbb", "tp", "vdd"), "XPBN": ("RF", "sg13_lv_pmos", "vbb", "tn", "vdd"),
+    "XPBP0": ("RF", "sg13_lv_pmos", "vbb", "dbp0", "vdd"), "XPBP1": ("RF", "sg13_lv_pmos", "vbb", "dbp1", "vdd"),
+    "XPBP2": ("RF", "sg13_lv_pmos", "vbb", "dbp2", "vdd"), "XPBN0": ("RF", "sg13_lv_pmos", "vbb", "dbn0", "vdd"),
+    "XPBN1": ("RF", "sg13_lv_pmos", "vbb", "dbn1", "vdd"), "XPBN2": ("RF", "sg13_lv_pmos", "vbb", "dbn2", "vdd"),
+    "XQPP": ("QUAD", "sg13_lv_nmos", "glp", "ifp", "tp"), "XQPN": ("QUAD", "sg13_lv_nmos", "gln", "ifn", "tp"),
+    "XQNP": ("QUAD", "sg13_lv_nmos", "gln", "ifp", "tn"), "XQNN": ("QUAD", "sg13_lv_nmos", "glp", "ifn", "tn"),
+    "XPIP": ("IF", "sg13_lv_pmos", "vginj", "ifp", "vddl"), "XPIN": ("IF", "sg13_lv_pmos", "vginj", "ifn", "vddl"),
 }
+RESISTORS = {
+    "XRBSP": ("RF", "vbs", "gsp"), "XRBSN": ("RF", "vbs", "gsn"), "XRBWP": ("RF", "vbw", "gwp"), "XRBWN": ("RF", "vbw", "gwn"),
+    "XRLDP": ("IF", "vddl", "ifp"), "XRLDN": ("IF", "vddl", "ifn"), "XRSP": ("IF", "ifp", "cms"), "XRSN": ("IF", "ifn", "cms"),
+}
+NOISY = {name: rule[0] for name, rule in {**DEVICES, **RESISTORS}.items()}
 DENSITY_HZ = {"RF": RF_HZ, "QUAD": RF_HZ, "IF": IF_HZ}
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}  # model: terminals
+PASSIVE = ("cap_cmim",)  # other models of the mixer, which make no noise here
 NOISE_BETWEEN = {"sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2), "rppd": (0, 1)}  # drain and source, or the two ends
 
 PASS1_CONTROL = f"""
@@ -112,38 +125,81 @@ write pass3.raw vif
 # THE NETLIST
 
 
-def elements(netlist_text, names=NOISY, cell="mixer"):
-    """Each noisy element's terminals and its line's model and parameters, from the cell's
-    subcircuit (a netlist may hold others)."""
-    found = {}
-    ports = None
+def elements(netlist_text, devices=DEVICES, resistors=RESISTORS, cell="mixer"):
+    """The cell's ports, and each noisy element's terminals, model, parameters, kind and the
+    schematic instance it stands for, keyed by its own name, from the cell's subcircuit (a
+    netlist may hold others). Nets match in any case. A transistor is every device of its model
+    with its gate on the gate net and its channel between the two nets, either way round; a
+    resistor is the one chain of rppd segments from one end to the other through nets that
+    touch nothing but two segments' ends (and capacitors)."""
+    ports, lines = None, []
     inside = False
     for raw in netlist_text.splitlines():
         words = raw.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and len(words) > 2 and words[1] == cell:
-            ports = words[2:]
+        if words[0].lower() == ".subckt" and len(words) > 2 and words[1].lower() == cell.lower():
+            ports = [word for word in words[2:] if "=" not in word]
             inside = True
             continue
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if not inside:
-            continue
-        name = words[0].upper()
-        if name not in names:
-            continue
-        model = next((word for word in words[1:] if word in MODELS), None)
-        if model is None:
-            raise BenchError(f"{words[0]} names none of the models {', '.join(MODELS)}")
-        at = words.index(model)
-        if at - 1 != MODELS[model]:
-            raise BenchError(f"{words[0]} has {at - 1} terminals, not the {MODELS[model]} of {model}")
-        found[name] = {"nodes": words[1:at], "model": model, "params": words[at + 1 :], "kind": names[name]}
+        if inside and words[0][0].lower() == "x":
+            model = next((word for word in words[1:] if word.lower() in MODELS or word.lower() in PASSIVE), None)
+            if model is None:
+                raise BenchError(f"{words[0]} names none of the models {', '.join([*MODELS, *PASSIVE])}")
+            at = words.index(model)
+            if model.lower() in MODELS and at - 1 != MODELS[model.lower()]:
+                raise BenchError(f"{words[0]} has {at - 1} terminals, not the {MODELS[model.lower()]} of {model}")
+            lines.append((words[0], words[1:at], model.lower(), words[at + 1 :]))
     if ports is None:
         raise BenchError(f"the netlist holds no .subckt {cell}")
-    missing = [name for name in names if name not in found]
+    found, missing = {}, []
+    for name, (kind, model, gate, one, other) in devices.items():
+        matched = [line for line in lines if line[2] == model and line[1][1].lower() == gate and {line[1][0].lower(), line[1][2].lower()} == {one, other}]
+        if not matched:
+            missing.append(name)
+        for line in matched:
+            found[line[0].upper()] = {"nodes": line[1], "model": model, "params": line[3], "kind": kind, "of": name}
+    # Resistor ends, and the nets that anything but a segment's end touches.
+    segments = [line for line in lines if line[2] == "rppd"]
+    ends, others = {}, set()
+    for line in lines:
+        terminals = [node.lower() for node in line[1]]
+        if line[2] == "rppd":
+            for node in terminals[:2]:
+                ends.setdefault(node, []).append(line)
+            others.add(terminals[2])
+        else:
+            others.update(terminals)
+    port_nets = {port.lower() for port in ports}
+
+    def inner(node):
+        return len(ends.get(node, [])) == 2 and node not in others and node not in port_nets
+
+    for name, (kind, one, other) in resistors.items():
+        chains = []
+        for first in ends.get(one, []):
+            chain, node, segment = [first], one, first
+            while True:
+                a, b = (terminal.lower() for terminal in segment[1][:2])
+                node = b if a == node else a
+                if node == other or not inner(node):
+                    break
+                segment = next(line for line in ends[node] if line is not segment)
+                if segment in chain:
+                    break
+                chain.append(segment)
+            if node == other:
+                chains.append(chain)
+        if len(chains) > 1:
+            raise BenchError(f"{len(chains)} chains of rppd segments join {one} and {other}, where {name} is one resistor")
+        if not chains:
+            missing.append(name)
+            continue
+        for line in chains[0]:
+            found[line[0].upper()] = {"nodes": line[1], "model": "rppd", "params": line[3], "kind": kind, "of": name}
     if missing:
         raise BenchError(f"the netlist holds no {', '.join(missing)}")
     return ports, found
@@ -226,7 +282,9 @@ def conversion_gain(time, vif, emf):
 
 def island_deck(header, table, found, phases=PHASES):
     """Each element once per phase, terminals at that phase's voltages, drain current sensed into OUT."""
-    lines = ["islands: the noisy elements at their terminal voltages, one copy per LO phase", f".include {header}"]
+    # ngspice runs no .noise with KLU, which a configuration's options may give in the header,
+    # so the islands take the sparse solver after it.
+    lines = ["islands: the noisy elements at their terminal voltages, one copy per LO phase", f".include {header}", ".option sparse"]
     first = True
     for name, element in found.items():
         for phase in range(phases):

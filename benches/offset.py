@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
-"""The mixer's IF offset: the LO running, the RF at rest, the trim loaded serially, and the IF
+"""The mixer's IF offset: the LO running, the RF at rest, the trim at its code, and the IF
 differential DC voltage averaged over whole LO periods.
 
 The circuit around the mixer is the supply bench's (its deck in benches/supply.py up to its
-control block), so that both benches see the same sources, loads and serial trim load; the
-window is the supply bench's too, 160 to 180 ns, 48 LO periods after the trim's LOAD and the
-bias have settled.
-Prints vos_mv (signed, IFP less IFN) and vos_abs_mv, and the codes that the register loaded.
+control block), so that both benches see the same sources and loads. At any code but the
+register's reset code the trim is loaded serially, as in the supply bench, and the window is
+the supply bench's, 160 to 180 ns: 48 LO periods after a LOAD that changes the code and five
+time constants of the LO gate bias. At the reset code (the sizing's default code, which the
+register puts on the DAC pins from the start, and which a LOAD of it leaves there) DC sources
+hold the pins at that code, so the run has no XSPICE device, and the window is 120 to 140 ns,
+after the bias has settled from the LO's start. Against the serial load and 160 to 180 ns,
+four mismatch samples at each of tt, ss_hot and ff_cold on the extracted mixer moved by
+0.025 mV at most, at offsets of 1 to 12.7 mV (README, Times).
+Prints vos_mv (signed, IFP less IFN) and vos_abs_mv, and the codes on the DAC pins at the end.
 """
 import os
 import subprocess
@@ -15,9 +21,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from supply import DECK as SUPPLY, trim_block  # noqa: E402
 
-START, STOP = 160e-9, 180e-9
+from kusp.trim import TrimError, defaults  # noqa: E402
+
+START, STOP = 160e-9, 180e-9  # after a LOAD that changes the code
+AT_RESET = 120e-9, 140e-9  # at the register's reset code
 LO_HZ = 2.4e9
 
 # The codes that the register put on the pins at the run's end, for the benches to check.
@@ -33,13 +43,13 @@ echo "trim_bleed_loaded = $&loaded_bleed"
 # xtrtol=7 keeps ngspice's default trtol, which it cuts to 1 when XSPICE models (the register)
 # are in the circuit, and the step is 20 ps at most, 21 a LO period. Against trtol 1 and 10 ps,
 # six samples at the three corners moved by 0.011 mV at most, for 0.57 of the CPU (README, Times).
-CONTROL = f"""
+CONTROL = """
 .control
 set num_threads=1
 set xtrtol=7
-tran 10p {STOP:g} 0 20p
+tran 10p {stop:g} 0 20p
 let vif = v(IFP) - v(IFN)
-meas tran vos avg vif from={START:g} to={STOP:g}
+meas tran vos avg vif from={start:g} to={stop:g}
 let vos_mv = 1000 * vos
 let vos_abs_mv = abs(vos_mv)
 echo "vos_mv = $&vos_mv"
@@ -53,6 +63,20 @@ class BenchError(Exception):
     pass
 
 
+def window(bias, bleed, reset):
+    """The averaging window: earlier at the register's reset code, where no pin changes."""
+    return AT_RESET if (bias, bleed) == tuple(reset) else (START, STOP)
+
+
+def held_trim(bias, bleed):
+    """DC sources that hold the DAC pins at a code, for a run at the register's reset code."""
+    lines = ["* TRIM HELD AT THE REGISTER'S RESET CODE", "* The register puts this code on the pins from the start, and a LOAD of it changes no pin."]
+    for name, code, width in (("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)):
+        for bit in range(width):
+            lines.append(f"VHOLD_{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
+    return "\n".join(lines)
+
+
 def whole_periods(start=START, stop=STOP, frequency=LO_HZ):
     """The window must hold a whole number of LO periods, or the LO's ripple biases the average."""
     periods = (stop - start) * frequency
@@ -61,12 +85,14 @@ def whole_periods(start=START, stop=STOP, frequency=LO_HZ):
     return round(periods)
 
 
-def deck(header, netlist, bias, bleed, supply=SUPPLY, control=CONTROL, title=None):
+def deck(header, netlist, bias, bleed, supply=SUPPLY, control=None, title=None, span=(START, STOP), trim=None):
     """The supply bench's circuit at the given trim codes with another control block: the
-    offset deck unless control and title name another."""
+    offset deck over the window span unless control and title name another; the trim loaded
+    serially unless trim gives other lines."""
+    control = control or CONTROL.format(start=span[0], stop=span[1], READBACK=READBACK)
     if "\n.control" not in supply:
         raise BenchError("the supply deck has no control block")
-    circuit = supply[: supply.index("\n.control")].format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim_block())
+    circuit = supply[: supply.index("\n.control")].format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim or trim_block())
     _, *body = circuit.splitlines()
     lines = [title or "offset: the mixer's IF differential DC with the LO running, no RF, trim loaded serially", *body]
     return "\n".join(lines) + control
@@ -98,8 +124,11 @@ def main():
     bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
     bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
     try:
-        whole_periods()
-        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed)
+        span = window(bias, bleed, defaults())
+        whole_periods(*span)
+        held = held_trim(bias, bleed) if span == AT_RESET else None
+        title = "offset: the mixer's IF differential DC with the LO running, no RF, trim held at the reset code" if held else None
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed, span=span, trim=held, title=title)
         (folder / "offset.sp").write_text(text)
         spiceinit = folder / ".spiceinit"
         if not spiceinit.is_file():
@@ -112,7 +141,7 @@ def main():
         found = figures(log)
         if (found["trim_bias_loaded"], found["trim_bleed_loaded"]) != (bias, bleed):
             raise BenchError(f"the register loaded {found['trim_bias_loaded']:g} and {found['trim_bleed_loaded']:g}, not {bias} and {bleed}")
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, TrimError, KeyError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 2
     for name in ("vos_mv", "vos_abs_mv", "trim_bias_loaded", "trim_bleed_loaded"):

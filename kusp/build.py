@@ -58,11 +58,12 @@ RING = {"nmos": "ptap", "pmos": "ntap"}
 
 
 def mixer_cells(kit):
-    """The mixer's arrays, its RF path (rf_core), its schematic, and the mixer drawn whole in
-    its symmetric floorplan (mixer_sym) about that RF path."""
+    """The mixer's arrays, its RF path (rf_core), and the mixer drawn whole in its symmetric
+    floorplan about that RF path, from the same device list as its schematic (gilbert_ds):
+    the cell mixer, written as SPICE, GDS, LEF and symbol."""
     transconductor, switches = gm_ds(kit=kit), quad(kit=kit)
     core = rf_core(transconductor, switches, kit=kit)
-    return [transconductor, switches, core, gilbert_ds(kit=kit), floorplan.draw(gilbert_ds(kit=kit), core, kit=kit, name="mixer_sym")]
+    return [transconductor, switches, core, floorplan.draw(gilbert_ds(kit=kit), core, kit=kit, name="mixer")]
 
 
 def prim_cells(kit):

@@ -43,6 +43,8 @@ def main(argv=None):
     mc.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="kit corner sections, comma separated")
     mc.add_argument("--param", action="append", default=[], help="NAME=VALUE passed to the bench")
     mc.add_argument("--workers", type=int)
+    extract = commands.add_parser("extract", help="signoff's extraction of a drawn cell, its parallel fingers combined")
+    extract.add_argument("cell", help="mixer")
     check = commands.add_parser("check", help="own layout checks, then one signoff run")
     check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
@@ -119,6 +121,18 @@ def run(args):
             if void:
                 print(f"kusp mc: {void} of {sum(len(rows) for rows in found.values())} runs failed and are left out", file=sys.stderr)
                 return 1
+            return 0
+        if args.command == "extract":
+            from .reduce import ReduceError, extract as run_extract
+
+            if args.cell != "mixer":
+                raise ValueError(f"no extraction for {args.cell!r}, only for mixer")
+            try:
+                path, fingers, devices = run_extract(args.cell)
+            except ReduceError as error:
+                print(f"kusp extract: {error}", file=sys.stderr)
+                return 1
+            print(f"kusp extract mixer: {path}, {fingers} MOS fingers as {devices} devices")
             return 0
         if args.command == "check":
             from .check.run import check as run_check

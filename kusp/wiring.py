@@ -23,7 +23,8 @@ FIRST_FLOORPLAN = {
 }
 # rf_core and mixer_sym hold the same sums for signoff's "rc" extractions of the drawn RF path
 # (rf_core, the wiring inside that cell alone) and of the mixer drawn whole in its symmetric
-# floorplan (mixer_sym), in `signoff run signoff/mixer.toml --only pex` on the layout of the
+# floorplan (the cell mixer, named mixer_sym until it took the mixer's name), in
+# `signoff run signoff/mixer.toml --only pex` on the layout of the
 # commit that set these figures, summed by net_capacitance.
 RF_CORE = {
     "GSP": 9.83, "GSN": 9.98, "GWP": 6.03, "GWN": 6.15, "TP": 33.52, "TN": 31.12, "GLP": 12.07, "GLN": 12.08,

@@ -24,5 +24,5 @@ def test_prims_span_ranges():
 
 def test_mixer_cells_listed():
     config = tomllib.loads((ROOT / "signoff" / "mixer.toml").read_text())
-    assert config["library"]["cells"] == ["gm_ds", "quad", "rf_core", "mixer_sym"]
+    assert config["library"]["cells"] == ["gm_ds", "quad", "rf_core", "mixer"]
     assert config["include"] == "signoff/mixer.limits.toml"

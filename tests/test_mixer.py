@@ -89,7 +89,7 @@ def test_every_section_follows_the_committed_sizing(kit):
 
 # VIEW
 def test_write_gives_the_schematic_and_its_symbol_alone(kit, tmp_path):
-    """The schematic has no layout, so no GDS and no LEF; the drawn mixer is mixer_sym."""
+    """The schematic has no layout, so no GDS and no LEF; floorplan.draw draws the mixer."""
     written = kusp.blocks.gilbert_ds(kit=kit).write(tmp_path)
     assert list(written) == ["spice", "sym"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["mixer.spice", "mixer.sym"]

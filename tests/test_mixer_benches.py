@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -52,8 +53,9 @@ def surroundings(trim=True):
 
 
 # COMMON-MODE LOOP: PROBE AGAINST A BREAK BY A LARGE INDUCTOR AND CAPACITOR
-# The probe's figures are those of the cm_loop bench at tt in the mixer's signoff run, at the
-# same corner as the break below.
+# The probe's figures are those of the cm_loop bench at tt in the mixer's signoff run, which
+# runs on the extracted netlist (build/pex/mixer.spice); the break below is made in the same
+# netlist at the same corner.
 @pytest.mark.after_signoff
 def test_cm_loop_probe_against_lc_break(tmp_path):
     folder = run_folder(tmp_path)
@@ -62,11 +64,14 @@ def test_cm_loop_probe_against_lc_break(tmp_path):
     # The inductor also takes the amplifier's input capacitance off the sense node, whose
     # 25 kohm source makes that a pole near 100 MHz, so the break reads about 2 degrees more
     # margin than the probe. A swapped sense is off by far more than the 3 degree window.
-    netlist = cm_loop.broken((ROOT / "views" / "mixer.spice").read_text())
+    netlist = cm_loop.broken((ROOT / "build" / "pex" / "mixer.spice").read_text())
     netlist = netlist.replace(f"VPROBE {cm_loop.BROKEN} {cm_loop.SENSE} DC 0 AC 1", f"LBREAK {cm_loop.BROKEN} {cm_loop.SENSE} 1e9")
     netlist = netlist.replace(f"IPROBE 0 {cm_loop.SENSE} DC 0 AC 0", f"CBREAK {cm_loop.BROKEN} inject 1\nVINJECT inject 0 DC 0 AC 1")
     (folder / "lc.spice").write_text(netlist)
-    deck = f"lc break\n.include header.spice\n.include lc.spice\n{surroundings()}RRFP RFP 0 50\nRRFN RFN 0 50\n"
+    # The configuration's options, as signoff's header gives them to the probe's run: without
+    # rshunt the extraction's floating metal leaves ngspice an operating point with the loop railed.
+    options = tomllib.loads((ROOT / "signoff" / "mixer.toml").read_text())["spice"]["options"]
+    deck = f"lc break\n.include header.spice\n.option {options}\n.include lc.spice\n{surroundings()}RRFP RFP 0 50\nRRFN RFN 0 50\n"
     deck += ".control\nset num_threads=1\nac dec 20 1k 10G\nwrdata lc.ac v(xdut.cms) v(xdut.cms_loop)\n.endc\n.end\n"
     ngspice(folder, "lc.sp", deck)
     found = margins(*lc_break_loop_gain(folder / "lc.ac"))
@@ -146,17 +151,6 @@ def test_conv_gain_against_small_signal_estimate(tmp_path, bench_gain):
     # A sine LO of 0.23 V per side steers the quad more softly than the square wave of the
     # estimate, so the bench sits up to about 2 dB under it; a factor of 2 is 6 dB.
     assert estimate - 3.0 < bench < estimate + 1.0, (bench, estimate)
-
-
-# COMMON-MODE LOOP MARGIN, UNTIL ITS SIGNOFF ROW BINDS
-# The stretch row cm_loop_pm gates nothing, so this test holds its figures from the mixer's
-# signoff run to the row's 50 degrees at the three corners.
-@pytest.mark.after_signoff
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_cm_loop_margin_at_the_corners(corner):
-    found = signoff_run.row("cm_loop_pm")
-    assert len(found[corner]) == 1
-    assert found[corner][0] >= 50
 
 
 # THE GAIN CROSSCHECK ON THE MIXER

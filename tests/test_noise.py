@@ -29,30 +29,62 @@ XRLDP VDD IFP VSS rppd w=2u l=7.415u
 # THE NETLIST
 
 
+DEVICES = {"XMSP": ("RF", "sg13_lv_nmos", "g", "tp", "vss")}
+RESISTORS = {"XRLDP": ("IF", "vdd", "ifp")}
+
+
 def test_elements_and_their_nodes_in_the_bench():
-    ports, found = noise.elements(SUBCKT.replace("mixer", "other") + SUBCKT, {"XMSP": "RF", "XRLDP": "IF"})
+    ports, found = noise.elements(SUBCKT.replace("mixer", "other") + SUBCKT, DEVICES, RESISTORS)
     assert ports == ["VDD", "VSS", "IFP"]
     assert found["XMSP"]["nodes"] == ["TP", "G", "VSS", "VSS"]
     assert found["XRLDP"]["params"] == ["w=2u", "l=7.415u"]
+    assert found["XRLDP"]["of"] == "XRLDP" and found["XRLDP"]["kind"] == "IF"
     pins = ["VDD", "0", "IFP"]
     assert noise.top_node("VSS", ports, pins) == "0"
     assert noise.top_node("ifp", ports, pins) == "IFP"
     assert noise.top_node("TP", ports, pins) == "xdut.TP"
 
 
+def test_the_schematics_noisy_elements_are_its_named_instances():
+    ports, found = noise.elements((ROOT / "views" / "mixer.spice").read_text())
+    assert sorted(found) == sorted(noise.NOISY)
+    assert all(element["of"] == name for name, element in found.items())
+
+
+EXTRACTED = """.subckt mixer VDD VSS IFP
+X0 tp g VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+X1 VSS g tp VSS sg13_lv_nmos w=1.5u l=0.13u
+X2 VDD net_1 VSS rppd l=4u w=2u b=0
+X3 net_1 IFP VSS rppd l=4u w=2u b=0
+C0 net_1 VSS 1f
+.ends
+"""
+
+
+def test_an_extractions_fingers_and_segments_are_elements_of_their_own():
+    """Fingers in both senses, and a resistor as two segments in series through an inner net."""
+    ports, found = noise.elements(EXTRACTED, DEVICES, RESISTORS)
+    assert {name: element["of"] for name, element in found.items()} == {"X0": "XMSP", "X1": "XMSP", "X2": "XRLDP", "X3": "XRLDP"}
+
+
 @pytest.mark.parametrize(
     "text, words",
     [
-        (SUBCKT.replace("XRLDP", "XRLDQ"), "no XRLDP"),
+        (SUBCKT.replace("XRLDP VDD IFP", "XRLDP VDD IFQ"), "no XRLDP"),
+        (SUBCKT.replace("XMSP TP G VSS VSS", "XMSP TP H VSS VSS"), "no XMSP"),
         (SUBCKT.replace("XMSP TP G VSS VSS", "XMSP TP G VSS"), "3 terminals"),
         (SUBCKT.replace(".subckt mixer VDD VSS IFP\n", ""), "no .subckt mixer"),
         (SUBCKT.replace("mixer", "mixer_fp"), "no .subckt mixer"),
         (SUBCKT.replace("sg13_lv_nmos", "nmos_nokit"), "names none of the models"),
+        # a segment's inner net that a device also touches ends the chain
+        (EXTRACTED.replace("X1 VSS g tp", "X1 VSS g net_1"), "no XRLDP"),
+        # two resistors between the same ends
+        (EXTRACTED.replace("C0 net_1 VSS 1f", "X4 VDD IFP VSS rppd l=8u w=2u b=0"), "2 chains"),
     ],
 )
 def test_a_netlist_without_the_noisy_elements_is_refused(text, words):
     with pytest.raises(noise.BenchError, match=words):
-        noise.elements(text, {"XMSP": "RF", "XRLDP": "IF"})
+        noise.elements(text, DEVICES, RESISTORS)
 
 
 # READING
@@ -266,3 +298,12 @@ def test_the_environment_as_signoff_sets_it(tmp_path, setting, words):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], env=env, capture_output=True, text=True, timeout=60)
     assert done.returncode == 2
     assert words in done.stderr
+
+
+def test_the_islands_take_the_sparse_solver_after_the_header():
+    """ngspice refuses a .noise run under KLU, which the header may set; the islands' deck
+    sets the sparse solver after the header's options."""
+    found = {"XMSP": {"nodes": ["TP", "G", "VSS", "VSS"], "model": "sg13_lv_nmos", "params": ["w=1u", "l=0.13u"], "kind": "RF"}}
+    table = {node: [0.5] * noise.PHASES for node in ("TP", "G", "VSS")}
+    lines = noise.island_deck("header.spice", table, found).splitlines()
+    assert lines.index(".option sparse") == lines.index(".include header.spice") + 1

@@ -26,8 +26,23 @@ SAMPLES = 40  # the if_offset row's samples at tt
 
 def test_the_window_holds_whole_lo_periods():
     assert offset.whole_periods() == 48
+    assert offset.whole_periods(*offset.AT_RESET) == 48
     with pytest.raises(offset.BenchError, match="not a whole number"):
         offset.whole_periods(160e-9, 180.1e-9)
+
+
+@pytest.mark.parametrize("codes, span", [((8, 4), (120e-9, 140e-9)), ((9, 4), (160e-9, 180e-9)), ((8, 3), (160e-9, 180e-9)), ((4, 8), (160e-9, 180e-9))])
+def test_the_window_is_earlier_only_at_the_reset_code(codes, span):
+    """At the register's reset code (8, 4 here) the LOAD changes no pin; any other code, and
+    the two codes the other way round, keep the window after the LOAD."""
+    assert offset.window(*codes, reset=(8, 4)) == pytest.approx(span)
+
+
+def test_the_offset_deck_ends_at_its_window():
+    text = offset.deck("h.spice", "n.spice", 8, 4, span=offset.AT_RESET)
+    assert "tran 10p 1.4e-07 0 20p" in text and "meas tran vos avg vif from=1.2e-07 to=1.4e-07" in text
+    text = offset.deck("h.spice", "n.spice", 9, 4)
+    assert "tran 10p 1.8e-07 0 20p" in text and "from=1.6e-07 to=1.8e-07" in text
 
 
 @pytest.mark.parametrize("log, words", [("vos_mv = 1.5\nvos_abs_mv = 1.5\ntrim_bias_loaded = 8\n", "no trim_bleed_loaded"), ("vos_mv = nan?\n", "vos_mv = .nan")])
@@ -115,3 +130,19 @@ def test_offset_sigma_against_the_hand_estimate(tmp_path):
     ratio = sigma / hand
     print(f"offset sigma: signoff's {sigma:.3f} mV over {len(found)} samples, hand {hand:.3f} mV, ratio {ratio:.2f}")
     assert 1 / 1.5 < ratio < 1.5
+
+
+@pytest.mark.parametrize("codes, high", [((8, 4), {"TRIM_BIAS3", "TRIM_BLEED2"}), ((1, 3), {"TRIM_BIAS0", "TRIM_BLEED0", "TRIM_BLEED1"}), ((3, 1), {"TRIM_BIAS0", "TRIM_BIAS1", "TRIM_BLEED0"})])
+def test_held_trim_puts_the_code_on_the_pins(codes, high):
+    """Each pin's source at vdd for a 1 bit and at 0 for a 0 bit; two codes the other way round."""
+    lines = [line.split() for line in offset.held_trim(*codes).splitlines() if line.startswith("V")]
+    assert len(lines) == 7
+    at = {words[1]: words[3] for words in lines}
+    assert {pin for pin, value in at.items() if value == "{vdd*1}"} == high
+    assert all(value in ("{vdd*0}", "{vdd*1}") for value in at.values())
+
+
+def test_the_held_deck_has_no_register():
+    text = offset.deck("h.spice", "n.spice", 8, 4, span=offset.AT_RESET, trim=offset.held_trim(8, 4))
+    assert "d_cosim" not in text and "VHOLD_TRIM_BIAS3 TRIM_BIAS3 0 {vdd*1}" in text
+    assert "d_cosim" in offset.deck("h.spice", "n.spice", 9, 4)

@@ -1,6 +1,6 @@
 """The mixer drawn whole in its symmetric floorplan (kusp.blocks.floorplan): its cells, their
 refusals, the drawn cell's ports and device list, and its symmetry. DRC, LVS, the LEF check
-and extraction are signoff's on mixer_sym; the own checks run on it in kusp check mixer."""
+and extraction are signoff's on the drawn mixer; the own checks run on it in kusp check mixer."""
 import klayout.db as db
 import pytest
 

@@ -8,8 +8,8 @@ import pytest
 from kusp.views import lef, spice, symbol
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN = ["gm_ds", "quad", "rf_core", "mixer_sym"]
-SYMBOLS = ["gm_ds", "quad", "rf_core", "mixer", "mixer_sym"]
+DRAWN = ["gm_ds", "quad", "rf_core", "mixer"]
+SYMBOLS = ["gm_ds", "quad", "rf_core", "mixer"]
 
 
 def ports(cell):

@@ -23,10 +23,12 @@ make test   # unit tests, then kusp check on each configuration, then prints sig
 
 On a fresh clone these two commands do all the set-up. The first `make` creates .venv and
 installs kusp into it in editable form with its test extras (klayout, numpy, psutil, pytest
-from PyPI), then runs `kusp size mixer` and `kusp build` for every configuration. Both steps
-are done once: make reruns the sizing only when the sizing code or the limits change, and
-redraws a configuration only when kusp's sources or the committed sizing change. The times
-of each are given at the end of this file.
+from PyPI), then runs `kusp size mixer`, `kusp build` for every configuration and `kusp
+extract mixer`, which writes the drawn mixer's extracted netlist that signoff runs the benches
+on (The mixer, below). Each step is done once: make reruns the sizing only when the sizing
+code or the limits change, and redraws a configuration and extracts the mixer again only when
+kusp's sources or the committed sizing change. The times of each are given at the end of this
+file.
 
 To type `kusp` yourself, put the environment's bin on PATH:
 
@@ -85,9 +87,11 @@ mix.write("build/mine")   # build/mine/mixer.spice
 | TRIM_BIAS3 to TRIM_BIAS0 | input | MW bias code, 1.2 V logic; code 0 turns MW off |
 | TRIM_BLEED2 to TRIM_BLEED0 | input | bleed current code, 1.2 V logic |
 
-`kusp.blocks.floorplan.draw(mix, rf_core(...), name="mixer_sym")` draws the mixer whole, in a
-floorplan symmetric about a vertical axis, and `kusp build mixer` writes it as mixer_sym
-(SPICE, GDS, LEF, symbol). The RF path (rf_core, below) stands on the axis under a routing
+`kusp.blocks.floorplan.draw(mix, rf_core(...), name="mixer")` draws the mixer whole, from the
+same device list as its schematic, in a floorplan symmetric about a vertical axis, and
+`kusp build mixer` writes it as the cell mixer (mixer.spice, mixer.gds, mixer.lef and
+mixer.sym; the cell was named mixer_sym while the rows were held on the schematic). The RF
+path (rf_core, below) stands on the axis under a routing
 channel; on each side of it, from the axis outwards, stand the MS and MW gate bias resistors,
 the bleed source with its DAC sources and, behind them, its DAC switches, the LO series and
 shunt capacitors, and the CM sense and LO bias resistors, the N side's cells the P side's
@@ -103,21 +107,38 @@ trunks to a track's height); a line from a cell behind another may jog on Metal3
 front of its cell, and no line crosses the RF path. The trunks of the gate, tail and LO nets
 have no trunk beside them, their lines keep two pitches from others where the pin leaves room,
 and the P and N trunks of each differential net share one track and layer. Every port is a
-labelled pin in the top cell (on its trunk, RF on TopMetal1). signoff holds mixer_sym in DRC,
-LVS, LEF and extraction as a cell of its own, and its own row drawn_area holds it to the
-specification's 30,000 um2 while the mixer cell has no layout; the own checks run on it
-(signoff/mixer.own.toml waives centroid and dummies within the shared, bleed and DAC rings,
-which hold unmatched devices of different sizes).
+labelled pin in the top cell (on its trunk, RF on TopMetal1). signoff holds the mixer cell in
+DRC, LVS, LEF and extraction, judges the area row on it, and runs every bench on its extracted
+netlist (below); the own checks run on it (signoff/mixer.own.toml waives centroid and dummies
+within the shared, bleed and DAC rings, which hold unmatched devices of different sizes).
 
 It is 226.2 by 128.0 um, 28,945 um2 (signoff's LVS figure for this layout). The wiring that
 signoff's "rc" extraction finds at the nets that carry gain, P / N, is 19.7 / 24.4 fF at the MS
 gates, 20.7 / 22.5 at the MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates;
-its cost in gain is in the sizing report (wiring capacitance at the mixer's nets) and under
-Times, below, with the benches run on the extracted netlist outside CI. The mixer cell that
-the specification's rows judge keeps no layout in signoff/mixer.toml until its extracted
-benches fit the CI hour (Times), so the rows are still held on its schematic and
-signoff/pending says why. `kusp.blocks.placed.draw` is the first floorplan (every device in a
-ring of its own, two rows about one channel, 54,683 um2), whose router mixer_sym extends; it
+its cost in gain is in the sizing report (wiring capacitance at the mixer's nets).
+
+The benches run on the netlist that `kusp extract mixer` writes to build/pex/mixer.spice, which
+make does after drawing: signoff's own "c" extraction of the drawn mixer (`signoff extract`,
+Magic, with its match against the schematic), with each transistor's parallel fingers
+combined into one instance of the kit's model with m equal to their number (kusp.reduce),
+every capacitor and resistor segment kept. signoff/mixer.toml gives it as the mixer cell's
+extracted netlist; signoff checks that it matches the schematic and holds at least half of
+Magic's capacitance, and runs every bench on it. Magic gives every finger a device (459 MOS
+fingers against the schematic's 77 transistors), which put the extracted benches at about four
+times the CI hour (Times). The combined netlist gives the conv bench at tt the same figures as
+the finger-by-finger one, gain 7.0076 against 7.0098 dB and LO to IF 79.67 against 79.68 dB,
+at 144 CPU s against 673 (`signoff sim` of each, 2026-12-25), and the twotone bench the same
+IIP3 to 0.01 dB at the three corners (Times). A three-finger case in the tests holds the
+combined instance's drain current and drain capacitance to the fingers' within 0.1 % in
+ngspice. The fingers are not made one device of ng fingers: the kit's model card divides a
+finger's outer fringe capacitance by ng, which gives that case 19 % less drain capacitance and
+the mixer 0.4 dB more gain than its fingers. Over mismatch the kit's threshold and mobility
+terms scale with 1/sqrt(m w l) as the fingers' mean does; its absolute width and length terms
+are drawn once for the instance. The own extraction with klayout-pex is the next issue's
+(signoff/pending, kusp:extract).
+
+`kusp.blocks.placed.draw` is the first floorplan (every device in a
+ring of its own, two rows about one channel, 54,683 um2), whose router the mixer's floorplan extends; it
 is no longer built.
 
 `kusp.blocks.rf_core(gm_ds(), quad())` draws the RF path of the symmetric floorplan, the centre
@@ -137,7 +158,7 @@ on Metal5, and the top plates of a side join on TopMetal1 as RFP or RFN.
 
 `kusp build mixer` writes it as rf_core, 2,355 um2, which signoff holds in DRC, LVS, LEF and
 extraction and the own checks run on. Its quad is drawn at the schematic's 48 um a switch
-(the circuit's redrawn width; it was drawn at the sizing model's 24 um until mixer_sym's LVS
+(the circuit's redrawn width; it was drawn at the sizing model's 24 um until the drawn mixer's LVS
 found it), and the transconductor's top ring meets the quad's on Metal1. The wiring that
 signoff's extraction finds in it (about 10 fF at each MS gate, 32 fF at each tail) costs 0.53
 dB of gain at tt and 0.52 dB at ss_hot when lumped onto the schematic, which leaves 0.94 dB
@@ -256,6 +277,8 @@ same form written before kusp.cputime, which sums its log to the same figures.
 | `make test` at b0fe908, clean clone, other work on the machine (the measurement before the budget work) | 8 | 41 min 41 s | 11,466 |
 | `.ci/run` at 45b0b80, clean clone, empty HOME, `taskset -c 0,1` | 2 | 46 min 45 s | 5,126 |
 | `.ci/run` at 5918702, clean clone, empty HOME, all cores, nothing else running (its lock check failed on a pending row that is not on the locked list, since removed) | 8 | 17 min 21 s | 4,904 |
+| `.ci/run` at c9c006e, clean clone, empty HOME, all cores (rows held on the schematic) | 8 | 21 min 28 s | 5,801 |
+| `.ci/run` at c9c006e, clean clone, empty HOME, `taskset -c 0,1` (rows held on the schematic; pytest 8 min 0 s, the mixer's spec group 2,011 s, its faults 294 s) | 2 | 47 min 59 s | 5,225 |
 
 In the 2-core run pytest took 6 min 35 s, the mixer's spec group 1,990 s (33 min) and its
 faults 324 s; prims ended in SIGNOFF PASS and the mixer in SIGNOFF OPEN, on the rows of
@@ -372,31 +395,68 @@ extracted figures, in the sizing report). The same runs on its mixer_sym give ga
 mA and quad share 48.2 / 50.4 / 45.9 %, at 700 to 705 CPU s a conv run and 4,227 for the
 three twotone runs at tt (more cores were shared than above).
 
-### Forecast of the extracted benches
+### Forecast that kept the rows on the schematic
 
-At the ratios above (supply 3.7, conv 6.3, twotone 7.0, and 6.3 for the offset, noise and
-fault runs, which were not run on the extraction), the mixer's spec group and faults of the
-2-core run (4,251 CPU s) come to about 27,000 CPU s, three and three quarter hours on 2 cores. The
-budget for the hour on 2 cores, with a tenth kept for the cores left idle at the ends of the
-groups:
+At the ratios above (supply 3.7, conv 6.3, twotone 7.0, and 6.3 for the offset, noise and fault
+runs), the mixer's spec group and faults of the 2-core run at 45b0b80 (4,251 CPU s) came to
+about 27,000 CPU s on Magic's finger-by-finger extraction, against about 6,500 that the hour on
+2 cores allows, so the mixer cell kept no layout until the combined extraction below.
 
-| Part | CPU s allowed | Schematic now | Extracted, mixer_sym |
+### Benches on the combined extraction
+
+Since the commit that gave the mixer cell its layout, signoff runs every bench on the combined
+extraction (The mixer, above): 81 transistor instances with m, 52 rppd segments, 10 cmim units
+and 1,603 capacitors. The conv bench at tt, one ngspice on an otherwise idle core each
+(2026-12-25): schematic 125 CPU s, combined extraction 153, the same with the 15 floating dummy
+resistor segments and 4 shorted dummy transistor groups taken out 145, with no capacitor at all
+151, without KLU 188; so the combined extraction costs about a fifth more than the schematic,
+from its resistor segments and dummies rather than its capacitors, and KLU stays.
+
+`signoff run signoff/mixer.toml` on the working tree that gave the mixer its layout, eight cores,
+the logging ngspice (2026-12-25), before the offset bench's change below: 23 min 32 s wall,
+spec group 912 s, faults 499 s; the mixer SIGNOFF FAIL there only on the pending rows it met
+and on the two spec faults' item names, both mended before the commit. ngspice CPU s:
+
+| Bench | Runs | Combined extraction, 8 cores | Schematic, 2-core CI at 45b0b80 |
 |---|---|---|---|
-| set-up, drawing, DRC, LVS, extraction, prims | 400 | 243 | |
-| pytest | 700 | 632 | |
-| twotone, 7 runs | 2,100 | 1,344 | 9,400 |
-| offset, 123 runs | 1,800 | 1,461 | 9,200 |
-| noise | 700 | 683 | 4,300 |
-| conv, supply, cm_loop | 400 | 420 | 2,300 |
-| spec faults (three runs of one bench each) | 400 | 343 | 2,000 |
-| sum | 6,500 | 5,126 | about 28,000 |
+| supply | 6 | 194 | 122 |
+| conv | 3 | 491 | 296 |
+| twotone | 7 | 2,167 | 1,344 |
+| offset (3 nominal, 120 mismatch) | 123 | 2,576 | 1,461 |
+| noise | 10 | 1,166 | 683 |
+| cm_loop | 3 | 3 | 2 |
+| fault load_r_halved (3 conv) | 3 | 463 | 287 |
+| fault bleed_doubled (3 supply) | 3 | 87 | 56 |
+| sum | 158 | 7,146 | 4,251 |
 
-So the extracted benches must cost about a quarter of what the forecast gives before the
-mixer's rows move onto them in CI, and until then the mixer cell keeps no layout in
-signoff/mixer.toml and its rows stay open in signoff/pending on the schematic's figures. The
-cost follows the device count: signoff's extraction gives every finger a device (the
-injection array alone 196 of mixer_sym's 517), and KLU is already in the ratios. The lever
-left is an extraction that keeps each schematic device whole and adds the wiring, which
-signoff takes as a cell's `extracted` netlist if it matches the schematic and holds at least
-half of Magic's capacitance; that is the own extraction of the next issue (signoff/pending,
-kusp:extract). The open list is locked, so the budget has no row of its own.
+Eight runs side by side cost each more CPU than one alone (the conv run at tt took 153 s alone
+and 164 s among eight), so the ratio of the two columns, 1.68, is larger than the netlist's own
+1.2. The offset bench then got an earlier window at the register's reset code with the DAC pins
+held by DC sources (its header, and below), which took an offset run on the combined extraction
+from 19.6 to 21 CPU s to 13.1 to 14.7 s among eight; against the serial load and the window of
+160 to 180 ns, four mismatch samples at each of tt, ss_hot and ff_cold moved by 0.025 mV at
+most, at offsets of 1 to 12.7 mV (signoff sim of both benches, 2026-12-25).
+
+Figures of that run, worst over tt, ss_hot and ff_cold (the table signoff writes):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| supply current | at most 4 mA | 2.53 mA | ff_cold at 1.2 V |
+| quad share | at least 20 % | 45.9 % | ff_cold |
+| gain | at least 6 dB | 6.25 dB | ss_hot (7.01 at tt, 7.69 at ff_cold) |
+| band at 1.41 GHz | within 3 dB | +0.81 dB | tt |
+| band at 3.61 GHz | within 3 dB | -0.88 dB | tt |
+| IIP3, both levels | at least -2 dBm | -0.59 dBm | ss_hot, upper level |
+| IM3 slope | 2.7 to 3.3 | 3.036 | ss_hot |
+| fundamental slope | 0.9 to 1.1 | 0.997 | ss_hot |
+| IF offset, 3 sigma of 40 samples | at most 40 mV | 16.1 mV | tt (16.8 at ss_hot, own row) |
+| area | at most 30,000 um2 | 28,945 um2 | the cell |
+| CM loop phase margin | at least 50 deg | 71.8 deg | ff_cold |
+| noise figure (stretch) | at most 12 dB | 11.78 dB | tt |
+| DS IIP3 gain (stretch) | at least 3 dB | -0.17 dB, missed | tt |
+| LO to IF (stretch) | at least 40 dB | 76.9 dB | ff_cold |
+| systematic offset (stretch) | at most 10 mV | 0.73 mV | tt |
+
+The gain, IIP3 and supply figures equal those of Magic's finger-by-finger extraction above to
+0.01 dB and 0.01 mA. The faults fail as they must on the extraction: a halved IF load takes the
+gain to 2.06 to 3.11 dB, and a doubled bleed the quad share to 19.36 % at ff_cold.
