@@ -3,7 +3,8 @@
 
 ngspice has no device noise in a transient, so the bench runs in three passes on the supply
 bench's circuit (its deck in benches/supply.py up to its control block: the LO running, the
-trim loaded serially, the IF loads):
+trim held by DC sources at the register's reset code or loaded serially at any other, the IF
+loads):
 
 1. A noiseless transient with a -40 dBm tone at 2.41 GHz. From its window (160 to 260 ns, 240
    LO periods and one IF period) come the conversion gain from the source's EMF to the IF, and
@@ -45,7 +46,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import offset  # noqa: E402
 from rooms import BenchError  # noqa: E402
 from spectrum import SpectrumError, amplitudes  # noqa: E402
-from supply import DECK as SUPPLY, number, run  # noqa: E402
+from supply import DECK as SUPPLY, held_trim, number, run  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from kusp.trim import TrimError, defaults  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0  # K, the noise figure's reference temperature
@@ -57,7 +61,7 @@ IF_HZ = 10e6
 EMF_V = 4.4721e-3  # each side's EMF peak: -40 dBm available from 100 ohm differential
 PHASES = 16
 WINDOW = (160e-9, 260e-9)  # pass 1: 240 LO periods, one IF period
-SETTLE = 160e-9  # pass 3: LOAD at 82 ns, then five time constants of the LO gate bias
+SETTLE = 160e-9  # pass 3: past a LOAD at 82 ns, then five time constants of the LO gate bias
 # Pass 3 runs RECORDS transients side by side, each with its own seed and folder, and records
 # RECORD_STEPS noise steps after SETTLE in each (0.5 us: bins of 2 MHz, five in the band, 40 over
 # the records).
@@ -422,8 +426,11 @@ def noise_figure_db(output_density, gain, temperature_k=T0):
 # RUNNING
 
 
-def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, record_steps=RECORD_STEPS):
+def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, record_steps=RECORD_STEPS, reset=None):
+    """The noise figure at the given trim code; at the register's reset code (reset, by
+    default the sizing's) DC sources hold the DAC pins (supply.held_trim)."""
     pins = dut_pins(SUPPLY)
+    held = held_trim(bias, bleed) if (bias, bleed) == tuple(reset or defaults()) else None
     ports, found = elements(Path(netlist).read_text())
     if len(ports) != len(pins):
         raise BenchError(f"the mixer has {len(ports)} pins and the bench wires {len(pins)}")
@@ -431,7 +438,7 @@ def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, r
     # PASS 1
     nodes = sorted({node for element in found.values() for node in element["nodes"]})
     vectors = sorted({f"v({top_node(node, ports, pins)})" for node in nodes if top_node(node, ports, pins) != "0"} | {"v(IFP)", "v(IFN)", "v(rfp)", "v(rfn)"})
-    text = offset.deck(header, netlist, bias, bleed, control=PASS1_CONTROL.replace("{vectors}", " ".join(vectors)),
+    text = offset.deck(header, netlist, bias, bleed, trim=held, control=PASS1_CONTROL.replace("{vectors}", " ".join(vectors)),
                        title="noise, pass 1: a -40 dBm tone for the gain, and the noisy elements' voltages over the LO period")
     tone = "VRFP rfp 0 SIN(0 {a} 2.41G)\nVRFN rfn 0 SIN(0 -{a} 2.41G)\nRRFP rfp RFP 50\nRRFN rfn RFN 50".format(a=f"{EMF_V:g}")
     if text.count("RRFP RFP 0 50\nRRFN RFN 0 50") != 1:
@@ -459,7 +466,7 @@ def measure(folder, header, netlist, bias=8, bleed=4, seed=1, records=RECORDS, r
         where.mkdir(exist_ok=True)
         (where / ".spiceinit").write_text((folder / ".spiceinit").read_text())
         write_sequences(where / "noise.txt", len(names), round(stop / NT) + 2, seed + index)
-        text = offset.deck(header, netlist, bias, bleed, control=PASS3_CONTROL.replace("{stop:g}", f"{stop:g}"),
+        text = offset.deck(header, netlist, bias, bleed, trim=held, control=PASS3_CONTROL.replace("{stop:g}", f"{stop:g}"),
                            title="noise, pass 3: the mixer with each noisy element's noise source, no tone")
         run(where, "pass3.sp", text.replace("\n.control", "\n" + sources + "\n.control", 1), 7200)
         record = read_raw(where / "pass3.raw")
@@ -490,7 +497,7 @@ def main():
         record_steps = number("SIGNOFF_RECORD_STEPS", RECORD_STEPS)
         # The noise sequences have their own fixed seed; SIGNOFF_SEED draws the mismatch.
         found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], bias, bleed, seed=NOISE_SEED, records=records, record_steps=record_steps)
-    except (BenchError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, TrimError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
     for name, value in found.items():

@@ -22,7 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from supply import DECK as SUPPLY, trim_block  # noqa: E402
+from supply import DECK as SUPPLY, held_trim, trim_block  # noqa: E402,F401
 
 from kusp.trim import TrimError, defaults  # noqa: E402
 
@@ -66,15 +66,6 @@ class BenchError(Exception):
 def window(bias, bleed, reset):
     """The averaging window: earlier at the register's reset code, where no pin changes."""
     return AT_RESET if (bias, bleed) == tuple(reset) else (START, STOP)
-
-
-def held_trim(bias, bleed):
-    """DC sources that hold the DAC pins at a code, for a run at the register's reset code."""
-    lines = ["* TRIM HELD AT THE REGISTER'S RESET CODE", "* The register puts this code on the pins from the start, and a LOAD of it changes no pin."]
-    for name, code, width in (("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)):
-        for bit in range(width):
-            lines.append(f"VHOLD_{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
-    return "\n".join(lines)
 
 
 def whole_periods(start=START, stop=STOP, frequency=LO_HZ):

@@ -113,6 +113,19 @@ def trim_block():
     return TRIM.replace("$ROOT", str(ROOT))
 
 
+def held_trim(bias, bleed):
+    """DC sources that hold the DAC pins at a code, for a run at the register's reset code: the
+    register puts that code on the pins from the start and a LOAD of it changes no pin, so the
+    run needs no XSPICE device, whose bridges and co-simulation cost about a fifth of a run's
+    CPU (the conv bench at tt, 117 against 151 s, gain within 0.001 dB). This bench still loads
+    its code serially, and so checks the load."""
+    lines = ["* TRIM HELD AT THE REGISTER'S RESET CODE", "* The register puts this code on the pins from the start, and a LOAD of it changes no pin."]
+    for name, code, width in (("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)):
+        for bit in range(width):
+            lines.append(f"VHOLD_{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
+    return "\n".join(lines)
+
+
 def deck(header, netlist, bias, bleed, rooms_save, rooms_meas):
     return DECK.format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim_block(), rooms_save=rooms_save, rooms_meas=rooms_meas)
 

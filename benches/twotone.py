@@ -12,7 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from rooms import BenchError, least_rooms, measured, rooms_control, rooms_of  # noqa: E402
 from spectrum import SpectrumError, amplitudes, read_wave  # noqa: E402
-from supply import trim_block  # noqa: E402
+from supply import held_trim, trim_block  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from kusp.trim import TrimError, defaults  # noqa: E402
 
 SOURCE_OHMS = 100.0
 # The window is 1 us, whole periods of every tone and of the 1 MHz spacing. It starts 0.5 us
@@ -23,7 +26,7 @@ TONES = {"im3_low": 9e6, "tone_low": 10e6, "tone_high": 11e6, "im3_high": 12e6}
 TYPICAL = "tt"
 FLOOR = 1e-9  # IM3 under -180 dBc is numerical noise, not a product
 
-DECK = """twotone: {run}, two tones at {dbm:g} dBm each, trim loaded serially
+DECK = """twotone: {run}, two tones at {dbm:g} dBm each
 .include {header}
 .include {netlist}
 .param trim_bias={trim_bias} trim_bleed={trim_bleed}
@@ -111,7 +114,7 @@ def main():
     upper, lower = conditions["upper_dbm"], conditions["lower_dbm"]
     bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
     bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
-    common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], trim=trim_block(), trim_bleed=bleed)
+    common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], trim_bleed=bleed)
     runs = {"upper": (upper, bias), "lower": (lower, bias)}
     if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
         runs["mw_off"] = (lower, 0)
@@ -119,17 +122,21 @@ def main():
     def one(item):
         name, (dbm, code) = item
         amplitude = amplitude_of(dbm)
-        text = DECK.format(run=name, dbm=dbm, amplitude=amplitude, negative=-amplitude, trim_bias=code, rooms_save=save, rooms_meas=measures, **common)
+        # At the register's reset code DC sources hold the pins (supply.held_trim); the MW-off
+        # run's code 0 is loaded serially.
+        trim = held_trim(code, bleed) if (code, bleed) == reset else trim_block()
+        text = DECK.format(run=name, dbm=dbm, amplitude=amplitude, negative=-amplitude, trim_bias=code, trim=trim, rooms_save=save, rooms_meas=measures, **common)
         return name, run(folder, name, text)
 
     try:
+        reset = defaults()
         devices = rooms_of(common["netlist"], PINS)
         save, measures = rooms_control(devices, START, STOP)
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             done = dict(pool.map(one, runs.items()))
         results = {name: level(path, path / "if.wave", runs[name][0]) for name, (path, _) in done.items()}
         rooms = {name: dict(least_rooms(log, devices), **{key: measured(log, key) for key in ("quad_least", "if_cm")}) for name, (_, log) in done.items()}
-    except (BenchError, SpectrumError, OSError, KeyError) as error:
+    except (BenchError, SpectrumError, TrimError, OSError, KeyError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 2
 

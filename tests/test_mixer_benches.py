@@ -103,10 +103,20 @@ def steered(netlist):
     return "\n".join(out) + "\n"
 
 
+def test_the_conv_deck_holds_the_registers_reset_code():
+    """conv.sp holds the DAC pins at its trim parameters, which must be the code the register
+    resets to, the sizing's default."""
+    from kusp.trim import defaults
+
+    deck = (ROOT / "benches" / "conv.sp").read_text()
+    assert f".param trim_bias={defaults()[0]} trim_bleed={defaults()[1]}\n" in deck
+    assert "d_cosim" not in deck and deck.count("VHOLD_TRIM_") == 7
+
+
 def conv_tran(folder):
     """The conv bench's first band alone, with the register's reset code on the trim pins."""
     deck = (ROOT / "benches" / "conv.sp").read_text()
-    head = deck[: deck.index("* TRIM REGISTER")]
+    head = deck[: deck.index("* TRIM HELD")]
     head = head.replace(".param vdd=1.2\n", f".include header.spice\n.include {ROOT / 'views' / 'mixer.spice'}\n", 1)
     head += cm_loop.trim_lines(1.2, 8, 4) + "\n"
     head += ".options reltol=1e-4\n.control\nset num_threads=1\ntran 10p 170n 60n 10p\n"

@@ -211,8 +211,15 @@ the AC dividers and the tail share from the operating point, the quad held in on
 (gm_twotone, MW on and off) beside a polynomial fitted to its DC transfer (within 2 dB).
 
 The trim register (rtl/trim_reg.v) resets to the codes of the sizing, and `make trim` runs
-its Icarus bench. The supply and conv benches load their code serially into the register
-through d_cosim, with a Verilator model that make builds under build/rtl/model. `make codes`
+its Icarus bench. The supply and trim_dac benches load their code serially into the register
+through d_cosim, with a Verilator model that make builds under build/rtl/model, and so do the
+offset, twotone and noise benches at any other code than the register's reset code. At the
+reset code (the sizing's default, which the register puts on the DAC pins from the start and
+which a LOAD of it leaves there) the conv, offset, twotone and noise benches hold the pins with
+DC sources (supply.held_trim): the register's bridges and co-simulation cost about a fifth of
+a run's CPU (the conv bench at tt on the combined extraction, 117 against 151 CPU s, gain
+within 0.001 dB; Times), and the supply bench still checks the serial load in every signoff
+run. `make codes`
 runs the supply and cm_loop benches at the DAC codes' ends at three corners and two crossings
 (about 4 minutes on 8 cores), outside CI, and its table enters the sizing report. `make split`
 runs the IM3 split study (the two-tone deck on the whole circuit, with an ideal quad and with
@@ -456,6 +463,26 @@ Figures of that run, worst over tt, ss_hot and ff_cold (the table signoff writes
 | DS IIP3 gain (stretch) | at least 3 dB | -0.17 dB, missed | tt |
 | LO to IF (stretch) | at least 40 dB | 76.9 dB | ff_cold |
 | systematic offset (stretch) | at most 10 mV | 0.73 mV | tt |
+
+### The trim held at the reset code
+
+The register's bridges and co-simulation cost about a fifth of a run: the conv bench at tt on
+the combined extraction took 151 CPU s with the serial load and 117 s with the DAC pins held by
+DC sources at the same code, alone on a core each, gain 7.0077 against 7.0072 dB. So the conv,
+offset, twotone (but its MW-off run at code 0) and noise benches hold the pins at the register's
+reset code, and the supply bench still loads it serially. The same benches both ways on the
+combined extraction (signoff sim, 2026-12-25), serial load against held:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain, dB | 7.0076 / 7.0072 | 6.2515 / 6.2589 | 7.6899 / 7.6945 |
+| band at 1.41 GHz, dB | 0.8093 / 0.8085 | 0.6198 / 0.6151 | |
+| IIP3 upper level, dBm | 0.7507 / 0.7502 | -0.5919 / -0.5933 | -0.3208 / -0.3208 |
+| IIP3 lower level, dBm | 0.8493 / 0.8440 | -0.3979 / -0.4134 | -0.3091 / -0.3095 |
+| IM3 slope | 3.0178 / 3.0168 | 3.0362 / 3.0333 | 2.9999 / 2.9999 |
+| DS gain (MW-off run serial in both), dB | -0.169 / -0.174 | | |
+| noise figure, dB | 11.783 / 11.808 | | |
+| offset, 4 mismatch samples (window 160 to 180 ns / 120 to 140 ns) | 0.015 mV at most | 0.025 mV at most | 0.003 mV at most |
 
 The gain, IIP3 and supply figures equal those of Magic's finger-by-finger extraction above to
 0.01 dB and 0.01 mA. The faults fail as they must on the extraction: a halved IF load takes the
