@@ -34,11 +34,12 @@ def devices(component):
     return found
 
 
-def pin_labels(layout, cell, kit):
-    """Labels on pin layers in the top cell only, as name -> metal."""
+def pin_labels(layout, cell, kit, purpose="pin"):
+    """Labels on pin layers (or on the text layers, purpose "text") in the top cell only, as
+    name -> metal."""
     labels = {}
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
-        index = layout.find_layer(*kit.layer(f"{metal}.pin"))
+        index = layout.find_layer(*kit.layer(f"{metal}.{purpose}"))
         if index is None:
             continue
         for shape in cell.shapes(index).each():

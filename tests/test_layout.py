@@ -54,6 +54,8 @@ def test_pins_and_ring(kit, tmp_path, params):
     assert set(labels) == set(expected)
     for name, layer in expected.items():
         assert [metal for metal, _ in labels[name]] == [layer]
+    # the same labels on the text layers, which the kit's KLayout LVS deck reads
+    assert pin_labels(layout, top, kit, "text") == labels
     assert expected["B"] == "Metal1"
     assert list(comp.ports) == ["DA", "DB", "GA", "GB", "S", "B"]
 

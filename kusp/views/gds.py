@@ -4,7 +4,9 @@ import klayout.db as db
 
 
 def write(component, path):
-    """Write a component's cell and its children, with a labelled metal pin for every port in the top cell."""
+    """Write a component's cell and its children, with a labelled metal pin for every port in the
+    top cell: the pin shape and its label on the metal's pin layer, which Magic reads, and the
+    label again on its text layer, which the kit's KLayout LVS deck reads."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     cell = component.cell
@@ -16,6 +18,8 @@ def write(component, path):
         centre = port.box.center()
         added.append((pin, cell.shapes(pin).insert(port.box)))
         added.append((pin, cell.shapes(pin).insert(db.DText(port.net, centre.x, centre.y))))
+        text = component.layer(f"{port.layer}.text")
+        added.append((text, cell.shapes(text).insert(db.DText(port.net, centre.x, centre.y))))
     try:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
