@@ -8,10 +8,11 @@ register's reset code the trim is loaded serially, as in the supply bench, and t
 the supply bench's, 160 to 180 ns: 48 LO periods after a LOAD that changes the code and five
 time constants of the LO gate bias. At the reset code (the sizing's default code, which the
 register puts on the DAC pins from the start, and which a LOAD of it leaves there) DC sources
-hold the pins at that code, so the run has no XSPICE device, and the window is 120 to 140 ns,
-after the bias has settled from the LO's start. Against the serial load and 160 to 180 ns,
-four mismatch samples at each of tt, ss_hot and ff_cold on the extracted mixer moved by
-0.025 mV at most, at offsets of 1 to 12.7 mV (README, Times).
+hold the pins at that code, so the run has no XSPICE device, and the window is 100 to 120 ns,
+after the bias has settled from the LO's start. On the extracted mixer, four mismatch samples
+at each of tt, ss_hot and ff_cold moved by 0.025 mV at most between the serial load with 160
+to 180 ns and the held pins with 120 to 140 ns, and four others by 0.0021 mV at most between
+120 to 140 and 100 to 120 ns with the pins held, at offsets up to 12.7 mV (README, Times).
 Prints vos_mv (signed, IFP less IFN) and vos_abs_mv, and the codes on the DAC pins at the end.
 """
 import os
@@ -27,7 +28,7 @@ from supply import DECK as SUPPLY, held_trim, trim_block  # noqa: E402,F401
 from kusp.trim import TrimError, defaults  # noqa: E402
 
 START, STOP = 160e-9, 180e-9  # after a LOAD that changes the code
-AT_RESET = 120e-9, 140e-9  # at the register's reset code
+AT_RESET = 100e-9, 120e-9  # at the register's reset code
 LO_HZ = 2.4e9
 
 # The codes that the register put on the pins at the run's end, for the benches to check.

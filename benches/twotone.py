@@ -54,8 +54,10 @@ RLOP lop LOP 50
 RLON lon LON 50
 
 {trim}
-* The step is held at 10 ps: a step that follows the signal makes the discretisation
-* time-varying and leaves IM3 far above that of the circuit. trtol=1e9 holds it, and xtrtol in
+* The step is held at 20 ps, 21 a LO period: a step that follows the signal makes the
+* discretisation time-varying and leaves IM3 far above that of the circuit. Against 10 ps on the
+* extracted mixer, IIP3 moved by 0.07 dB at most and the IM3 slope by 0.0003, for half the CPU
+* (README, Times). trtol=1e9 holds it, and xtrtol in
 * the control block keeps ngspice from setting trtol back to 1 for the trim block's XSPICE
 * devices. Newton's error is relative to the IF nodes' 0.9 V: at reltol 1e-6 the floor bench
 * put IM3 at -86.6 dBc at -40 dBm, 4.3 dB under the smallest IM3 where it must lie 20 dB under,
@@ -66,7 +68,7 @@ RLON lon LON 50
 set num_threads=1
 set xtrtol=1e9
 {rooms_save}
-tran 10p 1.5u 0.49u 10p
+tran 20p 1.5u 0.49u 20p
 let vif = v(IFP) - v(IFN)
 wrdata if.wave vif
 let quad_current = -i(VDDL)

@@ -12,7 +12,16 @@ perimeter, so the mean times m is the sum. The fingers are not made one device o
 because the kit's model card scales a finger's outer fringe capacitance by 1/ng, which would drop
 part of what every extracted finger has. Over mismatch the kit's threshold and mobility terms
 scale with 1/sqrt(m*w*l), as for the fingers' mean; its absolute width and length terms are drawn
-once for the group. Every other line (capacitors, resistors, MIM capacitors) passes unchanged.
+once for the group. Every other line (capacitors, resistors, MIM capacitors) passes unchanged,
+but for two further cuts of ngspice's work on the tight two-tone runs:
+- a shorted dummy is dropped: a transistor whose four terminals lie on one net carries nothing,
+  and an rppd segment whose two ends lie on one (floating) net carries no current; that drops
+  the segment's own body capacitance from its floating net, and LVS drops the same dummies;
+- a capacitor under CTHRESH (0.1 fF) is dropped, as an extractor's coupling threshold does:
+  in the mixer, 825 of 1,603 capacitors, 1 % of the capacitance.
+Each took about 7 % off a twotone run at tt (291 against 272 and 270 CPU s, side by side), and
+both together moved the mixer's figures by 0.04 dB of gain (up) and 0.05 dB of IIP3 (down) at
+most (README, Times).
 This is the reduction of parallel devices that LVS makes before it compares sizes.
 
     python3 -m kusp.reduce IN.spice OUT.spice
@@ -33,6 +42,7 @@ from pathlib import Path
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTION = ("as", "ad", "ps", "pd")
+CTHRESH = 0.1e-15  # F: capacitors under this are dropped
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
@@ -80,11 +90,24 @@ def combine(text):
         raise ReduceError("the netlist holds no .subckt")
     groups, order, out, fingers = {}, [], [], 0
     for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "c" and not words[0].startswith("*"):
+            if len(words) < 4:
+                raise ReduceError(f"'{line}' is not two nets and a value")
+            if number(words[3]) < CTHRESH:
+                continue
+        if words and words[0][0].lower() == "x" and "rppd" in [word.lower() for word in words]:
+            if len(words) < 5:
+                raise ReduceError(f"'{line}' is not an rppd segment")
+            if words[1].lower() == words[2].lower():
+                continue
         mos = mos_of(line)
         if mos is None:
             out.append(line)
             continue
         fingers += 1
+        if len({net.lower() for net in mos[1]}) == 1:
+            continue
         name, (drain, gate, source, bulk), model, parameters = mos
         if number(parameters.get("m", "1")) != 1:
             raise ReduceError(f"{name}: m={parameters['m']} on an extracted finger")

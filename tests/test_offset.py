@@ -31,7 +31,7 @@ def test_the_window_holds_whole_lo_periods():
         offset.whole_periods(160e-9, 180.1e-9)
 
 
-@pytest.mark.parametrize("codes, span", [((8, 4), (120e-9, 140e-9)), ((9, 4), (160e-9, 180e-9)), ((8, 3), (160e-9, 180e-9)), ((4, 8), (160e-9, 180e-9))])
+@pytest.mark.parametrize("codes, span", [((8, 4), (100e-9, 120e-9)), ((9, 4), (160e-9, 180e-9)), ((8, 3), (160e-9, 180e-9)), ((4, 8), (160e-9, 180e-9))])
 def test_the_window_is_earlier_only_at_the_reset_code(codes, span):
     """At the register's reset code (8, 4 here) the LOAD changes no pin; any other code, and
     the two codes the other way round, keep the window after the LOAD."""
@@ -40,7 +40,7 @@ def test_the_window_is_earlier_only_at_the_reset_code(codes, span):
 
 def test_the_offset_deck_ends_at_its_window():
     text = offset.deck("h.spice", "n.spice", 8, 4, span=offset.AT_RESET)
-    assert "tran 10p 1.4e-07 0 20p" in text and "meas tran vos avg vif from=1.2e-07 to=1.4e-07" in text
+    assert "tran 10p 1.2e-07 0 20p" in text and "meas tran vos avg vif from=1e-07 to=1.2e-07" in text
     text = offset.deck("h.spice", "n.spice", 9, 4)
     assert "tran 10p 1.8e-07 0 20p" in text and "from=1.6e-07 to=1.8e-07" in text
 

@@ -165,3 +165,22 @@ def test_a_failed_signoff_extract_fails(tmp_path):
     with pytest.raises(ReduceError, match="signoff extract"):
         extract("mixer", config=str(tmp_path / "none.toml"), folder=str(tmp_path / "x"), out=str(tmp_path / "out.spice"))
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("value, kept", [("0.09f", False), ("0.11f", True), ("9e-17", False), ("1.1e-16", True)])
+def test_a_capacitor_under_the_threshold_is_dropped(value, kept):
+    out, _ = combine(HEAD + f"C0 A B {value}\n" + TAIL)
+    assert ("C0 A B" in out) is kept
+
+
+def test_shorted_dummies_are_dropped_and_counted():
+    text = HEAD + "X0 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 n1 n1 VSS rppd w=0.5u l=19u\nX2 A n1 VSS rppd w=0.5u l=19u\nX3 A G B VSS sg13_lv_nmos w=1u l=0.13u\n" + TAIL
+    out, counts = combine(text)
+    assert counts == (2, 1)  # both fingers seen, one device kept
+    assert "X0 " not in out and "X1 " not in out and "X2 A n1 VSS rppd" in out and "X3 A G B VSS" in out
+
+
+@pytest.mark.parametrize("bad", ["C0 A 1f", "C0 A B big", "X1 A rppd"])
+def test_a_garbled_capacitor_or_segment_fails(bad):
+    with pytest.raises(ReduceError):
+        combine(HEAD + bad + "\n" + TAIL)

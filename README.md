@@ -120,15 +120,18 @@ its cost in gain is in the sizing report (wiring capacitance at the mixer's nets
 The benches run on the netlist that `kusp extract mixer` writes to build/pex/mixer.spice, which
 make does after drawing: signoff's own "c" extraction of the drawn mixer (`signoff extract`,
 Magic, with its match against the schematic), with each transistor's parallel fingers
-combined into one instance of the kit's model with m equal to their number (kusp.reduce),
-every capacitor and resistor segment kept. signoff/mixer.toml gives it as the mixer cell's
+combined into one instance of the kit's model with m equal to their number, shorted dummies
+and capacitors under 0.1 fF dropped (kusp.reduce; 1 % of the capacitance, and every resistor
+segment that carries current kept). signoff/mixer.toml gives it as the mixer cell's
 extracted netlist; signoff checks that it matches the schematic and holds at least half of
 Magic's capacitance, and runs every bench on it. Magic gives every finger a device (459 MOS
 fingers against the schematic's 77 transistors), which put the extracted benches at about four
 times the CI hour (Times). The combined netlist gives the conv bench at tt the same figures as
 the finger-by-finger one, gain 7.0076 against 7.0098 dB and LO to IF 79.67 against 79.68 dB,
 at 144 CPU s against 673 (`signoff sim` of each, 2026-12-25), and the twotone bench the same
-IIP3 to 0.01 dB at the three corners (Times). A three-finger case in the tests holds the
+IIP3 to 0.01 dB at the three corners (Times); dropping the dummies and the small capacitors
+then moved the gain up by 0.04 dB and IIP3 down by 0.05 dB at most, for about a tenth of a
+twotone run's CPU. A three-finger case in the tests holds the
 combined instance's drain current and drain capacitance to the fingers' within 0.1 % in
 ngspice. The fingers are not made one device of ng fingers: the kit's model card divides a
 finger's outer fringe capacitance by ng, which gives that case 19 % less drain capacitance and
@@ -251,8 +254,11 @@ and its last line and exit code are signoff's own.
 
 Sign-off is the machine's `signoff` command, configured by signoff/prims.toml (the
 primitive cells) and signoff/mixer.toml (the mixer's cells, against the locked
-specification in signoff/mixer.limits.toml). Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what
+specification in signoff/mixer.limits.toml). `kusp check NAME` runs the own checks and, when
+they pass, `signoff run signoff/NAME.toml` once, and passes its verdict line and exit code
+through. The mixer's benches run on the netlist that `kusp extract mixer` writes from
+`signoff extract` (The mixer, above). Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what
 is not met or not built yet, and no release is cut while it holds a row.
 
 ## Tools
@@ -318,9 +324,10 @@ b0fe908 but for the twotone bench. After: the 2-core run at 45b0b80.
 | set-up, sizing, drawing, DRC, LVS, extraction, the other faults and the rest | | | | | 243 | about 710 (the sum less the rows above) |
 | sum (the whole `.ci/run`) | | | | | 5,126 | 11,466 |
 
-The twotone bench's step is held at 10 ps since 8b174a8 (xtrtol beside trtol), which took a
+The twotone bench's step was held at 10 ps from 8b174a8 (xtrtol beside trtol), which took a
 run from 603 to 639 s to 184 to 197 s; reltol went from 1e-6 to 2e-8 in 0e42674 at no more
-CPU. The offset and trim_dac benches keep ngspice's default trtol (xtrtol=7) with a 20 ps
+CPU; the step is held at 20 ps since the mixer's rows moved onto the extraction (Benches on
+the combined extraction, below). The offset and trim_dac benches keep ngspice's default trtol (xtrtol=7) with a 20 ps
 step at most since 45b0b80. The two hand-estimate tests read the figures of the mixer's
 signoff run in the same `make test` (tests/signoff_run.py) instead of running the benches a
 second time.
@@ -485,5 +492,24 @@ combined extraction (signoff sim, 2026-12-25), serial load against held:
 | offset, 4 mismatch samples (window 160 to 180 ns / 120 to 140 ns) | 0.015 mV at most | 0.025 mV at most | 0.003 mV at most |
 
 The gain, IIP3 and supply figures equal those of Magic's finger-by-finger extraction above to
-0.01 dB and 0.01 mA. The faults fail as they must on the extraction: a halved IF load takes the
+0.01 dB and 0.01 mA.
+
+### Cuts for the 2-core hour
+
+A 2-core CI run of the commit that gave the mixer its layout (579a600, `taskset -c 0,1`, the
+logging ngspice, with other runs on the other cores) was stopped 35 minutes in, after its
+spec group had spent 2,222 CPU s on the seven twotone runs (317 s each) and 14.2 s on each
+offset run: at that pace the run would have ended past 60 minutes. Four cuts followed, each
+measured on the combined extraction with signoff sim (2026-12-25):
+
+| Cut | CPU | Figures moved |
+|---|---|---|
+| shorted dummies dropped (4 transistor groups, 14 rppd segments) | twotone run at tt 291 to 272 s | with the next: gain +0.04 dB at most, IIP3 -0.05 dB at most, LO to IF +0.1 dB |
+| capacitors under 0.1 fF dropped (825 of 1,603, 1 % of the capacitance) | 291 to 270 s | see above |
+| twotone step 20 ps instead of 10 ps | 260 to 130 s a run | IIP3 0.07 dB at most (ff_cold, up), IM3 slope 0.0003, DS gain 0.003 dB; the floor bench's IM3 at -40 dBm -117.1 dBc, 34.8 dB under the smallest IM3 |
+| offset window 100 to 120 ns with the pins held | a seventh of an offset run | 0.0021 mV at most in twelve samples |
+
+With the two netlist cuts the extracted figures at tt / ss_hot / ff_cold were gain 7.044 /
+6.291 / 7.735 dB and IIP3 at the upper level +0.72 / -0.62 / -0.37 dBm (10 ps step); with the
+20 ps step IIP3 +0.69 / -0.61 / -0.30 dBm. The faults fail as they must on the extraction: a halved IF load takes the
 gain to 2.06 to 3.11 dB, and a doubled bleed the quad share to 19.36 % at ff_cold.
