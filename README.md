@@ -292,6 +292,7 @@ same form written before kusp.cputime, which sums its log to the same figures.
 | `.ci/run` at 5918702, clean clone, empty HOME, all cores, nothing else running (its lock check failed on a pending row that is not on the locked list, since removed) | 8 | 17 min 21 s | 4,904 |
 | `.ci/run` at c9c006e, clean clone, empty HOME, all cores (rows held on the schematic) | 8 | 21 min 28 s | 5,801 |
 | `.ci/run` at c9c006e, clean clone, empty HOME, `taskset -c 0,1` (rows held on the schematic; pytest 8 min 0 s, the mixer's spec group 2,011 s, its faults 294 s) | 2 | 47 min 59 s | 5,225 |
+| `.ci/run` at 76e23fd, clean clone, empty HOME, `taskset -c 0,1`, the logging ngspice, nothing else running (every row on the combined extraction; pytest 7 min 33 s, the mixer's spec group 1,901 s, its faults 352 s; prims and mixer SIGNOFF PASS) | 2 | 46 min 58 s | 5,076 |
 
 In the 2-core run pytest took 6 min 35 s, the mixer's spec group 1,990 s (33 min) and its
 faults 324 s; prims ended in SIGNOFF PASS and the mixer in SIGNOFF OPEN, on the rows of
@@ -511,5 +512,19 @@ measured on the combined extraction with signoff sim (2026-12-25):
 
 With the two netlist cuts the extracted figures at tt / ss_hot / ff_cold were gain 7.044 /
 6.291 / 7.735 dB and IIP3 at the upper level +0.72 / -0.62 / -0.37 dBm (10 ps step); with the
-20 ps step IIP3 +0.69 / -0.61 / -0.30 dBm. The faults fail as they must on the extraction: a halved IF load takes the
+20 ps step IIP3 +0.69 / -0.61 / -0.30 dBm.
+
+The 2-core CI run at 76e23fd (Wall time, above) spent these ngspice CPU s: supply 151 (6
+runs), conv 332 (3), twotone 1,029 (7), offset 1,254 (123), noise 884 (10), cm_loop 2 (3), the
+faults load_r_halved 309 and bleed_doubled 69; 4,717 in all. Its figures, worst over the three
+corners: supply 2.53 mA, quad share 45.9 %, gain 6.29 dB (ss_hot), bands +0.81 / -0.88 dB,
+IIP3 -0.61 dBm (ss_hot), IM3 slope 3.034, fundamental slope 0.997, offset three sigma of 40
+samples 20.6 mV at tt and 21.6 mV at ss_hot (own row), area 28,945 um2, CM loop margin 72.0
+degrees; stretch: noise figure 11.75 dB, DS IIP3 gain -0.17 dB (missed), LO to IF 76.9 dB,
+systematic offset 0.96 mV. The offset's three sigma read 16.1 and 16.8 mV in the run before
+the cuts and the systematic offset 0.73 mV. The held pins and the earlier window moved single
+samples by 0.025 mV at most, so the change is the netlist's: the dropped dummies change the
+order in which the fixed seeds draw each device's mismatch, which likely makes these 40
+samples other ones (not checked sample by sample), and the dropped capacitors change the
+systematic offset with the LO running. Both stay under their limits of 40 and 10 mV. The faults fail as they must on the extraction: a halved IF load takes the
 gain to 2.06 to 3.11 dB, and a doubled bleed the quad share to 19.36 % at ff_cold.
