@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kusp.loopgain import LoopError, margins, probe_run_loop_gain  # noqa: E402
+from kusp.trim import held_sources  # noqa: E402
 
 SENSE = "CMS"
 BROKEN = "CMS_LOOP"
@@ -76,25 +77,15 @@ def broken(netlist, cell="mixer"):
     return "\n".join(out) + "\n"
 
 
-def trim_lines(vdd, bias, bleed):
-    bits = [("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)]
-    lines = []
-    for name, code, width in bits:
-        for bit in range(width):
-            lines.append(f"V{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1):g}")
-    return "\n".join(lines)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
     bias = int(os.environ.get("SIGNOFF_TRIM_BIAS", "8"))
     bleed = int(os.environ.get("SIGNOFF_TRIM_BLEED", "4"))
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         (folder / "broken.spice").write_text(broken(netlist))
         deck = DECK.format(
-            header=os.environ["SIGNOFF_HEADER"], netlist=folder / "broken.spice", trim=trim_lines(vdd, bias, bleed), sense=SENSE.lower(), broken=BROKEN.lower()
+            header=os.environ["SIGNOFF_HEADER"], netlist=folder / "broken.spice", trim=held_sources(bias, bleed), sense=SENSE.lower(), broken=BROKEN.lower()
         )
         (folder / "cm_loop.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "cm_loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)

@@ -119,11 +119,10 @@ def held_trim(bias, bleed):
     run needs no XSPICE device, whose bridges and co-simulation cost about a fifth of a run's
     CPU (the conv bench at tt, 117 against 151 s, gain within 0.001 dB). This bench still loads
     its code serially, and so checks the load."""
+    from kusp.trim import held_sources
+
     lines = ["* TRIM HELD AT THE REGISTER'S RESET CODE", "* The register puts this code on the pins from the start, and a LOAD of it changes no pin."]
-    for name, code, width in (("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)):
-        for bit in range(width):
-            lines.append(f"VHOLD_{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n" + held_sources(bias, bleed)
 
 
 def deck(header, netlist, bias, bleed, rooms_save, rooms_meas):

@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .trim import held_sources
+
 WINDOW_DB = 1.5
 RF_HZ = 2.41e9
 IF_HZ = 10e6
@@ -124,13 +126,6 @@ def probed(netlist, steer_v=STEER_V):
     return "\n".join(lines) + "\n"
 
 
-def trim_lines(vdd=1.2, bias=8, bleed=4):
-    lines = []
-    for name, code, width in (("TRIM_BIAS", bias, 4), ("TRIM_BLEED", bleed, 3)):
-        lines += [f"V{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(width)]
-    return "\n".join(lines)
-
-
 def read_values(text):
     """The terms of the estimate from the run's log; a missing or garbled one fails."""
     found = {}
@@ -157,7 +152,7 @@ def estimate(netlist, folder, kit_root="/opt/pdk"):
     shutil.copy(Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "header.spice").write_text(HEADER)
     (folder / "probed.spice").write_text(probed(Path(netlist).read_text()))
-    (folder / "deck.sp").write_text(DECK.format(pins=PINS, trim=trim_lines()))
+    (folder / "deck.sp").write_text(DECK.format(pins=PINS, trim=held_sources(8, 4)))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)

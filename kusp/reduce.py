@@ -34,16 +34,15 @@ signoff/mixer.toml, on which signoff runs the benches.
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from . import decks
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTION = ("as", "ad", "ps", "pd")
 CTHRESH = 0.1e-15  # F: capacitors under this are dropped
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 class ReduceError(Exception):
@@ -51,12 +50,11 @@ class ReduceError(Exception):
 
 
 def number(text):
-    """A SPICE number with its scale letter ('2.04p', '6u', '1e15') as a float."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ReduceError(f"'{text}' is not a number")
-    value = float(match.group(1))
-    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+    """A SPICE number with its scale letter ('2.04p', '6u', '1e15') as a float (kusp.decks)."""
+    try:
+        return decks.number(text, "a value")
+    except decks.DeckError as error:
+        raise ReduceError(str(error)) from None
 
 
 def mos_of(line):
@@ -91,7 +89,7 @@ def combine(text):
     groups, order, out, fingers = {}, [], [], 0
     for line in lines:
         words = line.split()
-        if words and words[0][0].lower() == "c" and not words[0].startswith("*"):
+        if words and words[0][0].lower() == "c":
             if len(words) < 4:
                 raise ReduceError(f"'{line}' is not two nets and a value")
             if number(words[3]) < CTHRESH:

@@ -67,6 +67,16 @@ def defaults(path=SIZING):
     return tuple(codes)
 
 
+def held_sources(bias, bleed):
+    """DC sources that hold the DAC pins at a code, each at {vdd} for a 1 bit and 0 for a 0 bit,
+    for decks that run at a code without loading it through the register."""
+    lines = []
+    for (name, width), code in zip(FIELDS.values(), (bias, bleed)):
+        for bit in range(width):
+            lines.append(f"VHOLD_{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
+    return "\n".join(lines)
+
+
 def header_text(bias, bleed, command=HEADER_COMMAND):
     check_code("weak", bias)
     check_code("bleed", bleed)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kusp import decks, sim, split
+from kusp.trim import held_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -56,7 +57,7 @@ def rendered(folder):
     found["noise pass 1"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS1_CONTROL)
     found["noise pass 3"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS3_CONTROL)
     found["trim_dac"] = offset.deck(header, NETLIST, 8, 4, control=trim_dac.control())
-    found["cm_loop"] = cm_loop.DECK.format(header=header, netlist=NETLIST, trim=cm_loop.trim_lines(1.2, 8, 4), sense=cm_loop.SENSE.lower(), broken=cm_loop.BROKEN.lower())
+    found["cm_loop"] = cm_loop.DECK.format(header=header, netlist=NETLIST, trim=held_sources(8, 4), sense=cm_loop.SENSE.lower(), broken=cm_loop.BROKEN.lower())
     return found
 
 

@@ -15,6 +15,7 @@ import cm_loop  # noqa: E402
 from spectrum import amplitudes, read_wave  # noqa: E402
 
 from kusp.loopgain import lc_break_loop_gain, margins, read_ac  # noqa: E402
+from kusp.trim import held_sources  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
 import signoff_run  # noqa: E402
@@ -48,7 +49,7 @@ def surroundings(trim=True):
         "RLON LON 0 50",
     ]
     if trim:
-        lines.append(cm_loop.trim_lines(1.2, 8, 4))
+        lines.append(held_sources(8, 4))
     return "\n".join(lines) + "\n"
 
 
@@ -118,7 +119,7 @@ def conv_tran(folder):
     deck = (ROOT / "benches" / "conv.sp").read_text()
     head = deck[: deck.index("* TRIM HELD")]
     head = head.replace(".param vdd=1.2\n", f".include header.spice\n.include {ROOT / 'views' / 'mixer.spice'}\n", 1)
-    head += cm_loop.trim_lines(1.2, 8, 4) + "\n"
+    head += held_sources(8, 4) + "\n"
     head += ".options reltol=1e-4\n.control\nset num_threads=1\ntran 10p 170n 60n 10p\n"
     head += "let vif = v(IFP) - v(IFN)\nlet vrf = v(RFP) - v(RFN)\nwrdata if.wave vif\nwrdata rf.wave vrf\n.endc\n.end\n"
     ngspice(folder, "conv.sp", head)

@@ -26,6 +26,7 @@ def test_numbers_with_scale_letters():
     assert number("95f") == pytest.approx(95e-15)
     assert number("1e15") == 1e15
     assert number("3meg") == pytest.approx(3e6)
+    assert number("6.05a") == pytest.approx(6.05e-18)
     with pytest.raises(ReduceError):
         number("6um")
 
