@@ -7,11 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import drops  # noqa: E402
 from rooms import KINDS, BenchError, least_rooms, measured, rooms_control, rooms_of  # noqa: E402
 
 START, STOP = 160e-9, 180e-9  # the deck's window
 BIAS, BLEED = 8, 4
-ECHOED = ("tail_op_v", "tail_error_mv", "idd_ma", "quad_share_pct", "if_cm_v", "tail_v", "if_cm_error_mv", "trim_bias_loaded", "trim_bleed_loaded")
+ECHOED = ("tail_op_v", "tail_error_mv", "idd_ma", "quad_ma", "quad_share_pct", "if_cm_v", "tail_v", "if_cm_error_mv", "trim_bias_loaded", "trim_bleed_loaded")
 
 # The serial load of the trim code, shared with the twotone, offset, noise and trim_dac benches.
 TRIM = """* TRIM REGISTER, LOADED SERIALLY
@@ -74,6 +75,8 @@ let tail_op = v(xdut.TP)
 let tail_error_mv = 1000 * (v(xdut.TP) - v(xdut.VTREF))
 echo "tail_op_v = $&tail_op"
 echo "tail_error_mv = $&tail_error_mv"
+* Static voltages at the supply terminals of the devices, for the drops from each pin.
+{drops}
 
 * LO RUNNING
 * A device's VDSAT is a vector over time only when it is saved before the run.
@@ -89,10 +92,12 @@ meas tran cm_ref avg v(xdut.VCMREF) from=160n to=180n
 * Rooms: VDS less VDSAT of each device of MS, the quad and the injection, found by their nets.
 {rooms_meas}
 let idd_ma = 1000 * idd_a
+let quad_ma = -1000 * iddl_a
 let quad_share_pct = -100 * iddl_a / idd_a
 let if_cm_v = (ifcm + ifcm_n) / 2
 let if_cm_error_mv = 1000 * (if_cm_v - cm_ref)
 echo "idd_ma = $&idd_ma"
+echo "quad_ma = $&quad_ma"
 echo "quad_share_pct = $&quad_share_pct"
 echo "if_cm_v = $&if_cm_v"
 echo "tail_v = $&tail"
@@ -125,15 +130,17 @@ def held_trim(bias, bleed):
     return "\n".join(lines) + "\n" + held_sources(bias, bleed)
 
 
-def deck(header, netlist, bias, bleed, rooms_save, rooms_meas):
-    return DECK.format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim_block(), rooms_save=rooms_save, rooms_meas=rooms_meas)
+def deck(header, netlist, bias, bleed, rooms_save, rooms_meas, supply_nodes):
+    return DECK.format(header=header, netlist=netlist, trim_bias=bias, trim_bleed=bleed, trim=trim_block(), rooms_save=rooms_save, rooms_meas=rooms_meas, drops=drops.control(supply_nodes))
 
 
-def figures(log, devices):
-    """The figures of a run's log in the order printed, the least room of each kind last."""
+def figures(log, devices, supply_nodes):
+    """The figures of a run's log in the order printed, the least room of each kind, then the
+    supply drops and the MS sources against their replicas' at the bias point."""
     found = {name: measured(log, name) for name in ECHOED}
     least = least_rooms(log, devices)
     found.update({f"{kind}_room_v": least[f"{kind}_room"] for kind, *_ in KINDS})
+    found.update(drops.figures(log, supply_nodes))
     return found
 
 
@@ -170,8 +177,9 @@ def main():
         bleed = number("SIGNOFF_TRIM_BLEED", BLEED)
         netlist = os.environ["SIGNOFF_NETLIST"]
         devices = rooms_of(netlist, PINS)
-        log = run(folder, "supply.sp", deck(os.environ["SIGNOFF_HEADER"], netlist, bias, bleed, *rooms_control(devices, START, STOP)))
-        found = figures(log, devices)
+        supply_nodes = drops.terminals(netlist, PINS)
+        log = run(folder, "supply.sp", deck(os.environ["SIGNOFF_HEADER"], netlist, bias, bleed, *rooms_control(devices, START, STOP), supply_nodes))
+        found = figures(log, devices, supply_nodes)
         if (found["trim_bias_loaded"], found["trim_bleed_loaded"]) != (bias, bleed):
             raise BenchError(f"the register loaded {found['trim_bias_loaded']:g} and {found['trim_bleed_loaded']:g}, not {bias} and {bleed}")
     except (BenchError, KeyError, OSError, subprocess.TimeoutExpired) as error:

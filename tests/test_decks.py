@@ -9,6 +9,7 @@ from kusp.trim import held_sources
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import cm_loop  # noqa: E402
+import drops  # noqa: E402
 import noise  # noqa: E402
 import offset  # noqa: E402
 import rooms  # noqa: E402
@@ -52,7 +53,7 @@ def rendered(folder):
     )
     for averaging in (False, True):
         found[f"split averaging={averaging}"] = split.deck(twotone, header, NETLIST, -40, twotone.trim_block(), (8, 4), averaging)
-    found["supply"] = supply.deck(header, NETLIST, 8, 4, *rooms.rooms_control(rooms.rooms_of(NETLIST, supply.PINS), supply.START, supply.STOP))
+    found["supply"] = supply.deck(header, NETLIST, 8, 4, *rooms.rooms_control(rooms.rooms_of(NETLIST, supply.PINS), supply.START, supply.STOP), drops.terminals(NETLIST, supply.PINS))
     found["offset"] = offset.deck(header, NETLIST, 8, 4)
     found["noise pass 1"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS1_CONTROL)
     found["noise pass 3"] = offset.deck(header, NETLIST, 8, 4, control=noise.PASS3_CONTROL)

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import drops  # noqa: E402
 import rooms  # noqa: E402
 import supply  # noqa: E402
 import twotone  # noqa: E402
@@ -79,7 +80,7 @@ def test_a_missing_netlist_or_cell_fails(tmp_path):
 
 def test_the_supply_bench_measures_the_named_devices_of_the_schematic():
     assert supply.PINS == twotone.PINS
-    text = supply.deck("h.spice", SCHEMATIC, 8, 4, *rooms.rooms_control(rooms.rooms_of(SCHEMATIC, supply.PINS), supply.START, supply.STOP))
+    text = supply.deck("h.spice", SCHEMATIC, 8, 4, *rooms.rooms_control(rooms.rooms_of(SCHEMATIC, supply.PINS), supply.START, supply.STOP), drops.terminals(SCHEMATIC, supply.PINS))
     lets = re.findall(r"(?m)^let room_(\w+) = v\(([\w.]+)\) - (?:v\(([\w.]+)\)|0) - @n\.xdut\.(\w+)\.(\w+)\[vdss\]$", text)
     assert sorted((name, model, high, low or "0") for name, high, low, instance, model in lets if name == instance) == sorted(room[1:] for room in NAMED)
     assert sorted(re.findall(r"(?m)^meas tran room_(\w+) min room_\1 from=1.6e-07 to=1.8e-07$", text)) == sorted(room[1] for room in NAMED)

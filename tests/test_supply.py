@@ -7,21 +7,25 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import drops  # noqa: E402
 import rooms  # noqa: E402
 import supply  # noqa: E402
 
 SCHEMATIC = ROOT / "views" / "mixer.spice"
 EXTRACTED = ROOT / "tests" / "cases" / "extracted_rooms.spice"
 ECHOED = {
-    "tail_op_v": 0.455, "tail_error_mv": 5.13, "idd_ma": 2.5, "quad_share_pct": 48.4, "if_cm_v": 0.906,
+    "tail_op_v": 0.455, "tail_error_mv": 5.13, "idd_ma": 2.5, "quad_ma": 1.21, "quad_share_pct": 48.4, "if_cm_v": 0.906,
     "tail_v": 0.529, "if_cm_error_mv": 5.74, "trim_bias_loaded": 8, "trim_bleed_loaded": 4,
 }
-FIGURES = [*ECHOED, "ms_room_v", "quad_room_v", "inj_room_v"]
+FIGURES = [*ECHOED, "ms_room_v", "quad_room_v", "inj_room_v", *drops.FIGURES]
+BIAS = {"xdut.vss__a_5_6t1": 0.0166, "xdut.vdd__a_7_8t2": 1.18, "vdd": 1.2, "vddl": 1.2}
 
 
-def run_log(devices, values, echoed=ECHOED):
-    """A run's log as ngspice prints it: the rooms' measures, then the echoed figures."""
-    lines = [f"room_{name}          =  {values.get(name, 0.3):.6e} at=  1.7e-07" for _, name, *_ in devices]
+def run_log(devices, values, echoed=ECHOED, bias=BIAS):
+    """A run's log as ngspice prints it: the bias point's supply terminals, the rooms' measures,
+    then the echoed figures."""
+    lines = [f"v({node}) = {value:.9e}" for node, value in bias.items()]
+    lines += [f"room_{name}          =  {values.get(name, 0.3):.6e} at=  1.7e-07" for _, name, *_ in devices]
     return "\n".join(lines + [f"{name} = {value:g}" for name, value in echoed.items()]) + "\n"
 
 
@@ -61,7 +65,9 @@ def test_every_figure_in_order_with_the_least_room_of_each_kind(bench, monkeypat
     printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
     assert [name for name, _ in printed] == FIGURES
     found = {name: float(value) for name, value in printed}
-    assert found == {**ECHOED, "ms_room_v": pytest.approx(0.08), "quad_room_v": pytest.approx(0.08), "inj_room_v": pytest.approx(0.08)}
+    rooms_found = {"ms_room_v": pytest.approx(0.08), "quad_room_v": pytest.approx(0.08), "inj_room_v": pytest.approx(0.08)}
+    drops_found = {"vss_drop_mv": pytest.approx(16.6), "vdd_drop_mv": pytest.approx(20.0), "vddl_drop_mv": 0.0, "ms_source_mv": 0.0, "replica_source_mv": pytest.approx(16.6), "ms_over_replica_mv": pytest.approx(-16.6)}
+    assert found == {**ECHOED, **rooms_found, **drops_found}
 
 
 @pytest.mark.parametrize(

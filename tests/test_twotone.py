@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import drops  # noqa: E402
 import rooms  # noqa: E402
 import supply  # noqa: E402
 import twotone  # noqa: E402
@@ -86,7 +87,7 @@ def test_every_vdsat_the_benches_read_is_saved_over_time(netlist):
     # Unsaved, ngspice keeps a device parameter's last point only, and a room taken from it
     # misses the LO's swing of VDSAT (at ss_hot the quad room read 0.145 V so, and 0.088 V saved).
     save, measures = rooms.rooms_control(rooms.rooms_of(ROOT / netlist, twotone.PINS), twotone.START, twotone.STOP)
-    supply_deck = supply.deck("h.spice", ROOT / netlist, 8, 4, *rooms.rooms_control(rooms.rooms_of(ROOT / netlist, supply.PINS), supply.START, supply.STOP))
+    supply_deck = supply.deck("h.spice", ROOT / netlist, 8, 4, *rooms.rooms_control(rooms.rooms_of(ROOT / netlist, supply.PINS), supply.START, supply.STOP), drops.terminals(ROOT / netlist, supply.PINS))
     for text in (save + "\ntran 10p 1u\n" + measures, supply_deck):
         read, saved = saved_before_run(text)
         assert read and read <= saved

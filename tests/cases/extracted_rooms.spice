@@ -16,6 +16,8 @@ X11 dr vginj VDD VDD sg13_lv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=1u
 X12 net_175_45_42_21 net_175_45_42_21 VSS rppd l=7.415u w=2u b=0
 X13 RFP gsp cap_cmim l=14.14u w=14.14u
 X14 VDDL vginj ifp VDDL sg13_lv_pmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=1u pre_layout=0
+X15 xs vbs VSS__a_5_6t1 VSS sg13_lv_nmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+X16 VDD__a_7_8t2 vbb tn VDD sg13_lv_pmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.5u pre_layout=0
 Cw0 GSN GSP 2.2e-15
 Cw1 IFN IFP 8.29216e-15
 Rfloat0 net_100_65_n21_335 0 1e15
