@@ -5,6 +5,7 @@ Before design work started, the plan for the mixer was reviewed by reviewers who
 Concrete failing cases were worked through the plan at the worst corners, with real loads, and its budgets were recomputed.
 The plan was then fixed, and every case is kept below with its severity, the fix and the test or run that covers it.
 Rows 14 to 24 come from two later reviews: one of gain and linearity after the first sizing, and one of the study point B1 at the trim codes' ends and the corners outside CI.
+Rows 25 to 29 come from a review of the plan for wiring resistance, made after the drawn mixer was found to miss the gain row on an extraction with resistance.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +136,31 @@ Rows 14 to 24 come from two later reviews: one of gain and linearity after the f
      - medium
      - The loop holds the common mode in both runs, the bench prints the common mode and the rooms of both runs, and the loop's bias comes from VDD.
      - The loop's amplifiers and references are on VDD in the schematic. The twotone bench's MW-off run at tt prints the IF common mode and the rooms of both runs (``ds_iip3_gain``, a stretch row that the design misses).
+   * - 25
+     - The loss on an extraction with resistance is a shift of the DC bias. At ss_hot the MS sources sat 54 mV above ground while the replica that sets their gate sat at 16 to 18 mV, so MS lost 37 mV of VGS and the quad current fell from 1.13 to 0.69 mA. Shorting one net group at a time hides it, since VSS alone restores the quad current but leaves the injection's VDDL sources 76 mV low.
+     - high
+     - The supply trunks are wide with two cuts at every landing, each supply's pin lies on the trunk of the row that draws most of its current, the MS and MW currents leave rf_core on a Metal4 strap carried up to the VSS trunk, and the injection and bleed sources leave on several lines each. The replica's source was not moved onto the MS strap: with the strap the MS sources and the replica sit within 2 mV of each other at ss_hot, and a sense line would carry the replicas' own current.
+     - The supply bench prints each supply's static drop, the MS sources against the replica and the quad current. Its runs on the "rc" extraction before and after the mend, and on the control with every resistance shorted, are in the sizing report (resistance study).
+   * - 26
+     - Only gain had been measured with resistance. By the plan's own scaling the same shift would take the IIP3 at ss_hot from -0.6 to about -3.5 dBm and lower the quad share from 48 to 37.5 %. Schematic to "rc" cost 3.0 dB of gain at tt and 2.5 dB at ss_hot, against the 1.5 dB allowed for the layout.
+     - high
+     - The supply, conv and twotone benches run on the full "rc" extraction at three corners before and after the mend, outside CI.
+     - The resistance study in the sizing report. Offset and cm_loop over mismatch on "rc" are not run yet.
+   * - 27
+     - A reduction of the "rc" netlist by a resistance threshold keeps the wrong resistors, and the full netlist costs about eleven times a bench run on the combined "c" netlist, where the CI hour leaves about 1.35 times.
+     - high
+     - A reduction that drops mesh resistors, merges fingers and eliminates inner nodes while holding each terminal-to-pin resistance within 1 %, with its error measured against the full netlist.
+     - Not built yet (``kusp:extract:rc`` in ``signoff/pending``): the sign-off netlist still leaves the wiring resistance out.
+   * - 28
+     - A second 0.19 um cut needs 0.61 um of landing, which the 0.6 um trunk pitch cannot hold, and 0.4 um more on each track costs more area than the 1,055 um2 left under the limit.
+     - medium
+     - Only the supply trunks are widened (0.9 um, keeping the tracks beside them free), which added 543 um2 and leaves the mixer at 29,488 um2. Device pins on 0.4 um tracks keep one cut a level.
+     - The area row in CI. Two cuts at every device pin on the supply and tail paths, and the own check that counts them, are not built yet.
+   * - 29
+     - One extraction serves every corner in the kit's nominal Magic style, while its hrhc style has 20 ohm vias and metals 17 % more resistive. The IF wiring is not symmetric, which gave about -4 mV of systematic IF offset on "rc".
+     - medium
+     - One run with the hrhc extraction joins the crossings outside CI, and IFP and IFN are drawn alike.
+     - Not done yet: the crossings run (``kusp:corners:crossings``) and the IF wiring's symmetry.
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.

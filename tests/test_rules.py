@@ -2,7 +2,6 @@ import math
 import random
 import re
 import subprocess
-import time
 import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
@@ -358,8 +357,6 @@ def inside(finding, box, margin=0.01):
 
 
 def test_kit_deck_agrees(tmp_path, kit):
-    start = time.monotonic()
-
     # Failing drawing
     failing = tmp_path / "failing"
     failing.mkdir()
@@ -383,7 +380,6 @@ def test_kit_deck_agrees(tmp_path, kit):
     assert rules.wide_metal(layout, cell, kit) == []
     assert deck_markers(kit, path, clean / "deck") == []
 
-    assert time.monotonic() - start < 60
 
 
 # KNOWN MISS

@@ -16,8 +16,9 @@ import klayout.db as db
 from .. import kit as kitmod
 from ..component import Component, Port
 from ..kit import format_um, parse_um
-from ..prims import capacitor, common_centroid, device, guard_ring, resistor
+from ..prims import capacitor, common_centroid, device, guard_ring, resistor, route
 from . import placed
+from .gilbert_ds import WIDE_SPACE
 
 COLUMN_GAP_UM = 2.5  # between neighbouring columns, as between the first floorplan's cells
 PACK_STEP_UM = 0.5
@@ -25,6 +26,8 @@ STACK_GAP_UM = 4.0  # between cells of one column: a capacitor's landing lies 2 
 MAX_SEGMENT_UM = 20.0
 INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
 INJECTION_FINGERS = 8
+INJECTION_SOURCE_LINES = 6
+BLEED_SOURCE_LINES = 3
 # Nets whose wiring capacitance costs gain or couples the LO: no trunk runs beside theirs.
 QUIET = ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "LOP", "LON")
 # Of those, the nets whose lines keep two pitches from others (the tails leave the bleed and DAC
@@ -32,6 +35,10 @@ QUIET = ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "LOP", "LON")
 HUSHED = ("GSP", "GSN", "GWP", "GWN", "GLP", "GLN", "LOP", "LON")
 # The differential nets, whose P and N trunks share one track and layer where they do not meet.
 PAIRS = (("GSP", "GSN"), ("GWP", "GWN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "LON"), ("IFP", "IFN"))
+# Wide trunks landed through two cuts, each supply's pin on the trunk of the row that draws most
+# of its current: the RF path and the bleed for VSS and VDD, the injection array for VDDL.
+SUPPLIES = {"VSS": "A", "VDD": "A", "VDDL": "B"}
+CORE_VSS_X = (-0.7, 0.0, 0.7)  # rf_core's VSS lines from the top of its strap, about the axis
 RF_CORE = {"XMSP", "XMWP", "XMSN", "XMWN", "XCSP", "XCWP", "XCSN", "XCWN", "XQPP", "XQPN", "XQNP", "XQNN"}
 INJECTION = ("XPIP", "XPIN")
 
@@ -89,8 +96,9 @@ def resistor_bank(groups, kit, name):
     return ring, nets
 
 
-def device_ring(elements, kit, name):
-    """Devices of one kind and one bulk side by side in one ring, in the order given."""
+def device_ring(elements, kit, name, spread=None):
+    """Devices of one kind and one bulk side by side in one ring, in the order given. spread
+    maps a net to a number of lines that leave its joined terminal, spread along it."""
     kind = elements[0].model.rsplit("_", 1)[1]
     comp = Component(name, kit)
     nets = {}
@@ -114,9 +122,16 @@ def device_ring(elements, kit, name):
         if len({nets[key] for key in keys}) == 1 and len({(round(box.bottom, 6), round(box.top, 6)) for box in boxes}) == 1:
             bar = comp.rect("Metal2", (min(box.left for box in boxes), boxes[0].bottom, max(box.right for box in boxes), boxes[0].top))
             comp.ports[f"J_{terminal}"] = Port(f"J_{terminal}", "Metal2", bar)
-            nets[f"J_{terminal}"] = nets[keys[0]]
+            net = nets[keys[0]]
+            nets[f"J_{terminal}"] = net
             for key in keys:
                 del nets[key]
+            count = (spread or {}).get(net, 1)
+            for index in range(1, count):
+                span = bar.width() / count
+                key = f"S{index}_{terminal}"
+                comp.ports[key] = Port(key, "Metal2", db.DBox(bar.left + (index + 0.25) * span, bar.bottom, bar.left + (index + 0.75) * span, bar.top))
+                nets[key] = net
     comp.add_port("B", None, None)
     comp.info.update(kind=kind, bulk="B")
     ring = guard_ring(comp, kind="ptap" if kind == "nmos" else "ntap", name=f"{name}_ring", kit=kit)
@@ -141,7 +156,16 @@ def injection(elements, kit, name):
     first_row = next(element.child for element in core.elements if element.name == "XR0")
     for net in (drain_a, second.nets[0], gate):
         ring.ports[net] = first_row.ports[net]
-    return ring, {net: net for net in ring.ports}
+    nets = {net: net for net in ring.ports}
+    # The sources' current leaves the first row's source track on lines spread along it.
+    track = first_row.ports[source].box
+    span = track.width() / INJECTION_SOURCE_LINES
+    for index in range(INJECTION_SOURCE_LINES):
+        left = track.left + index * span
+        key = f"S{index}_{source}"
+        ring.ports[key] = Port(key, first_row.ports[source].layer, db.DBox(left + 0.25 * span, track.bottom, left + 0.75 * span, track.top))
+        nets[key] = source
+    return ring, nets
 
 
 def core_ports(core, kit):
@@ -154,7 +178,9 @@ def core_ports(core, kit):
         wrapper.ports[net] = Port(net, "Metal5", core.info["plates"][net])
     for net in ("TP", "TN", "GLP", "GLN", "IFP", "IFN", "RFP", "RFN"):
         wrapper.ports[net] = core.ports[net]
-    wrapper.ports["VSS"] = Port("VSS", "Metal1", core.info["vss_bar"])
+    strap = core.info["vss_strap"]
+    for index, x in enumerate(CORE_VSS_X):
+        wrapper.ports[f"S{index}_VSS"] = Port(f"S{index}_VSS", "Metal4", db.DBox(x - 0.45, strap.top - 1.0, x + 0.45, strap.top))
     wrapper.add_instance("XCORE", core, list(core.ports))
     wrapper.info.update(core.info)
     return wrapper
@@ -185,7 +211,7 @@ def _side_cells(schematic, kit, name, letter):
 
     tag = f"{name}_{letter.lower()}"
     return {
-        "bleed": device_ring([find(key) for key in ("XPBP", "XPBP2", "XPBP1", "XPBP0")], kit, f"{tag}_bleed"),
+        "bleed": device_ring([find(key) for key in ("XPBP", "XPBP2", "XPBP1", "XPBP0")], kit, f"{tag}_bleed", spread={"VDD": BLEED_SOURCE_LINES}),
         "dac": device_ring([find(key) for key in ("XNBSP2", "XNBSP1", "XNBSP0")], kit, f"{tag}_dac"),
         "gates": resistor_bank([(find("XRBWP"), 2), (find("XRBSP"), 1)], kit, f"{tag}_gates"),
         "bank": resistor_bank([(find("XRSP"), 5), (find("XRLBP"), 2)], kit, f"{tag}_bank"),
@@ -334,12 +360,14 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     comp = Component(name, kit)
     wrapped = core_ports(core, kit)
     centre = _centre_cells(schematic, kit, name)
-    centre["core"] = (wrapped, {net: net for net in ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "IFP", "IFN", "VSS")})
+    centre["core"] = (wrapped, {net: net for net in ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "IFP", "IFN")})
+    centre["core"][1].update({f"S{index}_VSS": "VSS" for index in range(len(CORE_VSS_X))})
     sides = {letter: _side_cells(schematic, kit, name, letter) for letter in "PN"}
     layout = (plan or plan_mixer)(centre, sides)
     items = shelves(layout, kit)
-    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED, pairs=PAIRS)
+    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED, pairs=PAIRS, wide=SUPPLIES)
     core_trans = next(trans for row, child, nets, trans in items if child is wrapped)
+    _vss_tie(comp, core.info["vss_strap"].transformed(core_trans), comp.ports["VSS"], kit)
     for net in ("RFP", "RFN"):
         box = comp.rect("TopMetal1", wrapped.ports[net].box.transformed(core_trans))
         comp.add_port(net, "TopMetal1", box)
@@ -347,6 +375,29 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     comp.ring = "each"  # every device sits in a ring of its own cell
     comp.info.update(shelves={row: len(layout.get(row, [])) for row in ("A", "B")}, packed=len(layout.get("rest", [])))
     return comp
+
+
+def _vss_tie(comp, strap, trunk, kit):
+    """rf_core's VSS strap carried on Metal4 at its full width up to the VSS trunk, the pin,
+    which is the channel's first track over row A, and landed on it through a via array. Only
+    rf_core's own VSS lines may stand in its way."""
+    tie = db.DBox(strap.left, strap.top, strap.right, trunk.box.top)
+    if trunk.box.bottom < strap.top or not (trunk.box.left <= tie.left and tie.right <= trunk.box.right):
+        raise FloorplanError(f"the VSS trunk {trunk.box} does not pass over rf_core's strap {strap}")
+    keep = kit.rule("Mn_b") + WIDE_SPACE
+    near = db.Region(db.DBox(tie.left - keep, tie.bottom, tie.right + keep, tie.top).to_itype(comp.layout.dbu))
+    inside = db.Region(tie.to_itype(comp.layout.dbu))
+    others = (db.Region(comp.cell.shapes(comp.layer("Metal4"))) & near) - inside
+    if not others.is_empty():
+        raise FloorplanError(f"Metal4 of other nets stands in the way of the VSS tie at {others.bbox().to_dtype(comp.layout.dbu)}")
+    comp.rect("Metal4", tie)
+    # The array replaces the cuts that rf_core's own VSS lines landed with.
+    cut = {"Metal3": "Via3", "Metal5": "Via4"}[trunk.layer]
+    landing = db.DBox(tie.left, trunk.box.bottom, tie.right, trunk.box.top)
+    shapes = comp.cell.shapes(comp.layer(cut))
+    for shape in [shape for shape in shapes.each_touching(landing.to_itype(comp.layout.dbu))]:
+        shapes.erase(shape)
+    route.via(comp, cut, landing)
 
 
 def _fill(keys, centre, width):

@@ -80,7 +80,8 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     comp.ports["VSS"] = strong_ports["VSS"]
     comp.add_instance("XMS", ring_strong, list(ring_strong.ports))
     comp.add_instance("XMW", ring_weak, list(ring_weak.ports))
-    comp.info.update(strong=strong, weak=weak, top_ring=top_ring)
+    sources = [ring.info["tracks"]["below"]["VSS"].transformed(trans) for ring, trans in ((ring_strong, trans_strong), (ring_weak, trans_weak))]
+    comp.info.update(strong=strong, weak=weak, top_ring=top_ring, sources=sources)
     return comp
 
 
@@ -132,6 +133,9 @@ CAP_GAP = 2.0  # between a coupling capacitor and the transconductor's ring
 TAIL_X = 2.0  # the tail straps either side of the axis, clear of the quad's Metal3 straps
 PAD = 0.4
 TOP_STRAP = 2.0  # TopMetal1 between the top plates of one side
+WIDE_SPACE = 0.03  # more than Mn_b beside a line wider than 0.39 um
+TAIL_OUTER = 3.8  # the tail straps' outer edge, 0.215 um from the quad's LO risers
+TAIL_VIAS = 1.0  # the Via4 arrays at each end of a tail strap
 
 
 def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_core", kit=None):
@@ -162,18 +166,24 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     # RINGS JOINED ON METAL1
     join_rings(comp, transconductor.info["top_ring"].transformed(lower), quad_box)
 
-    # TAILS ON METAL4
+    # TAILS ON METAL4 AND METAL5
+    # Each tail is a strap on both metals from its inner edge at TAIL_X - PAD / 2 out to
+    # TAIL_OUTER, clear of the quad's LO risers, with via arrays at both ends.
     start = kit.snap(min(gm["TP"].box.top, gm["TN"].box.top) - 2 * PAD)
     top = kit.snap(max(quad_ports["TP"].box.top, quad_ports["TN"].box.top))
     tails = {}
     for net, sign in (("TP", -1), ("TN", 1)):
         strap = gm[net].box
-        x = sign * TAIL_X
+        inner, outer = sign * (TAIL_X - PAD / 2), sign * TAIL_OUTER
+        left, right = min(inner, outer), max(inner, outer)
         route.via_stack(comp, "Metal3", "Metal4", db.DBox(strap.left, start, strap.right, start + PAD))
-        comp.rect("Metal4", (min(strap.left, x - PAD / 2), start, max(strap.right, x + PAD / 2), start + PAD))
-        tails[net] = comp.rect("Metal4", (x - PAD / 2, start, x + PAD / 2, top))
+        comp.rect("Metal4", (min(strap.left, left), start, max(strap.right, right), start + PAD))
+        tails[net] = comp.rect("Metal4", (left, start, right, top))
+        comp.rect("Metal5", (left, start, right, top))
+        for low, high in ((start, start + TAIL_VIAS), (top - TAIL_VIAS, top)):
+            route.via(comp, "Via4", db.DBox(left, low, right, high))
         track = quad_ports[net].box
-        route.via_stack(comp, "Metal2", "Metal4", db.DBox(x - PAD / 2, track.bottom, x + PAD / 2, track.top))
+        route.via_stack(comp, "Metal2", "Metal4", db.DBox(left, track.bottom, right, track.top))
 
     # COUPLING CAPACITORS
     gates = {key: gm[key].box for key in ("GSP", "GSN", "GWP", "GWN")}
@@ -225,5 +235,18 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
     # The quad ring's top bar, on the side away from the transconductor.
     outer, inner = (switches.info[key].transformed(upper) for key in ("ring_outer", "ring_inner"))
     vss_bar = db.DBox(outer.left + 1.0, inner.top + 0.2, outer.right - 1.0, outer.top - 0.2)
-    comp.info.update(strong_side=strong_side, weak_side=weak_side, plates=plates, vss_bar=vss_bar)
+
+    # VSS STRAP
+    # The MS and MW currents leave on a Metal4 strap between the tails, from the transconductor
+    # ring's bar under the MS sources to the quad ring's top bar, each end a via array, with
+    # via arrays down to the MS and MW source tracks where it crosses them.
+    half = kit.snap(TAIL_X - PAD / 2 - kit.rule("Mn_b") - WIDE_SPACE)
+    bottom = gm["VSS"].box
+    route.via_stack(comp, "Metal1", "Metal4", db.DBox(-half, bottom.bottom, half, bottom.top))
+    route.via_stack(comp, "Metal1", "Metal4", db.DBox(-half, vss_bar.bottom, half, vss_bar.top))
+    for track in transconductor.info["sources"]:
+        track = track.transformed(lower)
+        route.via_stack(comp, "Metal2", "Metal4", db.DBox(-half, track.bottom, half, track.top))
+    vss_strap = comp.rect("Metal4", (-half, bottom.bottom, half, vss_bar.top))
+    comp.info.update(strong_side=strong_side, weak_side=weak_side, plates=plates, vss_bar=vss_bar, vss_strap=vss_strap)
     return comp

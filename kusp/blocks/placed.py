@@ -157,7 +157,7 @@ def draw(schematic, kit=None, name=None):
     return comp
 
 
-def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), hushed=(), pairs=()):
+def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), hushed=(), pairs=(), wide=None):
     """Draw placed cells and join their nets: vertical Metal4 lines from each pin towards the
     channel, Metal5 trunks in it, and the schematic's ports as labelled pins on their trunks.
 
@@ -169,8 +169,11 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
     those in elsewhere, which the caller draws. crowded turns on the search for cells one
     behind another; the trunks of quiet nets have no trunk beside them, the lines of hushed
     nets keep two pitches from other lines, and the two nets of each of pairs share a track
-    and its layer where their trunks do not meet.
+    and its layer where their trunks do not meet. The trunks of wide nets (the supplies) keep
+    the tracks on both sides of them and are WIDE_TRUNK_UM wide, their lines and jumpers land
+    through two cuts, and wide maps each such net to the row of the trunk that is its pin.
     """
+    wide = wide or {}
     # VERTICAL LINES: one x a net and cell
     lines = []  # dict(net, row, x, jog: {port: pad x}, pins: [(layer, box)], child, trans)
     # Lines of one row never meet the other's. Within a row a line holds its x from its cell's
@@ -337,14 +340,13 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
             index, chosen = 0, None
             while chosen is None:
                 for layer in layers:
-                    beside = [(layer, index - 1), (layer, index + 1)] + [(other, index) for other in layers if other != layer]
-                    if all(free(layer, index, a, b) and (name not in quiet or all(free(*place, a, b) for place in beside)) for name, a, b in group):
+                    if all(free(layer, index, a, b) and all(free(*place, a, b) for place in _beside(name, layer, index, layers, quiet, wide)) for name, a, b in group):
                         chosen = layer
                         break
                 else:
                     index += 1
             for name, a, b in group:
-                for layer, taken in [(chosen, index)] + ([(chosen, index - 1), (chosen, index + 1)] + [(other, index) for other in layers if other != chosen] if name in quiet else []):
+                for layer, taken in [(chosen, index)] + _beside(name, chosen, index, layers, quiet, wide):
                     if taken >= 0:
                         while len(tracks[layer]) <= taken:
                             tracks[layer].append([])
@@ -394,7 +396,7 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
                 comp.rect("Metal3", (min(x, start) - half, y - half, max(x, start) + half, y + half))
                 ends.append(_land(comp, line["child"], line["trans"], port, "Metal3", db.DBox(x - half, y - half, x + half, y + half), x, line["row"], kit))
                 continue
-            ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit))
+            ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit, twice=line["net"] in wide))
         y_track = track_y[(line["row"], line["net"])]
         if line["gap"] is not None:
             # Up to the gap in front of the cell at x, across it on Metal3, on at the channel's x.
@@ -405,23 +407,30 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
             _via(comp, "Via3", x, gap_y)
             _via(comp, "Via3", channel_x, gap_y)
             ends, x = [gap_y], channel_x
+        reach = LANDING_UM / 2 if line["net"] in wide else half
         if line["row"] == "A":
-            bottom, top = min(ends) - half, y_track + half
+            bottom, top = min(ends) - half, y_track + reach
         else:
-            bottom, top = y_track - half, max(ends) + half
+            bottom, top = y_track - reach, max(ends) + half
         comp.rect("Metal4", (x - half, bottom, x + half, top))
-        _via(comp, TRUNK_VIA[track_of[(line["row"], line["net"])][1]], x, y_track)
+        _cuts(comp, TRUNK_VIA[track_of[(line["row"], line["net"])][1]], x, y_track, line["net"] in wide)
     for net, x in jumpers.items():
         low, high = track_y[("A", net)], track_y[("B", net)]
-        comp.rect("Metal4", (x - half, low - half, x + half, high + half))
-        _via(comp, TRUNK_VIA[track_of[("A", net)][1]], x, low)
-        _via(comp, TRUNK_VIA[track_of[("B", net)][1]], x, high)
-    for (row, net), y in track_y.items():
+        reach = LANDING_UM / 2 if net in wide else half
+        comp.rect("Metal4", (x - half, low - reach, x + half, high + reach))
+        _cuts(comp, TRUNK_VIA[track_of[("A", net)][1]], x, low, net in wide)
+        _cuts(comp, TRUNK_VIA[track_of[("B", net)][1]], x, high, net in wide)
+    # The pin of a wide net is its trunk in the row that wide names, where the devices that
+    # draw most of its current stand, rather than the first trunk drawn.
+    order = sorted(track_y, key=lambda key: (wide.get(key[1]) != key[0], -(spans[key[0]][key[1]][1] - spans[key[0]][key[1]][0])))
+    for row, net in order:
+        y = track_y[(row, net)]
         low, high = spans[row][net]
         layer = track_of[(row, net)][1]
         # A trunk of one line is its landing, drawn long enough for its metal's least area (Mn.d).
         reach = max(half, kit.snap_up(kit.rule("Mn_d") / TRUNK_UM / 2 + 0.01))
-        box = db.DBox(low - reach, y - TRUNK_UM / 2, high + reach, y + TRUNK_UM / 2)
+        width = WIDE_TRUNK_UM if net in wide else TRUNK_UM
+        box = db.DBox(low - reach, y - width / 2, high + reach, y + width / 2)
         comp.rect(layer, box)
         if net in schematic.ports and net not in comp.ports:
             comp.add_port(net, layer, box)
@@ -508,6 +517,9 @@ def _free_of(child, layer):
 
 
 TRUNK_LAYERS = ("Metal5", "Metal3")
+# A wide trunk fills the two free tracks beside it but for the metal's space to the next.
+WIDE_TRUNK_UM = 0.9
+LANDING_UM = 0.7  # a line's end on a wide trunk: two cuts 0.22 um apart, 0.05 um inside it
 TRUNK_VIA = {"Metal5": "Via4", "Metal3": "Via3"}
 FAR = 1e6  # um: a line's reach into its channel
 HUSH_RANGE_UM = 3.0
@@ -560,13 +572,34 @@ def _candidates(used, prefer, low, high, kit, step=0.005):
                 yield x
 
 
+def _beside(net, layer, index, layers, quiet, wide):
+    """The tracks that a trunk keeps free: a quiet net's both sides and the other layer's track
+    at its height, a wide net's both sides, which it half fills."""
+    if net in quiet:
+        return [(layer, index - 1), (layer, index + 1)] + [(other, index) for other in layers if other != layer]
+    if net in wide:
+        return [(layer, index - 1), (layer, index + 1)]
+    return []
+
+
+def _cuts(comp, name, x, y, two):
+    """One cut at x, y, or two along the line, 0.22 um apart."""
+    if not two:
+        _via(comp, name, x, y)
+        return
+    pitch = (comp.kit.rule("Vn_a") + comp.kit.rule("Vn_b")) / 2
+    for offset in (-pitch, pitch):
+        _via(comp, name, x, y + offset)
+
+
 def _via(comp, name, x, y):
     size = comp.kit.rule("Vn_a") if name != "Via1" else comp.kit.rule("V1_a")
     comp.rect(name, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
 
-def _land(comp, child, trans, port, layer, box, x, row, kit):
-    """Vias from a pin up to Metal4 at x; returns the y of the landing."""
+def _land(comp, child, trans, port, layer, box, x, row, kit, twice=False):
+    """Vias from a pin up to Metal4 at x; returns the y of the landing. With twice, a Metal1 to
+    Metal3 pin tall enough for it gets two cuts a level, one over the other."""
     half = PAD_UM / 2
     if layer == "TopMetal1":
         # The stub leaves the top plate towards the channel and lands beyond the bottom plate.
@@ -592,8 +625,11 @@ def _land(comp, child, trans, port, layer, box, x, row, kit):
         return y
     y = box.center().y
     at = ORDER.index(layer)
+    tall = half
+    if twice and box.height() >= LANDING_UM - 1e-9:
+        tall = LANDING_UM / 2
     for upper in ORDER[at + 1 : ORDER.index("Metal4") + 1]:
-        comp.rect(upper, (x - half, y - half, x + half, y + half))
+        comp.rect(upper, (x - half, y - tall, x + half, y + tall))
     for lower in ORDER[at : ORDER.index("Metal4")]:
-        _via(comp, VIA_UP[lower], x, y)
+        _cuts(comp, VIA_UP[lower], x, y, tall > half)
     return y

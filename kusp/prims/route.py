@@ -37,8 +37,10 @@ def cut_array(comp, layer, box, size, space, margin):
     inner_h = box.height() - 2 * margin
     if inner_w < size - 1e-9 or inner_h < size - 1e-9:
         raise ValueError(f"{comp.name}: {box} is too small for a {layer} cut")
-    columns = 1 + int((inner_w - size) // (size + space) + 1e-9)
-    rows = 1 + int((inner_h - size) // (size + space) + 1e-9)
+    # The allowance goes in before the floor: a box whose width comes out a hair short of an
+    # exact fit would otherwise lose a cut.
+    columns = 1 + math.floor((inner_w - size) / (size + space) + 1e-6)
+    rows = 1 + math.floor((inner_h - size) / (size + space) + 1e-6)
     span_w = columns * size + (columns - 1) * space
     span_h = rows * size + (rows - 1) * space
     x0 = _grid(kit, box.left + (box.width() - span_w) / 2)

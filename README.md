@@ -106,8 +106,14 @@ Each net leaves a cell on a Metal4 line to a trunk in the channel, on Metal5 or 
 trunks to a track's height); a line from a cell behind another may jog on Metal3 in the gap in
 front of its cell, and no line crosses the RF path. The trunks of the gate, tail and LO nets
 have no trunk beside them, their lines keep two pitches from others where the pin leaves room,
-and the P and N trunks of each differential net share one track and layer. Every port is a
-labelled pin in the top cell (on its trunk, RF on TopMetal1). signoff holds the mixer cell in
+and the P and N trunks of each differential net share one track and layer. The supply trunks
+(VSS, VDD and VDDL) are 0.9 um wide with the tracks beside them kept free, and their lines and
+jumpers land through two cuts, as do their pins where the pin is tall enough (ring bars). Each
+supply's pin is its trunk in the row that draws most of its current: row A's for VSS and VDD
+(the RF path and the bleed), row B's for VDDL (the injection). The injection's sources leave
+the first row's source track on six lines and each bleed's sources on three, and rf_core's VSS
+strap is carried on Metal4 at its full width up to the VSS trunk, landed through a via array.
+Every port is a labelled pin in the top cell (on its trunk, RF on TopMetal1). signoff holds the mixer cell in
 DRC, LVS, LEF and extraction, judges the area row on it, and runs every bench on its extracted
 netlist (below); the own checks run on it (signoff/mixer.own.toml waives centroid and dummies
 within the shared, bleed and DAC rings, which hold unmatched devices of different sizes).
@@ -146,9 +152,12 @@ is no longer built.
 
 `kusp.blocks.rf_core(gm_ds(), quad())` draws the RF path of the symmetric floorplan, the centre
 column's lower part: the transconductor under the quad, joined rings, and the four coupling
-capacitors beside the transconductor (the P side's left, the N side's right). The tails rise on
-Metal4 to the quad, both to the same height, each gate track meets its capacitor's bottom plate
-on Metal5, and the top plates of a side join on TopMetal1 as RFP or RFN.
+capacitors beside the transconductor (the P side's left, the N side's right). The tails rise to
+the quad on a 2 um strap on Metal4 and Metal5, both to the same height, with via arrays at both
+ends; each gate track meets its capacitor's bottom plate on Metal5, and the top plates of a side
+join on TopMetal1 as RFP or RFN. The MS and MW currents leave on a 3.1 um Metal4 strap between
+the tails, from the transconductor ring's bar under the MS sources to the quad ring's top bar,
+with via arrays down to the MS and MW source tracks where it crosses them.
 
 | Port | Layer | Net of the mixer |
 |---|---|---|
