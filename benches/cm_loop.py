@@ -54,7 +54,13 @@ def broken(netlist, cell="mixer"):
     """The netlist with the common-mode amplifier's input moved off the sense node onto a probe.
     Net and cell names match in any case (an extraction writes internal nets in lower case); an
     extraction may give the input device as several fingers, which must share their drain,
-    source and bulk, so that one device's gate moves."""
+    source and bulk nets, so that one device's gate moves. With "rc" parasitics a terminal sits
+    on a piece NET__* of its net, and a finger's gate on such a piece moves off it onto the probe,
+    leaving out the few ohms of its gate wiring."""
+
+    def net(node):
+        return node.split("__")[0].lower()
+
     lines = netlist.splitlines()
     inside = False
     moved = []
@@ -67,10 +73,10 @@ def broken(netlist, cell="mixer"):
             out.append(f"VPROBE {BROKEN} {SENSE} DC 0 AC 1")
             out.append(f"IPROBE 0 {SENSE} DC 0 AC 0")
             inside = False
-        elif inside and len(words) > 5 and words[0][0] in "XxMm" and words[2].lower() == SENSE.lower() and any(word.startswith("sg13_lv_") for word in words):
+        elif inside and len(words) > 5 and words[0][0] in "XxMm" and net(words[2]) == SENSE.lower() and any(word.startswith("sg13_lv_") for word in words):
             words[2] = BROKEN
             line = " ".join(words)
-            moved.append((frozenset((words[1].lower(), words[3].lower())), words[4].lower(), words[5].lower()))
+            moved.append((frozenset((net(words[1]), net(words[3]))), net(words[4]), words[5].lower()))
         out.append(line)
     if len(set(moved)) != 1:
         raise BenchError(f"{len(set(moved))} devices of {cell} have their gate on {SENSE}, where the loop needs exactly one")

@@ -26,6 +26,26 @@ def test_an_extractions_fingers_in_lower_case_move_as_one_device():
     assert text.count("CMS_LOOP") == 3  # two gates and the probe
 
 
+def test_fingers_on_pieces_of_their_nets_move_as_one_device():
+    """With "rc" parasitics each finger's terminals sit on pieces NET__* of the nets."""
+    text = cm_loop.broken(subcircuit(
+        "X7 a2m__a_1_2t0 cms a2t__a_3_4t1 VSS__label0xt5 sg13_lv_nmos w=2u l=1u",
+        "X9 a2t__a_3_4t2 cms__a_5_6t0 a2m__a_1_2t3 VSS__label0xt6 sg13_lv_nmos w=2u l=1u",
+        "R1 cms cms__a_5_6t0 3.1",
+    ))
+    assert "X9 a2t__a_3_4t2 CMS_LOOP a2m__a_1_2t3 VSS__label0xt6 sg13_lv_nmos w=2u l=1u" in text
+    assert "R1 cms cms__a_5_6t0 3.1" in text
+    assert text.count("CMS_LOOP") == 3
+
+
+def test_fingers_of_two_devices_on_pieces_fail():
+    with pytest.raises(cm_loop.BenchError, match="2 devices"):
+        cm_loop.broken(subcircuit(
+            "X7 a2m__a_1_2t0 cms a2t__a_3_4t1 VSS sg13_lv_nmos w=2u l=1u",
+            "X9 a1m__a_7_8t2 cms__a_5_6t0 a2t__a_3_4t3 VSS sg13_lv_nmos w=2u l=1u",
+        ))
+
+
 @pytest.mark.parametrize(
     "lines",
     [
