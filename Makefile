@@ -11,7 +11,7 @@ KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
 SOURCES := $(shell find kusp -name '*.py') pyproject.toml
-SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md sizing/floor_study.md sizing/wiring_study.md)
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md sizing/floor_study.md sizing/wiring_study.md sizing/resistance_study.md)
 
 .PHONY: all build views codes split wiring cputime test unit after trim check configurations clean
 

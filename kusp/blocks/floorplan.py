@@ -27,6 +27,7 @@ MAX_SEGMENT_UM = 20.0
 INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
 INJECTION_FINGERS = 8
 INJECTION_SOURCE_LINES = 6
+INJECTION_DRAIN_LINES = 2
 BLEED_SOURCE_LINES = 3
 # Nets whose wiring capacitance costs gain or couples the LO: no trunk runs beside theirs.
 QUIET = ("GSP", "GSN", "GWP", "GWN", "TP", "TN", "GLP", "GLN", "LOP", "LON")
@@ -157,14 +158,16 @@ def injection(elements, kit, name):
     for net in (drain_a, second.nets[0], gate):
         ring.ports[net] = first_row.ports[net]
     nets = {net: net for net in ring.ports}
-    # The sources' current leaves the first row's source track on lines spread along it.
-    track = first_row.ports[source].box
-    span = track.width() / INJECTION_SOURCE_LINES
-    for index in range(INJECTION_SOURCE_LINES):
-        left = track.left + index * span
-        key = f"S{index}_{source}"
-        ring.ports[key] = Port(key, first_row.ports[source].layer, db.DBox(left + 0.25 * span, track.bottom, left + 0.75 * span, track.top))
-        nets[key] = source
+    # The sources' and drains' DC currents leave the first row's tracks on lines spread along
+    # them, the drains' beside the one line each that reaches the track anywhere.
+    for net, count in ((source, INJECTION_SOURCE_LINES), (drain_a, INJECTION_DRAIN_LINES), (second.nets[0], INJECTION_DRAIN_LINES)):
+        track = first_row.ports[net].box
+        span = track.width() / count
+        for index in range(count):
+            left = track.left + index * span
+            key = f"S{index}_{net}"
+            ring.ports[key] = Port(key, first_row.ports[net].layer, db.DBox(left + 0.25 * span, track.bottom, left + 0.75 * span, track.top))
+            nets[key] = net
     return ring, nets
 
 

@@ -421,8 +421,8 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
         _cuts(comp, TRUNK_VIA[track_of[("A", net)][1]], x, low, net in wide)
         _cuts(comp, TRUNK_VIA[track_of[("B", net)][1]], x, high, net in wide)
     # The pin of a wide net is its trunk in the row that wide names, where the devices that
-    # draw most of its current stand, rather than the first trunk drawn.
-    order = sorted(track_y, key=lambda key: (wide.get(key[1]) != key[0], -(spans[key[0]][key[1]][1] - spans[key[0]][key[1]][0])))
+    # draw most of its current stand; any other net's pin is its first trunk drawn.
+    order = sorted(track_y, key=lambda key: key[1] in wide and wide[key[1]] != key[0])
     for row, net in order:
         y = track_y[(row, net)]
         low, high = spans[row][net]

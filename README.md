@@ -118,10 +118,14 @@ DRC, LVS, LEF and extraction, judges the area row on it, and runs every bench on
 netlist (below); the own checks run on it (signoff/mixer.own.toml waives centroid and dummies
 within the shared, bleed and DAC rings, which hold unmatched devices of different sizes).
 
-It is 226.2 by 128.0 um, 28,945 um2 (signoff's LVS figure for this layout). The wiring that
-signoff's "rc" extraction finds at the nets that carry gain, P / N, is 19.7 / 24.4 fF at the MS
-gates, 20.7 / 22.5 at the MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates;
-its cost in gain is in the sizing report (wiring capacitance at the mixer's nets).
+It is 226.2 by 129.8 um, 29,353 um2 (signoff's LVS figure for this layout; 28,945 um2 before
+the supply trunks were widened). Before that change the wiring that signoff's "rc" extraction
+found at the nets that carry gain, P / N, was 19.7 / 24.4 fF at the MS gates, 20.7 / 22.5 at the
+MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates; its cost in gain is in the
+sizing report (wiring capacitance at the mixer's nets). The wiring's resistance, what it did to
+the mixer's bias and the mend are in the sizing report too (wiring resistance of the drawn
+mixer): the signed-off figures are still those of the capacitance-only extraction
+(signoff/pending, kusp:extract:rc).
 
 The benches run on the netlist that `kusp extract mixer` writes to build/pex/mixer.spice, which
 make does after drawing: signoff's own "c" extraction of the drawn mixer (`signoff extract`,
