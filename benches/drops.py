@@ -1,7 +1,4 @@
-import math
-import re
-
-from rooms import NMOS, PMOS, BenchError, net_of, netlist_lines, subcircuit
+from rooms import NMOS, PMOS, BenchError, measured, net_of, netlist_lines, subcircuit
 
 # SUPPLY DROPS
 # The bias point's voltage at every channel terminal of a device on a supply: the drop from each
@@ -57,21 +54,9 @@ def control(found):
 
 
 def voltages(log, found):
-    """{node: volts} of every printed node, from a log; a node printed twice keeps its first value."""
-    values = {"0": 0.0}
-    for match in re.finditer(r"(?m)^v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", log):
-        node = match[1].lower()
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"the run printed v({match[1]}) as {match[2]!r}")
-        values.setdefault(node, value)
-    wanted = {node for nodes in found.values() for node in nodes} | {"vdd", "vddl"}
-    if missing := sorted(node for node in wanted if node.lower() not in values):
-        raise BenchError(f"the run printed no bias voltage of {', '.join(missing[:3])}")
-    return values
+    """{node: volts} of every node of found and of the positive supply pins, from a log."""
+    wanted = {node.lower() for nodes in found.values() for node in nodes if node != "0"} | {"vdd", "vddl"}
+    return dict({node: measured(log, f"v({node})") for node in sorted(wanted)}, **{"0": 0.0})
 
 
 def figures(log, found):

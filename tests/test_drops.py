@@ -67,10 +67,10 @@ def test_a_pin_side_terminal_counts_no_drop():
 @pytest.mark.parametrize(
     "change, words",
     [
-        (("xdut.vss__label0xt3", None), "printed no bias voltage of xdut.vss__label0xt3"),
-        (("xdut.vdd__label1xt4", "1.1.9"), "as '1.1.9'"),
-        (("xdut.vdd__label1xt4", "nan"), "as 'nan'"),
-        (("vddl", None), "printed no bias voltage of VDDL"),
+        (("xdut.vss__label0xt3", None), "printed no v(xdut.vss__label0xt3)"),
+        (("xdut.vdd__label1xt4", "1.1.9"), "but '1.1.9'"),
+        (("xdut.vdd__label1xt4", "nan"), "but 'nan'"),
+        (("vddl", None), "printed no v(vddl)"),
     ],
     ids=["missing", "garbled", "nan", "missing pin"],
 )
