@@ -154,8 +154,8 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
    * - 28
      - A second 0.19 um cut needs 0.61 um of landing, which the 0.6 um trunk pitch cannot hold, and 0.4 um more on each track costs more area than the 1,055 um2 left under the limit.
      - medium
-     - Only the supply trunks are widened (0.9 um, keeping the tracks beside them free), which leaves the mixer at 29,353 um2 against 28,945 um2 before. Device pins on 0.4 um tracks keep one cut a level.
-     - The area row in CI. Two cuts at every device pin on the supply and tail paths, and the own check that counts them, are not built yet.
+     - The supply trunks are widened (0.9 um, keeping the tracks beside them free). Only the source and drain tracks of the supply and tail nets are drawn 0.7 um wide, so that every finger on them lands through two Via1 cuts, and the small via arrays stand at the kit's small array space (V1.b, Vn.b); the rest keep 0.4 um tracks and one cut a finger. The mixer is 29,723 um2 against 28,945 um2 before the mend.
+     - The area row in CI, and the own cuts check in ``kusp check mixer``, which fails any landing with one cut on VSS, VDD, VDDL, TP or TN (tests/test_cuts.py: one cut fails, two pass, a missing layer fails).
    * - 29
      - One extraction serves every corner in the kit's nominal Magic style, while its hrhc style has 20 ohm vias and metals 17 % more resistive. The IF wiring is not symmetric, which gave about -4 mV of systematic IF offset on "rc".
      - medium

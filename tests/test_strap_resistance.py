@@ -75,8 +75,8 @@ def draw(folder, cuts_a, cuts_b):
     top = Component("strap", kit=kit)
     pad = Component("pad_b", kit=kit)
 
-    # via arrays
-    size, space, enclosure = kit.rule("Vn_a"), kit.rule("Vn_b1"), kit.rule("Vn_c1")
+    # via arrays of one row, which stand at the small array's space (Vn.b)
+    size, space, enclosure = kit.rule("Vn_a"), kit.rule("Vn_b"), kit.rule("Vn_c1")
     boxes = []
     for x, cuts in ((0.0, cuts_a), (LENGTH, cuts_b)):
         half = max(WIDTH / 2, kit.snap_up((cuts * size + (cuts - 1) * space) / 2 + enclosure))
@@ -99,10 +99,26 @@ def draw(folder, cuts_a, cuts_b):
 def test_a_box_sized_exactly_for_two_cuts_holds_two(x):
     kit = kitmod.Kit()
     comp = Component("exact", kit=kit)
-    size, space, enclosure = kit.rule("Vn_a"), kit.rule("Vn_b1"), kit.rule("Vn_c1")
+    # a row of two is a small array, so the cuts stand at the small array's space (Vn.b)
+    size, space, enclosure = kit.rule("Vn_a"), kit.rule("Vn_b"), kit.rule("Vn_c1")
     half = (2 * size + space) / 2 + enclosure
     assert route.via(comp, "Via3", db.DBox(x - half, -0.2, x + half, 0.2)) == 2
     assert route.via(comp, "Via3", db.DBox(x - half + kit.grid, -0.2, x + half, 0.2)) == 1
+    assert half * 2 == pytest.approx(route.two_cut_width(kit, "Via3"))
+
+
+def side(kit, count, space):
+    return count * kit.rule("Vn_a") + (count - 1) * space + 2 * kit.rule("Vn_c1")
+
+
+@pytest.mark.parametrize("rows, columns, cuts", [(3, 4, 12), (4, 3, 12), (4, 4, 9)])
+def test_the_large_array_space_holds_past_three_rows_and_columns(rows, columns, cuts):
+    # sized for rows by columns at the small space: with three rows or three columns that many
+    # fit (Vn.b); with four of each, the large space (Vn.b1) leaves three by three
+    kit = kitmod.Kit()
+    comp = Component("array", kit=kit)
+    small = kit.rule("Vn_b")
+    assert route.via(comp, "Via3", db.DBox(0.0, 0.0, side(kit, columns, small), side(kit, rows, small))) == cuts
 
 
 # EXTRACTION
@@ -213,6 +229,13 @@ def test_one_cut_end_adds_half_a_cut(extracted):
     assert abs(step / expected - 1) < TOLERANCE, f"one cut for two adds {step:.3f} ohm, expected {expected:.3f}"
 
 
+@pytest.mark.xfail(
+    reason="listed miss: with a landing's two cuts at the small array's space (Vn.b) Magic 8.3.629 "
+    "extracts the strap as one resistor from A to pad_b_0/B, and ext2spice, which merges B into A, "
+    "drops it, so strap.spice holds no resistor to compare (strap.res.ext still matches the hand "
+    "calculation)",
+    strict=True,
+)
 def test_netlist_carries_the_network(extracted):
     folder = extracted(1, 2)
     netlist = resistors(folder / "strap.spice")

@@ -107,7 +107,7 @@ def device_ring(elements, kit, name, spread=None):
     for index, element in enumerate(elements):
         if element.model != elements[0].model or element.nets[3] != elements[0].nets[3]:
             raise FloorplanError(f"{name}: {element.name} differs in kind or bulk from {elements[0].name}")
-        core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{name}_{element.name.lower()}", kit=kit)
+        core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{name}_{element.name.lower()}", kit=kit, two_cuts=placed.carrying({"S": element.nets[2], "D": element.nets[0]}))
         box = core.bbox()
         trans = comp.place(core, kit.snap(x - box.left), kit.snap(-box.center().y))
         x += box.width() + placed.SHARED_GAP_UM
@@ -150,7 +150,7 @@ def injection(elements, kit, name):
     width = parse_um(first.params["w"], "w") / units
     drain_a, gate, source, bulk = first.nets
     nets = {"DA": drain_a, "DB": second.nets[0], "GA": gate, "GB": gate, "S": source, "B": bulk}
-    core = common_centroid(w=format_um(width), l=first.params["l"], nf=INJECTION_FINGERS, rows=INJECTION_ROWS, dummies=1, kind="pmos", nets=nets, name=f"{name}_array", kit=kit)
+    core = common_centroid(w=format_um(width), l=first.params["l"], nf=INJECTION_FINGERS, rows=INJECTION_ROWS, dummies=1, kind="pmos", nets=nets, name=f"{name}_array", kit=kit, two_cuts=placed.carrying(nets))
     ring = guard_ring(core, kind="ntap", name=name, kit=kit)
     # The lines reach the first row's Metal2 tracks, which span the array, rather than the
     # Metal3 straps that join the rows at fixed places.

@@ -47,8 +47,8 @@ def gm_ds(strong=None, weak=None, name="gm_ds", kit=None):
     strong = dict(device_size("strong"), **(strong or {}))
     weak = dict(device_size("weak"), **(weak or {}))
     sides = {"DA": "TP", "DB": "TN", "S": "VSS", "B": "VSS"}
-    pair_strong = diff_pair(**strong, pattern="ABBA", dummies=1, nets=dict(sides, GA="GSP", GB="GSN"), name=f"{name}_ms", kit=kit)
-    pair_weak = diff_pair(**weak, pattern="ABBA", dummies=1, nets=dict(sides, GA="GWP", GB="GWN"), name=f"{name}_mw", kit=kit)
+    pair_strong = diff_pair(**strong, pattern="ABBA", dummies=1, nets=dict(sides, GA="GSP", GB="GSN"), name=f"{name}_ms", kit=kit, two_cuts=("S", "DA", "DB"))
+    pair_weak = diff_pair(**weak, pattern="ABBA", dummies=1, nets=dict(sides, GA="GWP", GB="GWN"), name=f"{name}_mw", kit=kit, two_cuts=("S", "DA", "DB"))
     ring_strong = guard_ring(pair_strong, kind="ptap", name=f"{name}_ms_ring", kit=kit)
     ring_weak = guard_ring(pair_weak, kind="ptap", name=f"{name}_mw_ring", kit=kit)
 
@@ -95,8 +95,8 @@ def quad(switch=None, name="quad", kit=None):
     kit = kit or kitmod.get()
     switch = dict(device_size("quad"), **(switch or {}))
     outputs = {"DA": "IFP", "DB": "IFN", "B": "VSS"}
-    pair_p = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TP", GA="LOP", GB="LON"), name=f"{name}_p", kit=kit)
-    pair_n = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TN", GA="LON", GB="LOP"), name=f"{name}_n", kit=kit)
+    pair_p = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TP", GA="LOP", GB="LON"), name=f"{name}_p", kit=kit, two_cuts=("S", "B"))
+    pair_n = diff_pair(**switch, pattern="ABBA", dummies=1, nets=dict(outputs, S="TN", GA="LON", GB="LOP"), name=f"{name}_n", kit=kit, two_cuts=("S", "B"))
 
     core = Component(f"{name}_core", kit)
     trans_n, trans_p = route.column(core, [pair_n, pair_p], ROW_GAP)
@@ -176,8 +176,10 @@ def rf_core(transconductor, switches, strong_ff=None, weak_ff=None, name="rf_cor
         strap = gm[net].box
         inner, outer = sign * (TAIL_X - PAD / 2), sign * TAIL_OUTER
         left, right = min(inner, outer), max(inner, outer)
-        route.via_stack(comp, "Metal3", "Metal4", db.DBox(strap.left, start, strap.right, start + PAD))
-        comp.rect("Metal4", (min(strap.left, left), start, max(strap.right, right), start + PAD))
+        # The riser lands through two cuts, one over the other.
+        land = max(PAD, route.two_cut_width(kit, "Via3"))
+        route.via_stack(comp, "Metal3", "Metal4", db.DBox(strap.left, start, strap.right, start + land))
+        comp.rect("Metal4", (min(strap.left, left), start, max(strap.right, right), start + land))
         tails[net] = comp.rect("Metal4", (left, start, right, top))
         comp.rect("Metal5", (left, start, right, top))
         for low, high in ((start, start + TAIL_VIAS), (top - TAIL_VIAS, top)):

@@ -35,6 +35,16 @@ class FloorplanError(ValueError):
     pass
 
 
+# The supply and tail nets: every device finger on them lands on its track through two Via1
+# cuts (kusp check's cut count holds each landing on them to two cuts at least).
+TWO_CUT_NETS = ("VSS", "VDD", "VDDL", "TP", "TN")
+
+
+def carrying(nets):
+    """The terminals of a terminal-to-net map whose nets are supply or tail nets."""
+    return tuple(terminal for terminal, net in nets.items() if net in TWO_CUT_NETS)
+
+
 def element_cells(element, kit):
     """The primitive cells of one schematic element, with each cell's port-to-net map."""
     model = element.model
@@ -47,7 +57,7 @@ def element_cells(element, kit):
         drain, gate, source, bulk = element.nets
         cells = []
         for part in range(parts):
-            core = device(kind=kind, w=format_um(width / parts), l=element.params["l"], nf=fingers // parts, name=f"{name}_{part}_dev", kit=kit)
+            core = device(kind=kind, w=format_um(width / parts), l=element.params["l"], nf=fingers // parts, name=f"{name}_{part}_dev", kit=kit, two_cuts=carrying({"S": source, "D": drain}))
             ring = guard_ring(core, kind="ptap" if kind == "nmos" else "ntap", name=f"{name}_{part}", kit=kit)
             cells.append((ring, {"D": drain, "G": gate, "S": source, "B": bulk}))
         return cells
@@ -94,7 +104,8 @@ def shared_rings(elements, kit):
         span = 0.0
         groups = []
         for element in members:
-            core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{element.name.lower()}_dev", kit=kit)
+            drain, _, source, _ = element.nets
+            core = device(kind=kind, w=element.params["w"], l=element.params["l"], nf=int(element.params.get("ng", 1)), name=f"{element.name.lower()}_dev", kit=kit, two_cuts=carrying({"S": source, "D": drain}))
             width = core.bbox().width()
             if chunk and span + width > SHARED_SPAN_UM:
                 groups.append(chunk)
@@ -386,15 +397,18 @@ def route(comp, placed, schematic, kit, elsewhere=(), crowded=False, quiet=(), h
         for port, (layer, box) in line["pins"]:
             if port in line["jog"]:
                 start, y = line["jog"][port], box.center().y
-                _via(comp, "Via1", start, y)
-                comp.rect("Metal2", (min(x, start) - half, y - 0.15, max(x, start) + half, y + 0.15))
-                ends.append(_land(comp, line["child"], line["trans"], port, "Metal2", db.DBox(x - half, y - 0.15, x + half, y + 0.15), x, line["row"], kit))
+                tall = LANDING_UM / 2 if line["net"] in wide and box.height() >= LANDING_UM - 1e-9 else 0.15
+                _cuts(comp, "Via1", start, y, tall > half)
+                comp.rect("Metal2", (min(x, start) - half, y - tall, max(x, start) + half, y + tall))
+                ends.append(_land(comp, line["child"], line["trans"], port, "Metal2", db.DBox(x - half, y - tall, x + half, y + tall), x, line["row"], kit, twice=tall > half))
                 continue
             if port in line["jog3"]:
+                # A wide net's jog is as tall as its pin allows for two cuts at each end.
                 start, y = line["jog3"][port], box.center().y
-                _via(comp, "Via2", start, y)
-                comp.rect("Metal3", (min(x, start) - half, y - half, max(x, start) + half, y + half))
-                ends.append(_land(comp, line["child"], line["trans"], port, "Metal3", db.DBox(x - half, y - half, x + half, y + half), x, line["row"], kit))
+                tall = LANDING_UM / 2 if line["net"] in wide and box.height() >= LANDING_UM - 1e-9 else half
+                _cuts(comp, "Via2", start, y, tall > half)
+                comp.rect("Metal3", (min(x, start) - half, y - tall, max(x, start) + half, y + tall))
+                ends.append(_land(comp, line["child"], line["trans"], port, "Metal3", db.DBox(x - half, y - tall, x + half, y + tall), x, line["row"], kit, twice=tall > half))
                 continue
             ends.append(_land(comp, line["child"], line["trans"], port, layer, box, x, line["row"], kit, twice=line["net"] in wide))
         y_track = track_y[(line["row"], line["net"])]
@@ -618,10 +632,19 @@ def _land(comp, child, trans, port, layer, box, x, row, kit, twice=False):
         comp.rect("Metal4", (x - half, y - half, x + half, y + half))
         return y
     if layer == "Metal5":
-        # The bottom plate's margin outside the MIM, on the channel's side.
+        # The bottom plate's margin outside the MIM, on the channel's side. With twice a
+        # second cut stands on a Metal5 stub out of the plate, one cut pitch nearer the channel.
         y = box.top - 0.3 if row == "A" else box.bottom + 0.3
         _via(comp, "Via4", x, y)
         comp.rect("Metal4", (x - half, y - half, x + half, y + half))
+        if twice:
+            pitch = kit.rule("Vn_a") + kit.rule("Vn_b")
+            reach = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+            second = y + pitch if row == "A" else y - pitch
+            _via(comp, "Via4", x, second)
+            low, high = sorted((y, second))
+            comp.rect("Metal5", (x - half, low - reach, x + half, high + reach))
+            comp.rect("Metal4", (x - half, low - half, x + half, high + half))
         return y
     y = box.center().y
     at = ORDER.index(layer)

@@ -8,13 +8,45 @@ from . import CheckError, load, summary
 from .arrays import centroid, dummies
 from .ring import ring
 
-CHECK_NAMES = ["centroid", "dummies", "ring", "lu_b", "wide_metal"]
+CHECK_NAMES = ["centroid", "dummies", "ring", "lu_b", "wide_metal", "cuts"]
 
 
-def checks():
+class CutCount:
+    """The cuts check of one configuration: every landing on a listed net holds two cuts or more."""
+
+    def __init__(self, nets):
+        self.nets = nets
+        self.found = set()
+
+    def __call__(self, layout, top, kit):
+        from .cuts import single_cuts
+
+        findings, found = single_cuts(layout, top, kit, self.nets)
+        self.found |= found
+        return findings
+
+
+def checks(cut_nets=()):
     from .rules import lu_b, wide_metal
 
-    return {"centroid": centroid, "dummies": dummies, "ring": ring, "lu_b": lu_b, "wide_metal": wide_metal}
+    found = {"centroid": centroid, "dummies": dummies, "ring": ring, "lu_b": lu_b, "wide_metal": wide_metal}
+    if cut_nets:
+        found["cuts"] = CutCount(cut_nets)
+    return found
+
+
+def cut_nets_of(configuration, root):
+    """The nets of signoff/NAME.own.toml's [cuts] table, whose every landing needs two cuts."""
+    path = Path(root) / "signoff" / f"{configuration}.own.toml"
+    if not path.is_file():
+        return []
+    table = tomllib.loads(path.read_text()).get("cuts")
+    if table is None:
+        return []
+    nets = table.get("nets") if isinstance(table, dict) else None
+    if set(table) != {"nets"} or not isinstance(nets, list) or not nets or not all(isinstance(net, str) and net.strip() for net in nets):
+        raise CheckError(f"{path}: [cuts] needs nets, a list of net names, and nothing else: {table}")
+    return nets
 
 
 def cells_of(configuration, root):
@@ -60,10 +92,16 @@ def own_checks(configuration, root=".", out=None):
     out = out or sys.stdout
     kit = kitmod.Kit()
     cells = cells_of(configuration, root)
-    waivers = waivers_of(configuration, root)
+    try:
+        waivers = waivers_of(configuration, root)
+        cut_nets = cut_nets_of(configuration, root)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"signoff/{configuration}.own.toml cannot be read: {error}") from None
     used = set()
     passed = True
-    run_checks = checks()
+    run_checks = checks(cut_nets)
+    if not cut_nets:
+        print(f"cuts: not run, signoff/{configuration}.own.toml lists no nets whose landings need two cuts", file=out)
     results = {name: [] for name in run_checks}
     checked = 0
     for cell, path in cells:
@@ -92,6 +130,11 @@ def own_checks(configuration, root=".", out=None):
             print(finding.line(), file=out)
         print(summary(name, results[name], checked), file=out)
         passed = passed and not results[name]
+    if checked and cut_nets:
+        for net in cut_nets:
+            if net not in run_checks["cuts"].found:
+                print(f"cuts: FAIL, {net} is labelled in no checked cell, so its landings were not counted", file=out)
+                passed = False
     for index, entry in enumerate(waivers):
         if index not in used:
             print(f"waiver: {entry['check']} on {entry['cell']} waives no finding of a checked cell, remove it", file=out)

@@ -4,7 +4,7 @@ from .. import kit as kitmod
 from ..component import Component
 from ..kit import parse_um
 from . import route
-from .device import _check_count, _tag, check_finger, check_kind, check_length
+from .device import _check_count, _tag, check_finger, check_kind, check_length, two_cut_tracks
 from .diff_pair import check_nets
 from .row import Row, RowUnit
 
@@ -17,7 +17,7 @@ STRAP_WIDTH = 0.3
 STRAP_SPACE = 0.3
 
 
-def common_centroid(w="1u", l="0.13u", nf=1, rows=("ABBA", "BAAB"), dummies=1, dummy_rows=0, kind="nmos", nets=None, name=None, kit=None):
+def common_centroid(w="1u", l="0.13u", nf=1, rows=("ABBA", "BAAB"), dummies=1, dummy_rows=0, kind="nmos", nets=None, name=None, kit=None, two_cuts=()):
     """Unit devices in a 2-D pattern in which every class has its centroid at the array centre.
 
     rows lists the pattern row by row, bottom first, as strings of class letters (A to Z), all
@@ -28,21 +28,23 @@ def common_centroid(w="1u", l="0.13u", nf=1, rows=("ABBA", "BAAB"), dummies=1, d
     below and above the pattern.
 
     Each class X has ports DX and GX, and all classes share the source S and the bulk B; nets
-    renames them, and terminals on one net share a track.
+    renames them, and terminals on one net share a track. two_cuts names the terminals among
+    S, the DX and B whose tracks carry current: they are drawn wide enough for every finger to
+    land on them through two Via1 cuts.
     """
     kit = kit or kitmod.get()
     pattern = _check_rows(rows)
     for letter in sorted(set("".join(pattern))):
         _check_centred(pattern, letter)
-    return _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, "cc")
+    return _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, "cc", two_cuts)
 
 
-def interdigitated(w="1u", l="0.13u", nf=1, classes="AB", units=2, dummies=1, dummy_rows=0, kind="nmos", nets=None, name=None, kit=None):
+def interdigitated(w="1u", l="0.13u", nf=1, classes="AB", units=2, dummies=1, dummy_rows=0, kind="nmos", nets=None, name=None, kit=None, two_cuts=()):
     """One row of unit devices whose classes alternate, each class repeated units times.
 
     classes names the classes in their order along the row ("AB" gives ABAB for units=2), and
-    units lies between 1 and 8. Unit sizes, dummies, dummy rows, ports and nets are as for
-    common_centroid. The row is centred only for an odd total of units, so an even one leaves
+    units lies between 1 and 8. Unit sizes, dummies, dummy rows, ports, nets and two_cuts are
+    as for common_centroid. The row is centred only for an odd total of units, so an even one leaves
     each class one unit pitch from the centre by construction.
     """
     kit = kit or kitmod.get()
@@ -51,7 +53,7 @@ def interdigitated(w="1u", l="0.13u", nf=1, classes="AB", units=2, dummies=1, du
     units = _check_count(units, "units", 1, MAX_COLUMNS // 2)
     if len(classes) * units > MAX_COLUMNS:
         raise ValueError(f"{len(classes)} classes of {units} units exceed {MAX_COLUMNS} units in a row")
-    return _array(kit, w, l, nf, [classes * units], dummies, dummy_rows, kind, nets, name, "id")
+    return _array(kit, w, l, nf, [classes * units], dummies, dummy_rows, kind, nets, name, "id", two_cuts)
 
 
 def _check_rows(rows):
@@ -78,7 +80,7 @@ def _check_centred(pattern, letter):
         raise ValueError(f"class {letter} of rows {pattern!r} does not have its centroid at the array centre")
 
 
-def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
+def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag, two_cuts=()):
     check_kind(kind)
     nf = _check_count(nf, "nf", 1, MAX_FINGERS)
     dummies = _check_count(dummies, "dummies", 0, MAX_DUMMIES)
@@ -88,9 +90,10 @@ def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
     letters = sorted(set("".join(pattern)))
     terminals = [f"{side}{letter}" for letter in letters for side in "DG"] + ["S", "B"]
     nets = check_nets(nets, terminals)
+    widths = two_cut_tracks(kit, two_cuts, {t: nets[t] for t in terminals if not t.startswith("G")})
     unique = name is None
     shape = "_".join(row.lower() for row in pattern)
-    name = name or f"{tag}_{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}_{shape}_d{dummies}_r{dummy_rows}"
+    name = name or f"{tag}_{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}_{shape}_d{dummies}_r{dummy_rows}" + "".join(f"_{t.lower()}2" for t in sorted(set(two_cuts)))
     comp = Component(name, kit, unique=unique)
 
     # ROWS
@@ -128,7 +131,7 @@ def _array(kit, w, l, nf, pattern, dummies, dummy_rows, kind, nets, name, tag):
             below.append(nets["B"])
         above = [nets["G" + letter] for letter in present]
         ports = [nets[t] for t in ["D" + x for x in present] + ["G" + x for x in present]] + ([nets["S"]] if present else []) + [nets["B"]]
-        rows.append(row.build(f"{comp.name}_r{index}", kit, bulk=nets["B"], below=below, above=above, ports=ports, span=span))
+        rows.append(row.build(f"{comp.name}_r{index}", kit, bulk=nets["B"], below=below, above=above, ports=ports, track_widths=widths, span=span))
 
     # STACK AT ONE PITCH
     top = max(row.bbox().top for row in rows)

@@ -91,12 +91,14 @@ class Unit:
         return {"w": format_um(self.finger_w * self.ng), "l": format_um(self.l), "ng": str(self.ng)}
 
 
-def device(kind="nmos", w="1u", l="0.13u", nf=1, name=None, kit=None):
+def device(kind="nmos", w="1u", l="0.13u", nf=1, name=None, kit=None, two_cuts=()):
     """One sg13_lv_nmos or sg13_lv_pmos of nf fingers and total width w, routed to ports D, G, S and B.
 
     kind is "nmos" or "pmos"; w/nf lies between the kit minimum (0.15u) and 10u on a 10 nm
     grid; l lies between the kit minimum (0.13u) and 10u; nf lies between 1 and 64. B is
-    the bulk and has no pin until a guard ring is drawn around the device.
+    the bulk and has no pin until a guard ring is drawn around the device. two_cuts names the
+    terminals of S and D that carry current: their tracks are drawn wide enough for every
+    finger to land on them through two Via1 cuts.
     """
     from .row import Row, RowUnit
 
@@ -106,10 +108,24 @@ def device(kind="nmos", w="1u", l="0.13u", nf=1, name=None, kit=None):
     nf = _check_count(nf, "nf", 1, MAX_FINGERS)
     finger = check_finger(kit, parse_um(w, "w") / nf, f"w {w!r} over nf={nf}")
     unique = name is None
-    name = name or f"{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}"
+    widths = two_cut_tracks(kit, two_cuts, {"S": "S", "D": "D"})
+    name = name or f"{kind}_w{_tag(finger * nf)}_l{_tag(length)}_nf{nf}" + "".join(f"_{terminal.lower()}2" for terminal in sorted(set(two_cuts)))
     row = Row(kind, finger, length)
     row.add(RowUnit("M1", "A", nf, drain="D", gate="G", source="S"))
-    return row.build(name, kit, bulk="B", below=["S", "D"], above=["G"], ports=["D", "G", "S", "B"], unique=unique)
+    return row.build(name, kit, bulk="B", below=["S", "D"], above=["G"], ports=["D", "G", "S", "B"], track_widths=widths, unique=unique)
+
+
+def two_cut_tracks(kit, terminals, nets):
+    """Track widths of the named terminals' nets, each wide enough for two Via1 cuts a finger."""
+    from .route import two_cut_width
+
+    if isinstance(terminals, str):
+        raise ValueError(f"two_cuts {terminals!r} must list terminals, such as ('S',)")
+    unknown = [terminal for terminal in terminals if terminal not in nets]
+    if unknown:
+        raise ValueError(f"two_cuts: {', '.join(map(repr, unknown))} is not one of {', '.join(nets)}")
+    width = two_cut_width(kit, "Via1")
+    return {nets[terminal]: width for terminal in terminals}
 
 
 def _check_count(value, what, low, high):

@@ -1,6 +1,6 @@
 from .. import kit as kitmod
 from ..kit import parse_um
-from .device import _check_count, _tag, check_finger, check_kind, check_length
+from .device import _check_count, _tag, check_finger, check_kind, check_length, two_cut_tracks
 from .row import Row, RowUnit
 
 MAX_FINGERS = 8
@@ -31,7 +31,7 @@ def check_nets(nets, terminals):
     return {terminal: nets.get(terminal, terminal) for terminal in terminals}
 
 
-def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", nets=None, name=None, kit=None):
+def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", nets=None, name=None, kit=None, two_cuts=()):
     """Two matched devices A and B on one row, in a pattern of unit devices, with dummies at both ends.
 
     w is the total width of each device and nf its number of gate fingers, so every finger
@@ -44,7 +44,9 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
 
     Ports are DA, DB, GA, GB, S and B, renamed by nets (for example {"S": "VSS"}); terminals
     given the same net share one track. B has a pin only when dummies are drawn, and is
-    otherwise reached through the guard ring.
+    otherwise reached through the guard ring. two_cuts names the terminals among S, DA, DB and B
+    (the dummies' track) that carry current: their tracks are drawn wide enough for every finger to land on them
+    through two Via1 cuts.
     """
     kit = kit or kitmod.get()
     check_kind(kind)
@@ -79,6 +81,9 @@ def diff_pair(w="4u", l="0.13u", nf=4, pattern="ABBA", dummies=1, kind="nmos", n
 
     below = [nets["S"], nets["DA"], nets["DB"]] + ([nets["B"]] if dummies else [])
     above = [nets["GA"], nets["GB"]]
-    comp = row.build(name, kit, bulk=nets["B"], below=below, above=above, ports=[nets[t] for t in TERMINALS], unique=unique)
+    widths = two_cut_tracks(kit, two_cuts, {t: nets[t] for t in ("S", "DA", "DB", "B")})
+    if unique and two_cuts:
+        name += "".join(f"_{terminal.lower()}2" for terminal in sorted(set(two_cuts)))
+    comp = row.build(name, kit, bulk=nets["B"], below=below, above=above, ports=[nets[t] for t in TERMINALS], track_widths=widths, unique=unique)
     comp.info.update(kind=kind, pattern=pattern, dummies=dummies, nf=nf, w=finger * nf, l=length)
     return comp

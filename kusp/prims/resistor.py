@@ -4,6 +4,7 @@ from .. import kit as kitmod
 from ..component import Component
 from ..kit import format_um
 from .device import _check_count, _tag, check_size
+from . import route
 
 MODEL = "rppd"
 MAX_WIDTH_UM = 10.0
@@ -52,6 +53,19 @@ def resistor(w="0.5u", l="10u", segments=1, connection="series", dummies=1, name
             raise kitmod.KitError(f"the {MODEL} PCell with {params} drew {len(metal)} Metal1 pads, not 2")
         pads.append((metal[0], metal[1]))
 
+    # Each end pad of an active segment reaches outward, away from the body, to the height of
+    # two Via1 cuts one over the other, so that a current-carrying line can land on a terminal
+    # through two cuts.
+    tall = route.two_cut_width(kit, "Via1")
+    for index in range(dummies, dummies + segments):
+        bottom, top = pads[index]
+        if bottom.height() < tall:
+            bottom = db.DBox(bottom.left, bottom.top - tall, bottom.right, bottom.top)
+            comp.rect("Metal1", bottom)
+        if top.height() < tall:
+            top = db.DBox(top.left, top.bottom, top.right, top.bottom + tall)
+            comp.rect("Metal1", top)
+        pads[index] = (bottom, top)
     active = pads[dummies : dummies + segments]
     for bottom, top in pads[:dummies] + pads[dummies + segments :]:
         comp.rect("Metal1", (bottom.left, bottom.bottom, bottom.right, top.top))

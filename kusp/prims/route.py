@@ -14,6 +14,10 @@ VIA_RULES = {
     "TopVia1": ("TV1_a", "TV1_b", "TV1_c", "TM1_c"),
     "TopVia2": ("TV2_a", "TV2_b", "TV2_c", "TM2_c"),
 }
+# The space of an array of at most three rows or at most three columns (V1.b and Vn.b); the
+# large array's space (V1.b1, Vn.b1) holds only where both exceed three.
+SMALL_ARRAY_SPACE = {"Via1": "V1_b", "Via2": "Vn_b", "Via3": "Vn_b", "Via4": "Vn_b"}
+SMALL_ARRAY_MOST = 3
 
 
 def metal_index(name):
@@ -64,7 +68,21 @@ def via(comp, name, box):
     kit = comp.kit
     size, space, lower, upper = (kit.rule(rule) for rule in VIA_RULES[name])
     margin = max(lower, upper)
+    if name in SMALL_ARRAY_SPACE:
+        box = db.DBox(*box) if not isinstance(box, db.DBox) else box
+        small = kit.rule(SMALL_ARRAY_SPACE[name])
+        counts = [1 + math.floor((side - 2 * margin - size) / (size + small) + 1e-6) for side in (box.width(), box.height())]
+        if min(counts) <= SMALL_ARRAY_MOST:
+            space = small
     return cut_array(comp, name, box, size, space, margin)
+
+
+def two_cut_width(kit, name="Via1"):
+    """The least width of metal on both levels that holds two cuts of a via layer side by side."""
+    size = kit.rule(VIA_RULES[name][0])
+    space = kit.rule(SMALL_ARRAY_SPACE.get(name, VIA_RULES[name][1]))
+    margin = max(kit.rule(VIA_RULES[name][2]), kit.rule(VIA_RULES[name][3]))
+    return _grid(kit, 2 * size + space + 2 * margin, up=True)
 
 
 def via_stack(comp, bottom, top, box):

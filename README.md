@@ -108,7 +108,12 @@ front of its cell, and no line crosses the RF path. The trunks of the gate, tail
 have no trunk beside them, their lines keep two pitches from others where the pin leaves room,
 and the P and N trunks of each differential net share one track and layer. The supply trunks
 (VSS, VDD and VDDL) are 0.9 um wide with the tracks beside them kept free, and their lines and
-jumpers land through two cuts, as do their pins where the pin is tall enough (ring bars). Each
+jumpers land through two cuts, as do their pins where the pin is tall enough (ring bars). On
+the supply and tail nets every landing holds two cuts (the cuts check): each device finger on
+them reaches a source or drain track drawn 0.7 um wide through two Via1 cuts (the primitives'
+two_cuts), a resistor's end pads reach out to the same height, a jog along a pin is as tall,
+and a capacitor's bottom plate takes its second Via4 cut on a Metal5 stub. A via array of at
+most three rows or columns stands at the kit's small array space (V1.b, Vn.b). Each
 supply's pin is its trunk in the row that draws most of its current: row A's for VSS and VDD
 (the RF path and the bleed), row B's for VDDL (the injection). The injection's sources leave
 the first row's source track on six lines and each bleed's sources on three, and rf_core's VSS
@@ -118,8 +123,9 @@ DRC, LVS, LEF and extraction, judges the area row on it, and runs every bench on
 netlist (below); the own checks run on it (signoff/mixer.own.toml waives centroid and dummies
 within the shared, bleed and DAC rings, which hold unmatched devices of different sizes).
 
-It is 226.2 by 129.8 um, 29,353 um2 (signoff's LVS figure for this layout; 28,945 um2 before
-the supply trunks were widened). Before that change the wiring that signoff's "rc" extraction
+It is 226.2 by 131.4 um, 29,723 um2 (signoff's LVS figure for this layout, signoff run --only
+drc,lvs; 28,945 um2 before the supply trunks were widened and 29,353 um2 before the two-cut
+tracks). Before that change the wiring that signoff's "rc" extraction
 found at the nets that carry gain, P / N, was 19.7 / 24.4 fF at the MS gates, 20.7 / 22.5 at the
 MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates; its cost in gain is in the
 sizing report (wiring capacitance at the mixer's nets). The wiring's resistance, what it did to
@@ -255,6 +261,7 @@ klayout.db extraction, and never from the generator.
 | ring | every guard ring is one closed loop around all the devices of its cell |
 | lu_b | every part of an N+ area outside NWell lies within 20 um of a substrate tie |
 | wide_metal | the spacing beside wide Metal1 to Metal5 and TopMetal2 lines, as the kit states it |
+| cuts | every landing of a net listed under [cuts] in signoff/NAME.own.toml (the mixer's supplies VSS, VDD, VDDL and tails TP, TN) holds two cuts or more; a landing is one merged overlap of the net's metal on two adjacent levels from Metal1 to TopMetal2, and the nets are traced from each cell's labels. A listed net labelled in no cell fails; a configuration that lists none says so, and the check is not run there (prims) |
 
 Rows of devices that share a class form one array, and a lone device is none. A cell that
 fails a check by its design is waived in signoff/NAME.own.toml, with the reason, and every
