@@ -57,3 +57,31 @@ def test_small_devices_of_one_kind_and_bulk_share_a_ring(kit):
     (nmos, nets), (pmos, pmos_nets) = cells
     assert nets == {"0_D": "A", "0_G": "G1", "0_S": "VSS", "1_D": "B", "1_G": "G2", "1_S": "VSS", "B": "VSS"}
     assert pmos_nets["B"] == "VDD" and pmos.info["ring_kind"] == "ntap"
+
+
+class Chains:
+    def __init__(self, elements):
+        self.elements = elements
+
+
+def chain(count, tap_after):
+    nodes = ["VDD"] + [("VTREF" if index == tap_after else f"rt{index}") for index in range(1, count)] + ["VSS"]
+    return Chains([Element(f"XRT{index}", [nodes[index], nodes[index + 1], "VSS"], "rppd", {}) for index in range(count)])
+
+
+@pytest.mark.parametrize("count, tap_after", [(8, 5), (8, 6), (3, 2), (9, 6)])
+def test_a_reference_chain_is_read_from_the_schematic(count, tap_after):
+    from kusp.blocks.floorplan import _chain
+
+    found, above = _chain(chain(count, tap_after), "XRT", "VTREF")
+    assert [element.name for element in found] == [f"XRT{index}" for index in range(count)]
+    assert above == tap_after
+
+
+def test_a_chain_without_its_tap_is_refused():
+    from kusp.blocks.floorplan import FloorplanError, _chain
+
+    with pytest.raises(FloorplanError, match="tap VCMREF"):
+        _chain(chain(8, 5), "XRT", "VCMREF")
+    with pytest.raises(FloorplanError, match="tap VTREF"):
+        _chain(Chains([]), "XRT", "VTREF")

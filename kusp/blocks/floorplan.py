@@ -199,6 +199,18 @@ def _find(schematic, name):
     raise FloorplanError(f"the schematic has no element {name}")
 
 
+def _chain(schematic, prefix, tap):
+    """A reference chain's resistors (PREFIX0, PREFIX1, ...) in order, and the number of them
+    above its tap, read from the schematic."""
+    chain = []
+    while any(element.name == f"{prefix}{len(chain)}" for element in schematic.elements):
+        chain.append(_find(schematic, f"{prefix}{len(chain)}"))
+    above = next((index + 1 for index, element in enumerate(chain) if element.nets[1] == tap), None)
+    if above is None or above == len(chain):
+        raise FloorplanError(f"the schematic has no chain {prefix}0, {prefix}1, ... with the tap {tap} inside it")
+    return chain, above
+
+
 def mirror_name(key):
     """The N side's element for a P side's: XRBSP -> XRBSN, XPBP1 -> XPBN1, XNBSP0 -> XNBSN0."""
     for index in range(len(key) - 1, 0, -1):
@@ -235,14 +247,19 @@ def _centre_cells(schematic, kit, name):
     """The cells that both sides share: the reference chains' bank, the load and the replica
     resistors, the capacitors, and the bias, DAC, replica and amplifier devices."""
     find = lambda key: _find(schematic, key)  # noqa: E731
-    chain = [find(f"XRT{index}") for index in range(8)]
-    common = [find(f"XRC{index}") for index in range(4)]
+    chain, tail_top = _chain(schematic, "XRT", "VTREF")
+    common, cm_top = _chain(schematic, "XRC", "VCMREF")
     cells = {
         "core": None,
         "inj": injection([find(key) for key in INJECTION], kit, f"{name}_inj"),
         "loads": resistor_bank([(find("XRLDP"), 1), (find("XRLDN"), 1)], kit, f"{name}_loads"),
         "refs": resistor_bank(
-            [(chain[0], 5, ("VDD", "VTREF"), chain[:5]), (chain[5], 3, ("VTREF", "VSS"), chain[5:]), (common[0], 1, ("VDD", "VCMREF"), common[:1]), (common[1], 3, ("VCMREF", "VSS"), common[1:])],
+            [
+                (chain[0], tail_top, ("VDD", "VTREF"), chain[:tail_top]),
+                (chain[tail_top], len(chain) - tail_top, ("VTREF", "VSS"), chain[tail_top:]),
+                (common[0], cm_top, ("VDD", "VCMREF"), common[:cm_top]),
+                (common[cm_top], len(common) - cm_top, ("VCMREF", "VSS"), common[cm_top:]),
+            ],
             kit,
             f"{name}_refs",
         ),
