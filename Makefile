@@ -11,9 +11,9 @@ KUSP := $(PYTHON) -m kusp.cli
 CONFIGURATIONS := prims mixer
 
 SOURCES := $(shell find kusp -name '*.py') pyproject.toml
-SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md sizing/floor_study.md sizing/wiring_study.md sizing/resistance_study.md)
+SIZING_SOURCES := $(shell find kusp/sizing -name '*.py') kusp/progress.py kusp/blocks/mixer.py signoff/mixer.limits.toml $(wildcard sizing/codes_ends.md sizing/two_tone_studies.md sizing/im3_split.md sizing/attempts.md sizing/ds_study.md sizing/floor_study.md sizing/wiring_study.md sizing/resistance_study.md sizing/shorting_study.md)
 
-.PHONY: all build views codes split wiring cputime test unit after trim check configurations clean
+.PHONY: all build views codes split wiring shorting cputime test unit after trim check configurations clean
 
 all: build
 
@@ -77,6 +77,12 @@ split: build
 # (about 5 minutes on 6 cores). Its table enters the sizing report at the next make views.
 wiring: build
 	$(PYTHON) -m kusp.wiring sizing/wiring_study.md
+
+# The conv bench on signoff's "rc" extraction of the drawn mixer with the wiring resistance of
+# one group of nets shorted at a time (supplies, tails, IF, gates, LO, all), at tt and ss_hot,
+# outside CI (about an hour on 6 cores). Its table enters the sizing report at the next make views.
+shorting: build
+	$(PYTHON) -m kusp.shorting sizing/shorting_study.md
 
 # The logging ngspice of the README's Times tables: with build/cputime first on PATH and
 # NGSPICE_CPU_LOG set, every ngspice run appends its CPU seconds to that file.

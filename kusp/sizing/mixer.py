@@ -13,7 +13,7 @@ SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 CODES_ENDS = Path(__file__).resolve().parents[2] / "sizing" / "codes_ends.md"
 # Study records included in the report in this order: hand-written records of named runs, and
 # the IM3 split that python3 -m kusp.split writes.
-STUDIES = tuple(Path(__file__).resolve().parents[2] / "sizing" / name for name in ("two_tone_studies.md", "im3_split.md", "attempts.md", "ds_study.md", "floor_study.md", "wiring_study.md", "resistance_study.md"))
+STUDIES = tuple(Path(__file__).resolve().parents[2] / "sizing" / name for name in ("two_tone_studies.md", "im3_split.md", "attempts.md", "ds_study.md", "floor_study.md", "wiring_study.md", "resistance_study.md", "shorting_study.md"))
 RES_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAP_FACTOR = {None: 1.0, "wcs": 1.1, "bcs": 0.9}
 

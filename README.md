@@ -246,6 +246,11 @@ runs the supply and cm_loop benches at the DAC codes' ends at three corners and 
 (about 4 minutes on 8 cores), outside CI, and its table enters the sizing report. `make split`
 runs the IM3 split study (the two-tone deck on the whole circuit, with an ideal quad and with
 an ideal tail, at three corners; about 25 minutes on 8 cores), outside CI, for the same report.
+`make shorting` extracts the drawn mixer with wiring resistance (signoff's own "rc" extraction,
+every finger a device) and runs the conv bench at tt and ss_hot with the resistance of one group
+of nets shorted at a time (supplies, tails, IF, MS and MW gates, LO gates, all), beside the
+capacitance-only netlist that CI signs off, which the all-shorted case is held to within
+0.2 dB at tt; outside CI (about an hour on 6 cores), for the same report.
 Rooms are read with each device's VDSAT saved over time and over every device of a kind.
 
 ## Own checks

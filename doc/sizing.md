@@ -510,3 +510,82 @@ taken with the bench's own functions; the MW-off run was not made, and neither w
 bench before the mend. The offset bench ran without mismatch; over mismatch it was not run.
 The cm_loop bench needed its input device's fingers matched by the nets of their pieces, which
 the commit after the mend gave it.
+
+#### Two cuts on the supply and tail paths
+
+The layout at 51381d3 lands every piece of VSS, VDD, VDDL, TP and TN on the next metal through
+two cuts or more, which the own cuts check in `kusp check mixer` now holds: the source and drain
+tracks of those nets are 0.7 um wide so that every finger on them lands through two Via1 cuts,
+the resistors' end pads reach out to the same height, a jog along such a pin is as tall, the tail
+risers land through two Via3 cuts and the capacitors' bottom plates take a second Via4 on a
+Metal5 stub. Small via arrays now stand at the kit's small array space. Single-cut landings on
+the supplies went from 399 to none in the mixer cell and on the tails from 42 to none in
+rf_core; the Via1 to Via4 cuts went from 807, 342, 538 and 269 to 1178, 443, 641 and 288, and
+the area from 29,353 to 29,723 um2.
+
+The runs are as above, by `signoff sim` on copies of signoff/mixer.toml with the mixer cell at
+parasitics "rc" (2026-12-25, outside CI, the twotone bench with its limit raised in the copy).
+Before is the layout at 0095a56 (the IF pin and injection drain lines of the first attempt's
+follow-up; its conv and twotone ran at ss_hot only), after is 51381d3. The supply bench's lines
+of the after runs are kept in sizing/rc_supply.txt; the stated bound on the MS sources against
+the replicas is 3 mV at every corner (3 mV of VGS is about 3 % of the MS current), and the
+drops' limit 10 mV at ss_hot.
+
+| Figure | tt after | ss_hot before / after | ff_cold after |
+|---|---|---|---|
+| VSS / VDD / VDDL drop, mV | 10.0 / 9.2 / 5.2 | 11.3 / 10.0 / 7.9 (at 8b531fb) / 9.7 / 8.8 / 5.7 | 10.3 / 9.7 / 4.5 |
+| MS sources / replica sources, mV | 7.5 / 9.6 | 9.4 / 10.9 (at 8b531fb) / 7.3 / 9.3 | 7.5 / 9.9 |
+| quad current with the LO running, mA | 1.155 | 1.138 (at 8b531fb) / 1.178 | 1.120 |
+| quad share, % | 47.5 | 49.5 (at 8b531fb) / 50.5 | 45.2 |
+| gain, dB (limit 6) | 6.70 | 5.96 / 6.01 | 7.51 |
+| band at 1.41 / 3.61 GHz, dB | +0.85 / -0.94 | +0.79 / -1.02, +0.81 / -1.05 | +0.97 / -1.02 |
+| LO to IF, dB | 65.4 | 80.8 / 83.4 | 73.9 |
+| IIP3 upper / lower level, dBm (limit -2) | -0.28 / -0.14 | -2.35 / -2.11, -2.47 / -2.23 | -0.71 / -0.67 |
+| IM3 and fundamental slopes | 3.026, 0.998 | 3.043, 0.996 / 3.045, 0.996 | 3.006, 0.997 |
+| rooms of MS / quad / injection at the upper level, V | 0.134 / 0.044 / 0.070 | 0.122 / -0.004 / 0.031, 0.133 / -0.005 / 0.029 | 0.158 / 0.074 / 0.113 |
+| DS gain at tt, dB (stretch 3) | -0.41 | | |
+
+The supply drops at ss_hot now meet the 10 mV of the plan (VSS, VDD and VDDL 9.7, 8.8 and
+5.7 mV; at tt and ff_cold VSS drops 10.0 and 10.3 mV at 1.2 and 1.26 V), and the MS sources lie
+2.0 to 2.4 mV under their replicas'. The gain row holds on "rc" at every corner, at ss_hot by
+0.006 dB. The IIP3 row still misses at ss_hot, by 0.47 dB at the upper level: the second cuts
+gave 0.05 dB of gain and took 0.12 dB of IIP3, the trade that every lever along the gain moves.
+
+What holds the IIP3 at ss_hot is the quad's room, and what takes it is the IF wiring. At the
+bias point on the "rc" netlist at ss_hot (the supply bench's circuit at its operating point
+without the LO, ngspice on the extracted netlist of the after run, 2026-12-25) the quad's
+drains sit at 837 and 834 mV and its sources at 462 mV, where the same netlist with every
+resistance shorted gives 863 and 460 mV: the IF wiring takes 26 to 30 mV of the quad's VDS and
+the tails 2 mV. The IF pins sit at 853 and 859 mV, so the quad's drains lie 16 and 25 mV under
+them; by nodal analysis of the extracted IF networks the pins are 30.9 and 47.5 ohm from the
+quad's drains (tied) and 56.9 and 62.9 ohm from the injection's drains, and the trunks in the
+channel, 0.3 um wide and up to 100 um long, and the single cuts of the IF lines and of the
+jumper between the rows carry most of it. IFN's row A trunk lies on track 16 of 17 where IFP's
+is on track 2, which is the asymmetry of the IF nets and of the systematic offset. The tail's
+operating point sits 48 mV over its reference at ss_hot (28 mV at tt, 26 mV at ff_cold), which
+leaves the quad less room than the reference intends.
+
+The attempts on the "rc" figures, each at ss_hot with the twotone bench at both levels:
+
+| Attempt | Change | Area um2 | Gain ss_hot dB | IIP3 ss_hot upper / lower dBm | Quad / injection room, upper level, V |
+|---|---|---|---|---|---|
+| 1 (8b531fb) | supply trunks, VSS strap, tails (above) | 29,488 | 5.89 | -3.54 / -3.23 | -0.011 / 0.010 |
+| 2 (0095a56) | IF pin back on its row A trunk, two more lines on each injection drain track | 29,353 | 5.96 | -2.35 / -2.11 | -0.004 / 0.031 |
+| 3 (51381d3) | two cuts on every supply and tail landing | 29,723 | 6.01 | -2.47 / -2.23 | -0.005 / 0.029 |
+| 4 (not landed) | attempt 3 with IFP and IFN drawn as wide nets: 0.9 um trunks with the tracks beside them free, lines and jumpers through two cuts | 30,402 | 5.94 | -1.71 / -1.50 | 0.015 / 0.041 |
+| 5 (not drawn) | attempt 3 with the tail reference lowered (tail ratio 5/14 or 4/11 for 3/8, 20 and 13 mV lower at 1.14 V) | 31,247 and 31,383 | not run | not run | |
+
+Attempt 4 meets the IIP3 row at ss_hot on "rc" and is the lever: wide IF trunks give the quad
+20 mV and the injection 12 mV of room, and gain plus IIP3 rises to 4.23 dB at ss_hot, over the
+4 dB that the two rows need, though the gain itself falls to 5.94 dB there, so a gain lever
+(the load) would have to follow. It costs five tracks in the channel (3.0 um of height)
+and puts the mixer 402 um2 over the specification's 30,000 um2, so it does not land; the area
+has to come out of the floorplan first (row A is 50.7 um deep where rf_core needs 49.0, row B's
+tallest shared ring stands 1.1 um over the next). Attempt 5, a re-sizing of the tail reference
+that would lower the tail by the 20 mV that the quad lacks, redraws the reference bank with 14
+or 11 units where it had 8, and the packing then puts the mixer over 31,000 um2; its benches
+were not run. The levers along the gain (the load, the quad's width, the bleed code) trade 0.8
+to 1.2 dB of IIP3 for each dB of gain, and on "rc" at ss_hot the gain and the IIP3 add up to
+3.54 dB where the rows need 4 dB, so none of them meets both rows. The IIP3 row at ss_hot on
+"rc" stays listed with its best landed figure, -2.35 dBm (attempt 2; -2.47 dBm for the layout
+as it stands), until the IF trunks are widened within the area and the gain is restored.
