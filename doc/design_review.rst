@@ -140,12 +140,12 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - The loss on an extraction with resistance is a shift of the DC bias. At ss_hot the MS sources sat 54 mV above ground while the replica that sets their gate sat at 16 to 18 mV, so MS lost 37 mV of VGS and the quad current fell from 1.13 to 0.69 mA. Shorting one net group at a time hides it, since VSS alone restores the quad current but leaves the injection's VDDL sources 76 mV low.
      - high
      - The supply trunks are wide with two cuts at every landing, each supply's pin lies on the trunk of the row that draws most of its current, the MS and MW currents leave rf_core on a Metal4 strap carried up to the VSS trunk, and the injection and bleed sources leave on several lines each. The replica's source was not moved onto the MS strap: with the strap the MS sources and the replica sit within 2 mV of each other at ss_hot, and a sense line would carry the replicas' own current.
-     - The supply bench prints each supply's static drop, the MS sources against the replica and the quad current. Its runs on the "rc" extraction before and after the mend, and on the control with every resistance shorted, are in the sizing report (resistance study).
+     - The supply bench prints each supply's static drop, the MS sources against the replica and the quad current. Its runs on the "rc" extraction before and after the mend, and on the control with every resistance shorted, are in the sizing report (resistance study); the lines of the run after the two-cut layout are kept, and tests/test_rc_record.py holds them to 3 mV between the MS sources and the replicas at each corner and 10 mV of drop at ss_hot. ``make shorting`` shorts one group of nets at a time on the "rc" extraction at tt and ss_hot.
    * - 26
      - Only gain had been measured with resistance. By the plan's own scaling the same shift would take the IIP3 at ss_hot from -0.6 to about -3.5 dBm and lower the quad share from 48 to 37.5 %. Schematic to "rc" cost 3.0 dB of gain at tt and 2.5 dB at ss_hot, against the 1.5 dB allowed for the layout.
      - high
      - The supply, conv and twotone benches run on the full "rc" extraction at three corners before and after the mend, outside CI.
-     - The resistance study in the sizing report. Offset and cm_loop over mismatch on "rc" are not run yet.
+     - The resistance study in the sizing report: after the two-cut layout the IIP3 row misses at ss_hot on "rc" (-2.47 dBm at the upper level), listed under ``kusp:extract:rc`` with the attempts. Offset and cm_loop over mismatch on "rc" are not run yet.
    * - 27
      - A reduction of the "rc" netlist by a resistance threshold keeps the wrong resistors, and the full netlist costs about eleven times a bench run on the combined "c" netlist, where the CI hour leaves about 1.35 times.
      - high
