@@ -1,15 +1,13 @@
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .progress import Progress
-from .sim import assemble, corner_of, run_one
+from .sim import corner_of
+from .wiring import conv_deck, conv_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["mos_tt", "mos_ss"]
@@ -116,28 +114,9 @@ def run(rc_netlist, c_netlist, groups=GROUPS, corners=CORNERS, root=ROOT, worker
             study.write_text(f"* STUDY ONLY: signoff's rc extraction, wiring of {case} shorted\n" + body)
         for label in corners:
             corner = corner_of(label, limits)
-            deck = assemble(root, "mixer", "conv", corner, {})
-            schematic = f".include {(root / 'views' / 'mixer.spice').resolve()}"
-            if schematic not in deck:
-                raise ShortingError("the conv deck does not include the mixer's netlist")
-            jobs.append((case, label, corner, deck.replace(schematic, f".include {Path(study).resolve()}"), folder / label.replace(":", "_")))
-    progress = Progress("kusp shorting", len(jobs), out) if out else None
-
-    def one(job):
-        case, label, corner, deck, folder = job
-        figures = run_one(root, "mixer", "conv", deck, corner, {}, folder)
-        if progress:
-            progress.done(f"{case} {label}")
-        return figures
-
-    with ThreadPoolExecutor(max_workers=workers or min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
-        found = list(pool.map(one, jobs))
-    results = {}
-    for (case, label, *_), figures in zip(jobs, found):
-        if "gain_db" not in figures:
-            raise ShortingError(f"{case} {label}: the conv bench printed no gain_db")
-        results.setdefault(case, {})[label] = figures
-    return results, counts
+            deck = conv_deck(root, corner, root / "views" / "mixer.spice", study, ShortingError)
+            jobs.append((case, label, corner, deck, folder / label.replace(":", "_")))
+    return conv_runs(root, jobs, "kusp shorting", ShortingError, workers, out), counts
 
 
 def second_check(results, window=SECOND_WINDOW_DB, corner="mos_tt"):

@@ -145,12 +145,23 @@ def run(cases=CASES, corners=CORNERS, root=ROOT, workers=None, out=None):
         study.write_text("* STUDY ONLY: lumped wiring capacitance\n" + with_wiring(text, capacitances) if capacitances else text)
         for label in corners:
             corner = corner_of(label, limits)
-            deck = assemble(root, "mixer", "conv", corner, {})
-            included = f".include {netlist.resolve()}"
-            if included not in deck:
-                raise WiringError("the conv deck does not include the mixer's netlist")
-            jobs.append((case, label, corner, deck.replace(included, f".include {study.resolve()}"), folder / label.replace(":", "_")))
-    progress = Progress("kusp wiring", len(jobs), out) if out else None
+            jobs.append((case, label, corner, conv_deck(root, corner, netlist, study, WiringError), folder / label.replace(":", "_")))
+    return conv_runs(root, jobs, "kusp wiring", WiringError, workers, out)
+
+
+def conv_deck(root, corner, netlist, study, error):
+    """The conv bench's deck at a corner with the study's netlist where the deck includes netlist."""
+    deck = assemble(root, "mixer", "conv", corner, {})
+    included = f".include {Path(netlist).resolve()}"
+    if included not in deck:
+        raise error("the conv deck does not include the mixer's netlist")
+    return deck.replace(included, f".include {Path(study).resolve()}")
+
+
+def conv_runs(root, jobs, name, error, workers=None, out=None):
+    """The conv bench's jobs (case, corner label, corner, deck, folder) side by side, one
+    ngspice a job; {case: {corner label: figures}}, each with a gain_db."""
+    progress = Progress(name, len(jobs), out) if out else None
 
     def one(job):
         case, label, corner, deck, folder = job
@@ -159,12 +170,12 @@ def run(cases=CASES, corners=CORNERS, root=ROOT, workers=None, out=None):
             progress.done(f"{case} {label}")
         return figures
 
-    with ThreadPoolExecutor(max_workers=workers or min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
+    with ThreadPoolExecutor(max_workers=workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as pool:
         found = list(pool.map(one, jobs))
     results = {}
     for (case, label, *_), figures in zip(jobs, found):
         if "gain_db" not in figures:
-            raise WiringError(f"{case} {label}: the conv bench printed no gain_db")
+            raise error(f"{case} {label}: the conv bench printed no gain_db")
         results.setdefault(case, {})[label] = figures
     return results
 
