@@ -99,6 +99,7 @@ def run(rc_netlist, c_netlist, groups=GROUPS, corners=CORNERS, root=ROOT, worker
     of resistors each case shorted."""
     root = Path(root)
     limits = tomllib.loads((root / "signoff" / "mixer.limits.toml").read_text())
+    options = tomllib.loads((root / "signoff" / "mixer.toml").read_text()).get("spice", {}).get("options", "")
     text = Path(rc_netlist).read_text()
     base = root / "build" / "shorting"
     jobs, counts = [], {}
@@ -114,9 +115,18 @@ def run(rc_netlist, c_netlist, groups=GROUPS, corners=CORNERS, root=ROOT, worker
             study.write_text(f"* STUDY ONLY: signoff's rc extraction, wiring of {case} shorted\n" + body)
         for label in corners:
             corner = corner_of(label, limits)
-            deck = conv_deck(root, corner, root / "views" / "mixer.spice", study, ShortingError)
+            deck = with_options(conv_deck(root, corner, root / "views" / "mixer.spice", study, ShortingError), options)
             jobs.append((case, label, corner, deck, folder / label.replace(":", "_")))
     return conv_runs(root, jobs, "kusp shorting", ShortingError, workers, out), counts
+
+
+def with_options(deck, options):
+    """The deck with signoff's [spice] options of the mixer (KLU and the shunt that the benches
+    on an extraction run with) after its title line."""
+    if not options:
+        return deck
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.options {options}\n{rest}"
 
 
 def second_check(results, window=SECOND_WINDOW_DB, corner="mos_tt"):

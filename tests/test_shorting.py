@@ -70,3 +70,9 @@ def test_the_second_simulation_just_past_its_window_fails(all_db, c_db):
 def test_a_missing_case_fails():
     with pytest.raises(ShortingError, match="lack"):
         second_check({"all": {"mos_tt": {"gain_db": 6.0}}})
+
+
+def test_the_decks_take_signoffs_spice_options():
+    deck = shorting.with_options("conv: title\n.include x\n", "klu rshunt=1e12")
+    assert deck.splitlines()[:2] == ["conv: title", ".options klu rshunt=1e12"]
+    assert shorting.with_options("conv: title\n", "") == "conv: title\n"
