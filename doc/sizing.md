@@ -545,6 +545,15 @@ drops' limit 10 mV at ss_hot.
 | rooms of MS / quad / injection at the upper level, V | 0.134 / 0.044 / 0.070 | 0.122 / -0.004 / 0.031, 0.133 / -0.005 / 0.029 | 0.158 / 0.074 / 0.113 |
 | DS gain at tt, dB (stretch 3) | -0.41 | | |
 
+The cm_loop bench on the same netlist gives a margin of 71.9 / 74.9 / 69.0 deg at tt / ss_hot /
+ff_cold (limit 50), where the layout at 8b531fb gave 72.3 / 75.5 / 69.5 deg.
+
+The group shorting study below (`make shorting`, on the extraction of the same layout) puts what
+is left: with every resistance shorted the gain rises by 0.14 dB at tt and 0.08 dB at ss_hot,
+the tails alone give 0.25 and 0.07 dB of it, the supplies nothing any more, and shorting the IF
+nets lowers the gain by 0.24 and 0.10 dB, as the wide IF trunks of attempt 4 did; its "rc" case
+(6.71 / 6.01 dB) agrees with the signoff sim runs above within 0.01 dB.
+
 The supply drops at ss_hot now meet the 10 mV of the plan (VSS, VDD and VDDL 9.7, 8.8 and
 5.7 mV; at tt and ff_cold VSS drops 10.0 and 10.3 mV at 1.2 and 1.26 V), and the MS sources lie
 2.0 to 2.4 mV under their replicas'. The gain row holds on "rc" at every corner, at ss_hot by
@@ -589,3 +598,23 @@ to 1.2 dB of IIP3 for each dB of gain, and on "rc" at ss_hot the gain and the II
 3.54 dB where the rows need 4 dB, so none of them meets both rows. The IIP3 row at ss_hot on
 "rc" stays listed with its best landed figure, -2.35 dBm (attempt 2; -2.47 dBm for the layout
 as it stands), until the IF trunks are widened within the area and the gain is restored.
+
+#### Wiring resistance by group
+
+Made by `make shorting`: the conv bench on signoff's "rc" extraction of the drawn mixer (every finger a
+device), with the wiring resistance of one group of nets shorted at a time: each resistor between
+two pieces of one net of the group set to a milliohm ("all": every resistor under 1e12 ohm); "c"
+is the capacitance-only netlist that CI signs off. The gain row's limit is 6 dB.
+
+| Case | Resistors shorted | Gain tt | Gain ss_hot | Against rc |
+|---|---|---|---|---|
+| rc | 0 | 6.71 dB | 6.01 dB | +0.00 / +0.00 dB |
+| supplies | 1925 | 6.69 dB | 6.03 dB | -0.02 / +0.02 dB |
+| tails | 154 | 6.96 dB | 6.08 dB | +0.25 / +0.07 dB |
+| if | 344 | 6.47 dB | 5.91 dB | -0.24 / -0.10 dB |
+| ms_mw_gates | 18 | 6.71 dB | 6.02 dB | +0.01 / +0.01 dB |
+| lo_gates | 32 | 6.72 dB | 6.03 dB | +0.01 / +0.02 dB |
+| all | 2977 | 6.85 dB | 6.09 dB | +0.14 / +0.08 dB |
+| c | none (no resistor) | 6.91 dB | 6.14 dB | +0.20 / +0.13 dB |
+
+With every resistance shorted the bench gives 6.85 dB at tt, and on the capacitance-only netlist 6.91 dB.

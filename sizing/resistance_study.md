@@ -129,6 +129,15 @@ drops' limit 10 mV at ss_hot.
 | rooms of MS / quad / injection at the upper level, V | 0.134 / 0.044 / 0.070 | 0.122 / -0.004 / 0.031, 0.133 / -0.005 / 0.029 | 0.158 / 0.074 / 0.113 |
 | DS gain at tt, dB (stretch 3) | -0.41 | | |
 
+The cm_loop bench on the same netlist gives a margin of 71.9 / 74.9 / 69.0 deg at tt / ss_hot /
+ff_cold (limit 50), where the layout at 8b531fb gave 72.3 / 75.5 / 69.5 deg.
+
+The group shorting study below (`make shorting`, on the extraction of the same layout) puts what
+is left: with every resistance shorted the gain rises by 0.14 dB at tt and 0.08 dB at ss_hot,
+the tails alone give 0.25 and 0.07 dB of it, the supplies nothing any more, and shorting the IF
+nets lowers the gain by 0.24 and 0.10 dB, as the wide IF trunks of attempt 4 did; its "rc" case
+(6.71 / 6.01 dB) agrees with the signoff sim runs above within 0.01 dB.
+
 The supply drops at ss_hot now meet the 10 mV of the plan (VSS, VDD and VDDL 9.7, 8.8 and
 5.7 mV; at tt and ff_cold VSS drops 10.0 and 10.3 mV at 1.2 and 1.26 V), and the MS sources lie
 2.0 to 2.4 mV under their replicas'. The gain row holds on "rc" at every corner, at ss_hot by
