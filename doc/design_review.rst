@@ -145,7 +145,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - Only gain had been measured with resistance. By the plan's own scaling the same shift would take the IIP3 at ss_hot from -0.6 to about -3.5 dBm and lower the quad share from 48 to 37.5 %. Schematic to "rc" cost 3.0 dB of gain at tt and 2.5 dB at ss_hot, against the 1.5 dB allowed for the layout.
      - high
      - The supply, conv and twotone benches run on the full "rc" extraction at three corners before and after the mend, outside CI.
-     - The resistance study in the sizing report: after the two-cut layout the IIP3 row misses at ss_hot on "rc" (-2.47 dBm at the upper level), listed under ``kusp:extract:rc`` with the attempts. Offset and cm_loop over mismatch on "rc" are not run yet.
+     - The resistance study in the sizing report: after the two-cut layout the IIP3 row misses at ss_hot on "rc" (-2.47 dBm at the upper level), listed under ``kusp:extract:rc`` with the attempts. On "rc" the cm_loop bench ran at three corners and the offset bench over its 40 mismatch samples at tt and ss_hot (sizing report, resistance study); the offset at ff_cold on "rc" is not run.
    * - 27
      - A reduction of the "rc" netlist by a resistance threshold keeps the wrong resistors, and the full netlist costs about eleven times a bench run on the combined "c" netlist, where the CI hour leaves about 1.35 times.
      - high

@@ -130,7 +130,10 @@ drops' limit 10 mV at ss_hot.
 | DS gain at tt, dB (stretch 3) | -0.41 | | |
 
 The cm_loop bench on the same netlist gives a margin of 71.9 / 74.9 / 69.0 deg at tt / ss_hot /
-ff_cold (limit 50), where the layout at 8b531fb gave 72.3 / 75.5 / 69.5 deg.
+ff_cold (limit 50), where the layout at 8b531fb gave 72.3 / 75.5 / 69.5 deg. The offset bench
+over its 40 mismatch samples gives a 3 sigma IF offset of 11.26 mV at tt and 10.74 mV at ss_hot
+(limit 40 mV) and a systematic offset of -2.09 and -2.43 mV (stretch limit 10 mV), where the
+layout at 8b531fb had -16.1 and -17.9 mV without mismatch; it was not run at ff_cold.
 
 The group shorting study below (`make shorting`, on the extraction of the same layout) puts what
 is left: with every resistance shorted the gain rises by 0.14 dB at tt and 0.08 dB at ss_hot,
