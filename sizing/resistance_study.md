@@ -141,7 +141,7 @@ the tails alone give 0.25 and 0.07 dB of it, the supplies nothing any more, and 
 nets lowers the gain by 0.24 and 0.10 dB, as the wide IF trunks of attempt 4 did; its "rc" case
 (6.71 / 6.01 dB) agrees with the signoff sim runs above within 0.01 dB.
 
-The supply drops at ss_hot now meet the 10 mV of the plan (VSS, VDD and VDDL 9.7, 8.8 and
+The supply drops at ss_hot now meet the 10 mV of kusp architecture (Layout, wiring resistance of the drawn mixer) (VSS, VDD and VDDL 9.7, 8.8 and
 5.7 mV; at tt and ff_cold VSS drops 10.0 and 10.3 mV at 1.2 and 1.26 V), and the MS sources lie
 2.0 to 2.4 mV under their replicas'. The gain row holds on "rc" at every corner, at ss_hot by
 0.006 dB. The IIP3 row still misses at ss_hot, by 0.47 dB at the upper level: the second cuts
