@@ -122,7 +122,7 @@ def test_each_n_side_cell_is_the_p_side_cell_reflected(drawn):
     _, comp, items = drawn
     boxes = {child.name: child.bbox().transformed(trans) for row, child, nets, trans in items}
     pairs = [name for name in boxes if "_p_" in name]
-    assert len(pairs) == 6  # gate bias resistors, bleed, DAC, LO series and shunt capacitors, other resistors
+    assert len(pairs) == 7  # gate bias resistors, bleed, DAC, LO series and shunt capacitors, other resistors, load
     for name in pairs:
         left, right = boxes[name], boxes[name.replace("_p_", "_n_")]
         assert (right.left, right.bottom, right.right, right.top) == pytest.approx((-left.right, left.bottom, -left.left, left.top), abs=0.01)
@@ -149,8 +149,15 @@ def test_no_trunk_runs_beside_a_quiet_trunk(drawn):
 def test_the_pairs_share_a_track_where_they_do_not_meet(drawn):
     _, comp, _ = drawn
     trunks = comp.info["trunks"]
-    for first, second in (("GSP", "GSN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "LON")):
+    for first, second in (("GSP", "GSN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "LON"), ("IFP", "IFN")):
         assert trunks[("A", first)][0] == trunks[("A", second)][0], f"{first} and {second}"
+
+
+def test_the_if_pins_are_wide_trunks_mirrored_about_the_axis(drawn):
+    _, comp, _ = drawn
+    ifp, ifn = comp.ports["IFP"].box, comp.ports["IFN"].box
+    assert ifp.height() == pytest.approx(placed.WIDE_TRUNK_UM) and ifn.height() == pytest.approx(placed.WIDE_TRUNK_UM)
+    assert (ifn.left, ifn.bottom, ifn.right, ifn.top) == pytest.approx((-ifp.right, ifp.bottom, -ifp.left, ifp.top), abs=0.01)
 
 
 def test_busy_holds_a_pitch_either_side_of_a_quiet_line():
@@ -195,6 +202,47 @@ def test_packing_keeps_items_apart_and_off_the_hole(kit):
             assert box.right <= -11.0 + 1e-6 or box.left >= 11.0 - 1e-6
     # row A stays below the channel's edge and row B above it
     assert all(box.top <= 1e-6 for row, box in boxes if row == "A") and all(box.bottom >= -1e-6 for row, box in boxes if row == "B")
+
+
+def blank(kit, name, width, height):
+    comp = kusp.component.Component(name, kit)
+    comp.rect("Metal1", (0.0, 0.0, width, height))
+    return (comp, {})
+
+
+def depth_of(items):
+    """Row B's top less row A's bottom, with row B not yet moved past the channel."""
+    boxes = [(row, child.bbox().transformed(trans)) for row, child, nets, trans in items]
+    return max(box.top for row, box in boxes if row == "B") - min(box.bottom for row, box in boxes if row == "A")
+
+
+def test_cells_of_one_column_keep_the_ring_gap_and_a_capacitor_the_wider_gap(kit):
+    rings = [blank(kit, f"gap_ring_{index}", 6.0, 4.0) for index in range(3)]
+    cap = (kusp.prims.capacitor(w="5u", l="5u", name="gap_cap", kit=kit), {"PLUS": "A", "MINUS": "B"})
+    plan = {"A": [([[rings[0], rings[1]]], [], [])], "B": [([[rings[2], cap]], [], [])]}
+    boxes = {child.name: child.bbox().transformed(trans) for row, child, nets, trans in floorplan.shelves(plan, kit)}
+    assert boxes["gap_ring_0"].bottom - boxes["gap_ring_1"].top == pytest.approx(floorplan.RING_GAP_UM)
+    assert boxes["gap_cap"].bottom - boxes["gap_ring_2"].top == pytest.approx(floorplan.STACK_GAP_UM)
+    assert floorplan.RING_GAP_UM < floorplan.STACK_GAP_UM
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_shallowest_of_the_packing_orders_stands_in_either_order(kit, monkeypatch, swap):
+    # Packed largest first, these four end 31 um deep over both rows; deepest first, 37 um.
+    sizes = [(6.0, 14.0), (4.0, 8.0), (4.0, 10.0), (10.0, 10.0)]
+    largest, deepest = floorplan.PACK_ORDERS[0], floorplan.PACK_ORDERS[1]
+
+    def plan(tag):
+        rest = [[blank(kit, f"order_{tag}_{index}", *size)] for index, size in enumerate(sizes)]
+        return {"A": [([[blank(kit, f"order_{tag}_a", 30.0, 6.0)]], [], [])], "B": [([[blank(kit, f"order_{tag}_b", 30.0, 2.0)]], [], [])], "rest": rest}
+
+    depths = {}
+    for name, order in (("largest", largest), ("deepest", deepest)):
+        monkeypatch.setattr(floorplan, "PACK_ORDERS", (order,))
+        depths[name] = depth_of(floorplan.shelves(plan(f"{name}_{swap}"), kit))
+    assert depths == pytest.approx({"largest": 31.0, "deepest": 37.0})
+    monkeypatch.setattr(floorplan, "PACK_ORDERS", (deepest, largest) if swap else (largest, deepest))
+    assert depth_of(floorplan.shelves(plan(f"both_{swap}"), kit)) == pytest.approx(31.0)
 
 
 def test_a_terminal_on_one_net_in_every_device_leaves_the_ring_once(kit):

@@ -22,7 +22,17 @@ from .gilbert_ds import WIDE_SPACE
 
 COLUMN_GAP_UM = 2.5  # between neighbouring columns, as between the first floorplan's cells
 PACK_STEP_UM = 0.5
-STACK_GAP_UM = 4.0  # between cells of one column: a capacitor's landing lies 2 um off its plate
+# The orders in which the plan's rest is packed, each item where it adds least depth; the
+# shallowest packing of them stands. Ties keep the plan's order.
+PACK_ORDERS = (
+    lambda item: -_width(item) * _height(item),  # largest first
+    lambda item: -_height(item),  # deepest first
+    lambda item: -_width(item),  # widest first
+)
+# Between cells of one column: next to a capacitor, whose landing lies 2 um off its plate, and
+# between two other cells, as between columns.
+STACK_GAP_UM = 4.0
+RING_GAP_UM = COLUMN_GAP_UM
 MAX_SEGMENT_UM = 20.0
 INJECTION_ROWS = ("ABBAABBAABBA", "BAABBAABBAAB")  # 24 units of 8 fingers, 12 a side
 INJECTION_FINGERS = 8
@@ -39,6 +49,10 @@ PAIRS = (("GSP", "GSN"), ("GWP", "GWN"), ("TP", "TN"), ("GLP", "GLN"), ("LOP", "
 # Wide trunks landed through two cuts, each supply's pin on the trunk of the row that draws most
 # of its current: the RF path and the bleed for VSS and VDD, the injection array for VDDL.
 SUPPLIES = {"VSS": "A", "VDD": "A", "VDDL": "B"}
+# The IF nets are drawn as wide as the supplies, their pins on row A's trunks by the loads: the
+# quad's current crosses them, and 0.3 um trunks took 26 to 30 mV of the quad's room at ss_hot
+# (sizing report, wiring resistance of the drawn mixer).
+WIDE = dict(SUPPLIES, IFP="A", IFN="A")
 CORE_VSS_X = (-0.7, 0.0, 0.7)  # rf_core's VSS lines from the top of its strap, about the axis
 RF_CORE = {"XMSP", "XMWP", "XMSN", "XMWN", "XCSP", "XCWP", "XCSN", "XCWN", "XQPP", "XQPN", "XQNP", "XQNN"}
 INJECTION = ("XPIP", "XPIN")
@@ -230,6 +244,7 @@ def _side_cells(schematic, kit, name, letter):
         "dac": device_ring([find(key) for key in ("XNBSP2", "XNBSP1", "XNBSP0")], kit, f"{tag}_dac"),
         "gates": resistor_bank([(find("XRBWP"), 2), (find("XRBSP"), 1)], kit, f"{tag}_gates"),
         "bank": resistor_bank([(find("XRSP"), 5), (find("XRLBP"), 2)], kit, f"{tag}_bank"),
+        "load": resistor_bank([(find("XRLDP"), 1)], kit, f"{tag}_load"),
         "los": _capacitor(find("XCLSP"), kit, f"{tag}_los"),
         "loh": _capacitor(find("XCLHP"), kit, f"{tag}_loh"),
     }
@@ -240,7 +255,7 @@ def _capacitor(element, kit, name):
     return cap, dict(zip(("PLUS", "MINUS"), element.nets))
 
 
-SIDE = ("XPBP", "XPBP2", "XPBP1", "XPBP0", "XNBSP2", "XNBSP1", "XNBSP0", "XRSP", "XRLBP", "XRBWP", "XRBSP", "XCLSP", "XCLHP")
+SIDE = ("XPBP", "XPBP2", "XPBP1", "XPBP0", "XNBSP2", "XNBSP1", "XNBSP0", "XRSP", "XRLBP", "XRBWP", "XRBSP", "XCLSP", "XCLHP", "XRLDP")
 
 
 def _centre_cells(schematic, kit, name):
@@ -252,7 +267,6 @@ def _centre_cells(schematic, kit, name):
     cells = {
         "core": None,
         "inj": injection([find(key) for key in INJECTION], kit, f"{name}_inj"),
-        "loads": resistor_bank([(find("XRLDP"), 1), (find("XRLDN"), 1)], kit, f"{name}_loads"),
         "refs": resistor_bank(
             [
                 (chain[0], tail_top, ("VDD", "VTREF"), chain[:tail_top]),
@@ -268,7 +282,7 @@ def _centre_cells(schematic, kit, name):
         "clocm": _capacitor(find("XCLOCM"), kit, f"{name}_clocm"),
     }
     taken = set(SIDE) | {mirror_name(key) for key in SIDE} | RF_CORE | set(INJECTION)
-    taken |= {"XRLDP", "XRLDN", "XRQRL", "XCA1M", "XCLOCM"} | {element.name for element in chain + common}
+    taken |= {"XRQRL", "XCA1M", "XCLOCM"} | {element.name for element in chain + common}
     rest = [element for element in schematic.elements if element.name not in taken]
     small = [element for element in rest if placed._small(element)]
     for element in rest:
@@ -279,22 +293,28 @@ def _centre_cells(schematic, kit, name):
     return cells
 
 
+def _gap(near, far):
+    """The gap between two cells of one column, near the nearer to the channel."""
+    return STACK_GAP_UM if "capacitor" in near.info or "capacitor" in far.info else RING_GAP_UM
+
+
 def _stack(entries, row, x_centre, y_start, flip, kit):
     """Cells one behind another from the channel: their transformations about x_centre."""
     result = []
     y = y_start
-    for child, nets in entries:
+    for index, (child, nets) in enumerate(entries):
         box = child.bbox()
         if flip:
             trans = db.DCplxTrans(1.0, 180.0, True, kit.snap(x_centre + box.center().x), 0.0)
         else:
             trans = db.DCplxTrans(1.0, 0.0, False, kit.snap(x_centre - box.center().x), 0.0)
+        gap = _gap(child, entries[index + 1][0]) if index + 1 < len(entries) else 0.0
         if row == "A":
             shift = y - box.top
-            y = y - box.height() - STACK_GAP_UM
+            y = y - box.height() - gap
         else:
             shift = y - box.bottom
-            y = y + box.height() + STACK_GAP_UM
+            y = y + box.height() + gap
         result.append([row, child, nets, db.DCplxTrans(0.0, kit.snap(shift)) * trans])
     return result
 
@@ -304,7 +324,8 @@ def _width(item):
 
 
 def _height(item):
-    return sum(child.bbox().height() for child, _ in item) + STACK_GAP_UM * max(len(item) - 1, 0)
+    """An item's depth, its cells and the gaps between them."""
+    return sum(child.bbox().height() for child, _ in item) + sum(_gap(a, b) for (a, _), (b, _) in zip(item, item[1:]))
 
 
 def shelves(plan, kit):
@@ -313,20 +334,21 @@ def shelves(plan, kit):
     reflected, stand at the same distance on the right), and optionally the width of a hole
     about the axis that the side items keep clear of. An item is a list of (cell, nets) one
     behind another. Each item stands as near the channel as the items of earlier shelves that
-    it overlaps in x, a column gap included, let it. The plan's rest, largest first, goes where
-    it adds least to its row's depth, then where it ends nearest the channel and the axis,
-    within the width of the shelves and off the hole in row A."""
+    it overlaps in x, a column gap included, let it. The plan's rest goes item by item where it
+    adds least to its row's depth, then where it ends nearest the channel and the axis, within
+    the width of the shelves and off the hole in row A; of the orders in PACK_ORDERS, the one
+    whose rows end shallowest stands."""
     result = []
-    skylines = {}  # per row: (x left, x right, depth from the channel where the next item may start)
+    skylines = {}  # per row: (x left, x right, depth from the channel where an item ends, its last cell)
 
-    def start_of(row, left, right):
-        return max((depth for low, high, depth in skylines[row] if low < right + COLUMN_GAP_UM - 1e-6 and left < high + COLUMN_GAP_UM - 1e-6), default=0.0)
+    def start_of(row, left, right, first):
+        return max((depth + _gap(last, first) for low, high, depth, last in skylines[row] if low < right + COLUMN_GAP_UM - 1e-6 and left < high + COLUMN_GAP_UM - 1e-6), default=0.0)
 
     def place(row, item, x_centre, flip):
         width = _width(item)
         left, right = x_centre - width / 2, x_centre + width / 2
-        start = start_of(row, left, right)
-        skylines[row].append((left, right, start + _height(item) + STACK_GAP_UM))
+        start = start_of(row, left, right, item[0][0])
+        skylines[row].append((left, right, start + _height(item), item[-1][0]))
         return _stack(item, row, x_centre, -start if row == "A" else start, flip, kit)
 
     for row in ("A", "B"):
@@ -346,27 +368,36 @@ def shelves(plan, kit):
                 result += place(row, item_left, -(edge + width / 2), False)
                 result += place(row, item_right, edge + width / 2, True)
                 edge += width + COLUMN_GAP_UM
-    half = max((max(-low, high) for line in skylines.values() for low, high, _ in line), default=0.0)
+    half = max((max(-low, high) for line in skylines.values() for low, high, _, _ in line), default=0.0)
     hole = plan.get("hole", 0.0) / 2
-    for item in sorted(plan.get("rest", []), key=lambda item: -_width(item) * _height(item)):
-        width, height = _width(item), _height(item)
-        best = None
-        for row in ("A", "B"):
-            deepest = max((depth for _, _, depth in skylines[row]), default=0.0)
-            for step in range(int((2 * half - width) / PACK_STEP_UM) + 1):
-                left = -half + step * PACK_STEP_UM
-                right = left + width
-                if row == "A" and left < hole and -hole < right:
-                    continue
-                end = start_of(row, left, right) + height + STACK_GAP_UM
-                key = (max(end - deepest, 0.0), end, abs(left + width / 2))
-                if best is None or key < best[0]:
-                    best = (key, row, left + width / 2)
-        if best is None:
-            raise FloorplanError(f"{item[0][0].name}: no place within {2 * half:g} um")
-        _, row, x_centre = best
-        result += place(row, item, kit.snap(x_centre), False)
-    return result
+    base = {row: list(line) for row, line in skylines.items()}
+    best = None
+    for order in PACK_ORDERS:
+        for row in base:
+            skylines[row] = list(base[row])
+        trial = []
+        for item in sorted(plan.get("rest", []), key=order):
+            width, height = _width(item), _height(item)
+            spot = None
+            for row in ("A", "B"):
+                deepest = max((depth for _, _, depth, _ in skylines[row]), default=0.0)
+                for step in range(int((2 * half - width) / PACK_STEP_UM) + 1):
+                    left = -half + step * PACK_STEP_UM
+                    right = left + width
+                    if row == "A" and left < hole and -hole < right:
+                        continue
+                    end = start_of(row, left, right, item[0][0]) + height
+                    key = (max(end - deepest, 0.0), end, abs(left + width / 2))
+                    if spot is None or key < spot[0]:
+                        spot = (key, row, left + width / 2)
+            if spot is None:
+                raise FloorplanError(f"{item[0][0].name}: no place within {2 * half:g} um")
+            _, row, x_centre = spot
+            trial += place(row, item, kit.snap(x_centre), False)
+        depth = sum(max((end for _, _, end, _ in line), default=0.0) for line in skylines.values())
+        if best is None or depth < best[0] - 1e-9:
+            best = (depth, trial)
+    return result + best[1]
 
 
 def draw(schematic, core, kit=None, name="mixer", plan=None):
@@ -385,7 +416,7 @@ def draw(schematic, core, kit=None, name="mixer", plan=None):
     sides = {letter: _side_cells(schematic, kit, name, letter) for letter in "PN"}
     layout = (plan or plan_mixer)(centre, sides)
     items = shelves(layout, kit)
-    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED, pairs=PAIRS, wide=SUPPLIES)
+    placed.route(comp, items, schematic, kit, elsewhere=("RFP", "RFN"), crowded=True, quiet=QUIET, hushed=HUSHED, pairs=PAIRS, wide=WIDE)
     core_trans = next(trans for row, child, nets, trans in items if child is wrapped)
     _vss_tie(comp, core.info["vss_strap"].transformed(core_trans), comp.ports["VSS"], kit)
     for net in ("RFP", "RFN"):
@@ -439,12 +470,13 @@ def plan_mixer(centre, sides):
     """The mixer's floorplan: shelves from the channel outwards in row A (under the channel)
     and row B (over it). Row A's first shelf is the RF path with, on each side from the axis
     outwards, the MS and MW gate bias resistors, the bleed and its DAC, the LO capacitors, and
-    the other resistors; nothing stands behind the RF path, so that no other line passes under
-    its coupling capacitors. Row B holds the injection array with the largest capacitors and
+    the other resistors with that side's IF load behind them, so that IFP and IFN are drawn
+    alike; nothing stands behind the RF path, so that no other line passes under its coupling
+    capacitors. Row B holds the injection array with the largest capacitors and
     the reference bank, and behind it the shared rings of small devices, whose lines are dense.
     The rest is packed behind the side cells of either row, where it adds least depth."""
     p, n = sides["P"], sides["N"]
-    side_items = lambda s: [[s["gates"]], [s["bleed"], s["dac"]], [s["los"], s["loh"]], [s["bank"]]]  # noqa: E731
+    side_items = lambda s: [[s["gates"]], [s["bleed"], s["dac"]], [s["los"], s["loh"]], [s["bank"], s["load"]]]  # noqa: E731
     first = ([[centre["core"]]], side_items(p), side_items(n))
     core_width = _width([centre["core"]])
     width = core_width + 2 * sum(_width(item) + COLUMN_GAP_UM for item in side_items(p))

@@ -53,9 +53,12 @@ CIRCUIT_START = {
     "coupling": {"strong_ff": 300, "weak_ff": 100, "strong_kohm": 10, "weak_kohm": 20},
     "lo": {"series_ff": 390, "shunt_ff": 300, "bias_kohm": 20},
     "bleed": {"base_ua": 300, "step_ua": 20, "code": BLEED_DEFAULT_CODE, "codes": BLEED_CODES},
-    # The load is 1100 ohm where B1 had 999: attempt 5, on the figures of the drawn mixer's
-    # extraction, whose wiring took 1.2 dB of gain and left the gain row 0.30 dB short at ss_hot.
-    "load": {"ohms": 1100, "w": "2u"},
+    # The load is 1125 ohm where B1 had 999: attempt 5 raised it to 1100 on the figures of the
+    # drawn mixer's extraction, whose wiring took 1.2 dB of gain and left the gain row 0.30 dB
+    # short at ss_hot; attempt 6 of the resistance study to 1125, on the extraction with
+    # resistance, where the wide IF trunks met the IIP3 row at ss_hot and left the gain 0.02 dB
+    # short there.
+    "load": {"ohms": 1125, "w": "2u"},
     "injection": {"w": "960u", "l": "1u", "nf": 96},
     "loop": {"sense_kohm": 50, "tail_ratio": [3, 8], "cm_ratio": [3, 4]},
 }

@@ -80,7 +80,7 @@ the LO peak, so its rooms are lower than those read at a single point before).
 | coupling | strong_ff 300, weak_ff 100, strong_kohm 10, weak_kohm 20 |
 | lo | series_ff 390, shunt_ff 300, bias_kohm 20 |
 | bleed | base_ua 300, step_ua 20, code 4, codes 8 |
-| load | ohms 1100, w 2u |
+| load | ohms 1125, w 2u |
 | injection | w 960u, l 1u, nf 96 |
 | loop | sense_kohm 50, tail_ratio [3, 8], cm_ratio [3, 4] |
 
