@@ -145,7 +145,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - Only gain had been measured with resistance. By the plan's own scaling the same shift would take the IIP3 at ss_hot from -0.6 to about -3.5 dBm and lower the quad share from 48 to 37.5 %. Schematic to "rc" cost 3.0 dB of gain at tt and 2.5 dB at ss_hot, against the 1.5 dB allowed for the layout.
      - high
      - The supply, conv and twotone benches run on the full "rc" extraction at three corners before and after the mend, outside CI.
-     - The resistance study in the sizing report: after the two-cut layout the IIP3 row misses at ss_hot on "rc" (-2.47 dBm at the upper level), listed under ``kusp:extract:rc`` with the attempts. On "rc" the cm_loop bench ran at three corners and the offset bench over its 40 mismatch samples at tt and ss_hot (sizing report, resistance study); the offset at ff_cold on "rc" is not run.
+     - The resistance study in the sizing report: after the two-cut layout the IIP3 row missed at ss_hot on "rc" (-2.47 dBm at the upper level); with the IF trunks widened and drawn alike and the load at 1125 ohm (attempt 7, 61b9e25) the supply, conv, twotone and cm_loop benches on "rc" meet every binding row that they print at three corners (gain 6.10 dB and IIP3 -1.88 dBm at ss_hot), and the offset bench over its 40 mismatch samples gives 16.0 / 15.3 / 15.8 mV (3 sigma, limit 40) and a systematic offset of +3.2 / +2.8 / +3.6 mV at tt / ss_hot / ff_cold. These runs are outside CI; the sign-off netlist still leaves the resistance out (``kusp:extract:rc``).
    * - 27
      - A reduction of the "rc" netlist by a resistance threshold keeps the wrong resistors, and the full netlist costs about eleven times a bench run on the combined "c" netlist, where the CI hour leaves about 1.35 times.
      - high
@@ -154,13 +154,13 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
    * - 28
      - A second 0.19 um cut needs 0.61 um of landing, which the 0.6 um trunk pitch cannot hold, and 0.4 um more on each track costs more area than the 1,055 um2 left under the limit.
      - medium
-     - The supply trunks are widened (0.9 um, keeping the tracks beside them free). Only the source and drain tracks of the supply and tail nets are drawn 0.7 um wide, so that every finger on them lands through two Via1 cuts, and the small via arrays stand at the kit's small array space (V1.b, Vn.b); the rest keep 0.4 um tracks and one cut a finger. The mixer is 29,723 um2 against 28,945 um2 before the mend.
+     - The supply trunks are widened (0.9 um, keeping the tracks beside them free). Only the source and drain tracks of the supply and tail nets are drawn 0.7 um wide, so that every finger on them lands through two Via1 cuts, and the small via arrays stand at the kit's small array space (V1.b, Vn.b); the rest keep 0.4 um tracks and one cut a finger. The mixer was 29,723 um2 against 28,945 um2 before the mend; with the IF trunks as wide, paid for by the 2.5 um gap between rings of one column and a shallower packing, it is 29,704 um2.
      - The area row in CI, and the own cuts check in ``kusp check mixer``, which fails any landing with one cut on VSS, VDD, VDDL, TP or TN (tests/test_cuts.py: one cut fails, two pass, a missing layer fails).
    * - 29
      - One extraction serves every corner in the kit's nominal Magic style, while its hrhc style has 20 ohm vias and metals 17 % more resistive. The IF wiring is not symmetric, which gave about -4 mV of systematic IF offset on "rc".
      - medium
      - One run with the hrhc extraction joins the crossings outside CI, and IFP and IFN are drawn alike.
-     - Not done yet: the crossings run (``kusp:corners:crossings``) and the IF wiring's symmetry.
+     - The crossings run is not made yet (``kusp:corners:crossings``). The IF trunks are wide, the loads stand one on each side and the row A IF lines are mirror images (tests/test_symmetric.py: the IF trunks share a row A track, the IF pins are mirrored); on "rc" the IF pins are 25.9 and 26.3 ohm from the quad's drains. The injection array stands off the axis in row B, so IFN reaches it through 34.4 ohm where IFP has 25.9 ohm (sizing report, resistance study).
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.

@@ -107,8 +107,10 @@ trunks to a track's height); a line from a cell behind another may jog on Metal3
 front of its cell, and no line crosses the RF path. The trunks of the gate, tail and LO nets
 have no trunk beside them, their lines keep two pitches from others where the pin leaves room,
 and the P and N trunks of each differential net share one track and layer. The supply trunks
-(VSS, VDD and VDDL) are 0.9 um wide with the tracks beside them kept free, and their lines and
-jumpers land through two cuts, as do their pins where the pin is tall enough (ring bars). On
+(VSS, VDD and VDDL) and the IF trunks are 0.9 um wide with the tracks beside them kept free, and
+their lines and jumpers land through two cuts, as do their pins where the pin is tall enough
+(ring bars). Each side's IF load stands behind that side's resistors, so that the IF lines in
+row A are mirror images and IFP's and IFN's row A trunks share a track. On
 the supply and tail nets every landing holds two cuts (the cuts check): each device finger on
 them reaches a source or drain track drawn 0.7 um wide through two Via1 cuts (the primitives'
 two_cuts), a resistor's end pads reach out to the same height, a jog along a pin is as tall,
@@ -123,15 +125,18 @@ DRC, LVS, LEF and extraction, judges the area row on it, and runs every bench on
 netlist (below); the own checks run on it (signoff/mixer.own.toml waives centroid and dummies
 within the shared, bleed and DAC rings, which hold unmatched devices of different sizes).
 
-It is 226.2 by 131.4 um, 29,723 um2 (signoff's LVS figure for this layout, signoff run --only
-drc,lvs; 28,945 um2 before the supply trunks were widened and 29,353 um2 before the two-cut
-tracks). Before that change the wiring that signoff's "rc" extraction
+It is 225.5 by 131.7 um, 29,704 um2 (signoff's LVS figure for this layout at 61b9e25, signoff
+run --only drc,lvs; 28,945 um2 before the supply trunks were widened, 29,353 um2 before the
+two-cut tracks and 29,723 um2 before the IF trunks were widened, the rings of one column moved
+to the column gap and the rest packed in the shallowest of three orders). Before the supply
+trunks were widened the wiring that signoff's "rc" extraction
 found at the nets that carry gain, P / N, was 19.7 / 24.4 fF at the MS gates, 20.7 / 22.5 at the
 MW gates, 72.5 / 62.6 at the tails and 56.6 / 42.5 at the LO gates; its cost in gain is in the
 sizing report (wiring capacitance at the mixer's nets). The wiring's resistance, what it did to
 the mixer's bias and the mend are in the sizing report too (wiring resistance of the drawn
-mixer): the signed-off figures are still those of the capacitance-only extraction
-(signoff/pending, kusp:extract:rc).
+mixer): on the "rc" extraction of this layout every binding row that the supply, conv,
+twotone and cm_loop benches print holds at the three corners (outside CI), but the signed-off
+figures are still those of the capacitance-only extraction (signoff/pending, kusp:extract:rc).
 
 The benches run on the netlist that `kusp extract mixer` writes to build/pex/mixer.spice, which
 make does after drawing: signoff's own "c" extraction of the drawn mixer (`signoff extract`,
@@ -433,7 +438,9 @@ extracted figures, in the sizing report). The same runs on its mixer_sym give ga
 6.26 / 7.69 dB (0.26 dB above the row at ss_hot), IIP3 +0.75 / -0.59 / -0.32 dBm at the upper level
 (1.41 dB above the row at ss_hot), IM3 slope 3.018 / 3.036 / 3.000, supply 2.50 / 2.41 / 2.55
 mA and quad share 48.2 / 50.4 / 45.9 %, at 700 to 705 CPU s a conv run and 4,227 for the
-three twotone runs at tt (more cores were shared than above).
+three twotone runs at tt (more cores were shared than above). The load is now 1125 ohm
+(attempt 7 of the resistance study in the sizing report), which met the gain row at ss_hot on
+the extraction with resistance once the IF trunks were widened.
 
 ### Forecast that kept the rows on the schematic
 

@@ -111,9 +111,9 @@ The runs are as above, by `signoff sim` on copies of signoff/mixer.toml with the
 parasitics "rc" (2026-12-25, outside CI, the twotone bench with its limit raised in the copy).
 Before is the layout at 0095a56 (the IF pin and injection drain lines of the first attempt's
 follow-up; its conv and twotone ran at ss_hot only), after is 51381d3. The supply bench's lines
-of the after runs are kept in sizing/rc_supply.txt; the stated bound on the MS sources against
-the replicas is 3 mV at every corner (3 mV of VGS is about 3 % of the MS current), and the
-drops' limit 10 mV at ss_hot.
+of the after runs were the record in sizing/rc_supply.txt until the layout of the last section
+below; the stated bound on the MS sources against the replicas is 3 mV at every corner (3 mV of
+VGS is about 3 % of the MS current), and the drops' limit 10 mV at ss_hot.
 
 | Figure | tt after | ss_hot before / after | ff_cold after |
 |---|---|---|---|
@@ -170,18 +170,70 @@ The attempts on the "rc" figures, each at ss_hot with the twotone bench at both 
 | 3 (51381d3) | two cuts on every supply and tail landing | 29,723 | 6.01 | -2.47 / -2.23 | -0.005 / 0.029 |
 | 4 (not landed) | attempt 3 with IFP and IFN drawn as wide nets: 0.9 um trunks with the tracks beside them free, lines and jumpers through two cuts | 30,402 | 5.94 | -1.71 / -1.50 | 0.015 / 0.041 |
 | 5 (not drawn) | attempt 3 with the tail reference lowered (tail ratio 5/14 or 4/11 for 3/8, 20 and 13 mV lower at 1.14 V) | 31,247 and 31,383 | not run | not run | |
+| 6 (not landed) | attempt 4 with the cells of one column 2.5 um apart unless one is a capacitor, the rest packed in the shallowest of three orders, and each side's IF load in a bank of its own behind that side's resistors, so that the row A IF trunks share one track | 29,660 | 5.98 | -1.72 / -1.51 | 0.016 / 0.041 |
+| 7 (61b9e25, landed) | attempt 6 with the IF load at 1125 ohm for 1100 | 29,704 | 6.10 | -1.88 / -1.66 | 0.016 / 0.040 |
 
-Attempt 4 meets the IIP3 row at ss_hot on "rc" and is the lever: wide IF trunks give the quad
-20 mV and the injection 12 mV of room, and gain plus IIP3 rises to 4.23 dB at ss_hot, over the
-4 dB that the two rows need, though the gain itself falls to 5.94 dB there, so a gain lever
-(the load) would have to follow. It costs five tracks in the channel (3.0 um of height)
-and puts the mixer 402 um2 over the specification's 30,000 um2, so it does not land; the area
-has to come out of the floorplan first (row A is 50.7 um deep where rf_core needs 49.0, row B's
-tallest shared ring stands 1.1 um over the next). Attempt 5, a re-sizing of the tail reference
-that would lower the tail by the 20 mV that the quad lacks, redraws the reference bank with 14
-or 11 units where it had 8, and the packing then puts the mixer over 31,000 um2; its benches
-were not run. The levers along the gain (the load, the quad's width, the bleed code) trade 0.8
-to 1.2 dB of IIP3 for each dB of gain, and on "rc" at ss_hot the gain and the IIP3 add up to
-3.54 dB where the rows need 4 dB, so none of them meets both rows. The IIP3 row at ss_hot on
-"rc" stays listed with its best landed figure, -2.35 dBm (attempt 2; -2.47 dBm for the layout
-as it stands), until the IF trunks are widened within the area and the gain is restored.
+Attempt 4 met the IIP3 row at ss_hot on "rc": wide IF trunks gave the quad 20 mV and the
+injection 12 mV of room, and gain plus IIP3 rose to 4.23 dB at ss_hot, over the 4 dB that the
+two rows need, though the gain itself fell to 5.94 dB there. It cost five tracks in the channel
+(3.0 um of height) and put the mixer 402 um2 over the specification's 30,000 um2. Attempt 5, a
+re-sizing of the tail reference that would lower the tail by the 20 mV that the quad lacks,
+redraws the reference bank with 14 or 11 units where it had 8, and the packing then puts the
+mixer over 31,000 um2; its benches were not run. The levers along the gain (the load, the quad's
+width, the bleed code) trade 0.8 to 1.2 dB of IIP3 for each dB of gain, so with narrow IF
+trunks, where gain and IIP3 add up to 3.54 dB at ss_hot, none of them meets both rows.
+
+Attempts 6 and 7 pay for the wide IF trunks with area from the floorplan and then spend IIP3 on
+gain through the load. Cells of one column had stood 4 um apart, the space a capacitor's landing
+needs; two rings now stand at the column gap of 2.5 um, which brings row A back to rf_core's
+depth (49.0 um, where a ring behind the gate resistors had made it 50.7) and row B 1.5 um
+nearer. The plan's rest is packed in three orders and the shallowest packing stands. Each
+side's IF load, which had shared one ring on the right with the other side's, stands in a bank
+of its own behind that side's resistors, so that the IF lines in row A are mirror images and
+IFP's and IFN's row A trunks share a track (they were on tracks 2 and 16 of 17). With the wide
+trunks the area is 29,660 um2, the gain 5.98 dB at ss_hot and the IIP3 -1.72 dBm (attempt 6),
+and the load at 1125 ohm (attempt 7) gives 6.10 dB and -1.88 dBm at 29,704 um2, both rows met at
+ss_hot on "rc" with 0.10 and 0.12 dB to spare. The next section gives attempt 7 at the three
+corners.
+
+#### Wide IF nets drawn alike, and the load at 1125 ohm
+
+The layout at 61b9e25 (attempt 7 above) against the two-cut layout at 51381d3, on signoff's
+"rc" extraction of each (3,075 resistors and 4,425 capacitors at 61b9e25), with the runs as
+above: `signoff sim` of copies of signoff/mixer.toml with the mixer cell at parasitics "rc",
+2026-12-25, outside CI. The supply bench's lines of the after runs are now the record in
+sizing/rc_supply.txt.
+
+| Figure | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|
+| VSS / VDD / VDDL drop, mV | 10.0 / 9.2 / 5.2, 10.1 / 9.1 / 4.5 | 9.7 / 8.8 / 5.7, 9.7 / 8.6 / 4.9 | 10.3 / 9.7 / 4.5, 10.4 / 9.7 / 3.7 |
+| MS sources / replica sources, mV | 7.5 / 9.6, 7.3 / 9.7 | 7.3 / 9.3, 7.2 / 9.3 | 7.5 / 9.9, 7.4 / 9.9 |
+| quad current with the LO running, mA | 1.155 / 1.161 | 1.178 / 1.185 | 1.120 / 1.126 |
+| quad share, % | 47.5 / 47.7 | 50.5 / 50.7 | 45.2 / 45.3 |
+| tail error against its reference, mV | 28.0 / 8.9 | 48.2 / 29.9 | 25.9 / 5.0 |
+| quad / injection room at the bias point, V | 0.105 / 0.134, 0.122 / 0.142 | 0.050 / 0.087, 0.066 / 0.096 | 0.142 / 0.183, 0.157 / 0.190 |
+| gain, dB (limit 6) | 6.70 / 6.75 | 6.01 / 6.10 | 7.51 / 7.52 |
+| band at 1.41 / 3.61 GHz, dB | +0.85 / -0.94, +0.83 / -0.93 | +0.81 / -1.05, +0.80 / -1.03 | +0.97 / -1.02, +0.97 / -1.01 |
+| LO to IF, dB | 65.4 / 72.5 | 83.4 / 75.0 | 73.9 / 71.1 |
+| IIP3 upper / lower level, dBm (limit -2) | -0.28 / -0.14, +0.09 / +0.21 | -2.47 / -2.23, -1.88 / -1.66 | -0.71 / -0.67, -0.47 / -0.44 |
+| IM3 and fundamental slopes | 3.026, 0.998 / 3.022, 0.998 | 3.045, 0.996 / 3.040, 0.996 | 3.006, 0.997 / 3.004, 0.997 |
+| rooms of MS / quad / injection at the upper level, V | 0.134 / 0.044 / 0.070, 0.136 / 0.064 / 0.081 | 0.133 / -0.005 / 0.029, 0.135 / 0.016 / 0.040 | 0.158 / 0.074 / 0.113, 0.160 / 0.094 / 0.124 |
+| DS gain at tt, dB (stretch 3) | -0.41 / -0.32 | | |
+| CM loop margin, deg (limit 50) | 71.9 / 69.4 | 74.9 / 72.8 | 69.0 / 66.4 |
+| IF offset, 3 sigma over 40 mismatch samples, mV (limit 40) | 11.26 / 16.00 | 10.74 / 15.32 | not run / 15.77 |
+| systematic IF offset, mV (stretch limit 10) | -2.09 / +3.24 | -2.43 / +2.79 | not run / +3.61 |
+
+By nodal analysis of the extracted IF networks (the study's own script on the after netlist,
+as for the 51381d3 figures above) the IF pins are 25.9 and 26.3 ohm from the quad's drains
+(tied), where they were 30.9 and 47.5 ohm, and 25.9 and 34.4 ohm from the injection's drains
+(56.9 and 62.9 before). The quad's drains and the loads are now wired alike on the two sides;
+the injection array is not: it stands off the axis in row B's first shelf (its centre at
+-38.8 um), and IFN's row B trunk reaches its units from a jumper at the array's right end. An
+array centred on the axis, the tallest open cell on its left and the others on its right, took
+three more tracks in the channel and put the mixer at 30,066 um2, so it was not landed. That
+difference is now the systematic IF offset, +2.8 to +3.6 mV where the two-cut layout had -2.1 to
+-2.4 mV. The 3 sigma row rose with it: its figure at tt, 16.0 mV, is the samples' mean plus
+3 sigma (2.6 + 13.4 mV; the run printed a sample sigma of 4.46 mV), so the mean adds to it.
+
+Every binding row that these benches print holds on "rc" at the three corners; the gain at
+ss_hot by 0.10 dB and the IIP3 at ss_hot by 0.12 dB are the least margins.
