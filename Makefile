@@ -37,7 +37,7 @@ build/mixer/stamp: $(SOURCES) sizing/mixer.toml $(VENV)/stamp
 	touch $@
 
 # The netlist that signoff runs the mixer's benches on: signoff's extraction of the drawn
-# mixer with each transistor's parallel fingers combined (kusp.reduce).
+# mixer, reduced by kusp.extract for the parasitics that signoff/mixer.toml gives the mixer cell.
 build/pex/mixer.spice: build/mixer/stamp views/mixer.spice signoff/mixer.toml
 	$(KUSP) extract mixer
 

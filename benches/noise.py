@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""The mixer's double-sideband noise figure at 10 MHz IF, from noise sources sized by .noise.
-
-ngspice has no device noise in a transient, so the bench runs in three passes on the supply
-bench's circuit (its deck in benches/supply.py up to its control block: the LO running, the
-trim held by DC sources at the register's reset code or loaded serially at any other, the IF
-loads):
-
-1. A noiseless transient with a -40 dBm tone at 2.41 GHz. From its window (160 to 260 ns, 240
-   LO periods and one IF period) come the conversion gain from the source's EMF to the IF, and
-   each noisy element's terminal voltages at PHASES points of the LO period, averaged over the
-   window's periods.
-2. One .noise run of islands: every noisy element copied from the netlist, once per LO phase,
-   its terminals held at that phase's voltages and its drain current sensed into one noiseless
-   output. The element's own contribution gives its current noise density: at 2.41 GHz for the
-   elements whose noise reaches the IF through the quad's switching (RF and QUAD), at 10 MHz for
-   those at the IF itself (IF, which keeps the IF side's flicker noise).
-3. RECORDS transients with no tone, side by side, each with its own seed: a white noise current
-   per element between its drain and source (or a resistor's ends), its amplitude
-   following the element's density over the LO period (the quad's noise in its switching
-   windows), and the two source resistors' noise at 290 K. The IF differential noise density is
-   averaged over the bins from 5 to 15 MHz of every record.
-
-The noise figure is that density over the source's share at the same output, which is the
-source's noise density 4kT0 (100 ohm) in each of the two sidebands at 10 MHz from the LO, at the
-measured conversion gain: F = S_out / (2 G^2 4 k T0 100). The source's noise folded from the
-LO's harmonics counts as added noise. Left out: the devices' gate noise (the islands hold their
-gates at ideal sources), the flicker noise of the RF elements and of the quad, and the elements
-outside NOISY (the bias network, whose noise is common to both sides, and the LO gates' bias
-resistors).
-
-Prints nf_dsb_db, the gain and output density it came from, and per element kind the density
-read in pass 2. It judges nothing against the limits.
-"""
+"""The mixer's double-sideband noise figure at 10 MHz IF."""
 import math
 import os
 import subprocess
@@ -129,10 +97,15 @@ write pass3.raw vif
 # THE NETLIST
 
 
+def net_of(node):
+    """A node's net in lower case: an extraction with resistance names the pieces of a net NET__*."""
+    return node.split("__", 1)[0].lower()
+
+
 def elements(netlist_text, devices=DEVICES, resistors=RESISTORS, cell="mixer"):
     """The cell's ports, and each noisy element's terminals, model, parameters, kind and the
     schematic instance it stands for, keyed by its own name, from the cell's subcircuit (a
-    netlist may hold others). Nets match in any case. A transistor is every device of its model
+    netlist may hold others). Nets match in any case, and on any piece of the net. A transistor is every device of its model
     with its gate on the gate net and its channel between the two nets, either way round; a
     resistor is the one chain of rppd segments from one end to the other through nets that
     touch nothing but two segments' ends (and capacitors)."""
@@ -161,7 +134,7 @@ def elements(netlist_text, devices=DEVICES, resistors=RESISTORS, cell="mixer"):
         raise BenchError(f"the netlist holds no .subckt {cell}")
     found, missing = {}, []
     for name, (kind, model, gate, one, other) in devices.items():
-        matched = [line for line in lines if line[2] == model and line[1][1].lower() == gate and {line[1][0].lower(), line[1][2].lower()} == {one, other}]
+        matched = [line for line in lines if line[2] == model and net_of(line[1][1]) == gate and {net_of(line[1][0]), net_of(line[1][2])} == {one, other}]
         if not matched:
             missing.append(name)
         for line in matched:
@@ -170,7 +143,7 @@ def elements(netlist_text, devices=DEVICES, resistors=RESISTORS, cell="mixer"):
     segments = [line for line in lines if line[2] == "rppd"]
     ends, others = {}, set()
     for line in lines:
-        terminals = [node.lower() for node in line[1]]
+        terminals = [net_of(node) for node in line[1]]
         if line[2] == "rppd":
             for node in terminals[:2]:
                 ends.setdefault(node, []).append(line)
@@ -187,7 +160,7 @@ def elements(netlist_text, devices=DEVICES, resistors=RESISTORS, cell="mixer"):
         for first in ends.get(one, []):
             chain, node, segment = [first], one, first
             while True:
-                a, b = (terminal.lower() for terminal in segment[1][:2])
+                a, b = (net_of(terminal) for terminal in segment[1][:2])
                 node = b if a == node else a
                 if node == other or not inner(node):
                     break

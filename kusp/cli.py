@@ -43,8 +43,10 @@ def main(argv=None):
     mc.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="kit corner sections, comma separated")
     mc.add_argument("--param", action="append", default=[], help="NAME=VALUE passed to the bench")
     mc.add_argument("--workers", type=int)
-    extract = commands.add_parser("extract", help="signoff's extraction of a drawn cell, its parallel fingers combined")
+    extract = commands.add_parser("extract", help="signoff's extraction of a drawn cell, reduced for its parasitics")
     extract.add_argument("cell", help="mixer")
+    extract.add_argument("--config", default="signoff/mixer.toml", help="the configuration that gives the cell its parasitics, from the project's root")
+    extract.add_argument("--to", default="build/pex/mixer.spice", help="the reduced netlist, from the project's root")
     check = commands.add_parser("check", help="own layout checks, then one signoff run")
     check.add_argument("configuration", help="a configuration of signoff/, such as mixer or prims")
     check.add_argument("--own", action="store_true", help="run the own checks alone, without signoff")
@@ -123,16 +125,16 @@ def run(args):
                 return 1
             return 0
         if args.command == "extract":
-            from .reduce import ReduceError, extract as run_extract
+            from .extract import ReduceError, extract as run_extract
 
             if args.cell != "mixer":
                 raise ValueError(f"no extraction for {args.cell!r}, only for mixer")
             try:
-                path, fingers, devices = run_extract(args.cell)
+                path, report = run_extract(args.cell, config=args.config, out=args.to)
             except ReduceError as error:
                 print(f"kusp extract: {error}", file=sys.stderr)
                 return 1
-            print(f"kusp extract mixer: {path}, {fingers} MOS fingers as {devices} devices")
+            print(f"kusp extract mixer: {path}, " + path.read_text().splitlines()[0].split(") ", 1)[-1])
             return 0
         if args.command == "check":
             from .check.run import check as run_check

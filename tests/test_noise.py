@@ -67,6 +67,16 @@ def test_an_extractions_fingers_and_segments_are_elements_of_their_own():
     assert {name: element["of"] for name, element in found.items()} == {"X0": "XMSP", "X1": "XMSP", "X2": "XRLDP", "X3": "XRLDP"}
 
 
+def test_an_extraction_with_resistance_matches_on_the_pieces_of_each_net():
+    """Magic names the pieces of a net NET__* where it extracts resistance, and a segment's ends
+    then lie on pieces of the inner net joined by a wiring resistor."""
+    pieces = EXTRACTED.replace("X0 tp g VSS", "X0 tp__t0 g__t0 VSS__t0").replace("X1 VSS g tp", "X1 VSS__t1 g__t1 tp__t1")
+    pieces = pieces.replace("X3 net_1 IFP", "X3 net_1__t2 IFP__t0").replace("C0 net_1 VSS 1f", "C0 net_1 VSS 1f\nR0 net_1 net_1__t2 2")
+    ports, found = noise.elements(pieces, DEVICES, RESISTORS)
+    assert {name: element["of"] for name, element in found.items()} == {"X0": "XMSP", "X1": "XMSP", "X2": "XRLDP", "X3": "XRLDP"}
+    assert found["X0"]["nodes"][:3] == ["tp__t0", "g__t0", "VSS__t0"]
+
+
 @pytest.mark.parametrize(
     "text, words",
     [

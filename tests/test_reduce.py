@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kusp.reduce import ReduceError, combine, extract, main, number
+from kusp.extract import ReduceError, combine, extract, main, number, parasitics_of
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -162,10 +162,28 @@ def test_the_combined_instance_simulates_as_its_fingers(tmp_path):
     assert capacitance_r == pytest.approx(capacitance, rel=1e-3)
 
 
-def test_a_failed_signoff_extract_fails(tmp_path):
-    with pytest.raises(ReduceError, match="signoff extract"):
+def test_a_missing_configuration_and_a_failed_signoff_extract_fail(tmp_path):
+    with pytest.raises(ReduceError, match="none.toml"):
         extract("mixer", config=str(tmp_path / "none.toml"), folder=str(tmp_path / "x"), out=str(tmp_path / "out.spice"))
+    config = tmp_path / "bad.toml"
+    config.write_text('[library]\ncells = ["mixer"]\nparasitics = "c"\n')
+    with pytest.raises(ReduceError, match="signoff extract"):
+        extract("mixer", config=str(config), folder=str(tmp_path / "x"), out=str(tmp_path / "out.spice"))
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("text, words", [("[library]\nparasitics = \"rx\"\n", "'rx'"), ("[[cell]]\nname = \"mixer\"\n", "None"), ("[library\n", "bad.toml")])
+def test_a_configuration_without_c_or_rc_parasitics_fails(tmp_path, text, words):
+    config = tmp_path / "bad.toml"
+    config.write_text(text)
+    with pytest.raises(ReduceError, match=re.escape(words)):
+        parasitics_of(config, "mixer")
+
+
+def test_the_cell_parasitics_come_before_the_library_ones(tmp_path):
+    config = tmp_path / "two.toml"
+    config.write_text('[library]\nparasitics = "rc"\n\n[[cell]]\nname = "mixer"\nparasitics = "c"\n')
+    assert parasitics_of(config, "mixer") == "c" and parasitics_of(config, "other") == "rc"
 
 
 @pytest.mark.parametrize("value, kept", [("0.09f", False), ("0.11f", True), ("9e-17", False), ("1.1e-16", True)])

@@ -142,7 +142,7 @@ The benches run on the netlist that `kusp extract mixer` writes to build/pex/mix
 make does after drawing: signoff's own "c" extraction of the drawn mixer (`signoff extract`,
 Magic, with its match against the schematic), with each transistor's parallel fingers
 combined into one instance of the kit's model with m equal to their number, shorted dummies
-and capacitors under 0.1 fF dropped (kusp.reduce; 1 % of the capacitance, and every resistor
+and capacitors under 0.1 fF dropped (kusp.extract; 1 % of the capacitance, and every resistor
 segment that carries current kept). signoff/mixer.toml gives it as the mixer cell's
 extracted netlist; signoff checks that it matches the schematic and holds at least half of
 Magic's capacitance, and runs every bench on it. Magic gives every finger a device (459 MOS
@@ -160,6 +160,17 @@ the mixer 0.4 dB more gain than its fingers. Over mismatch the kit's threshold a
 terms scale with 1/sqrt(m w l) as the fingers' mean does; its absolute width and length terms
 are drawn once for the instance. The own extraction with klayout-pex is the next issue's
 (signoff/pending, kusp:extract).
+
+`kusp extract mixer` reduces an extraction with wiring resistance too, when the configuration
+gives the mixer cell parasitics "rc" (`--config` names another configuration, `--to` another
+output): each net's inner nodes are eliminated exactly and its mesh resistors dropped while every
+kept node's resistance to the net's pin stays within 1 %, a device's fingers lying within 4 ohm
+of one another (60 ohm on the gate) become one instance, and each net's capacitors are lumped on
+its pin or its most central node. On the layout at 61b9e25 it gives 91 devices and 650 resistors
+for 447 fingers and 2,923 resistors, reads the gain 0.03 dB high and the IIP3 up to 0.03 dB low
+at the three corners against the full "rc" netlist, and costs 1.33 times the capacitance-only
+netlist in a conv run; the offset's 3 sigma reads 30 to 39 % high, as the combined fingers'
+mismatch does on the capacitance-only netlist (engineering notes, extraction).
 
 `kusp.blocks.placed.draw` is the first floorplan (every device in a
 ring of its own, two rows about one channel, 54,683 um2), whose router the mixer's floorplan extends; it
