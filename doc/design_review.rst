@@ -150,7 +150,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - A reduction of the "rc" netlist by a resistance threshold keeps the wrong resistors, and the full netlist costs about eleven times a bench run on the combined "c" netlist, where the CI hour leaves about 1.35 times.
      - high
      - A reduction that drops mesh resistors, merges fingers and eliminates inner nodes while holding each terminal-to-pin resistance within 1 %, with its error measured against the full netlist.
-     - ``kusp extract mixer`` reduces an "rc" extraction in this way (engineering notes, extraction; tests/test_extract_rc.py). Against the full "rc" netlist of 61b9e25 at three corners it reads the gain 0.03 dB high, the IIP3 up to 0.03 dB low and the quad current 0.3 % high, and costs 1.33 times the capacitance-only netlist in a conv run; the offset's 3 sigma reads 30 to 39 % high (listed). The mixer cell's benches still run on the capacitance-only extraction (``kusp:extract:rc``).
+     - ``kusp extract mixer`` reduces an "rc" extraction in this way (engineering notes, extraction; tests/test_extract_rc.py). Against the full "rc" netlist of 61b9e25 at three corners it reads the gain 0.03 dB high, the IIP3 up to 0.03 dB low and the quad current 0.3 % high, and costs 1.33 times the capacitance-only netlist in a conv run; the offset's 3 sigma reads 30 to 39 % high (listed). A 2-core CI run with the mixer cell on it ran the offset bench 1.5 to 2.9 times slower and was past the hour, so the mixer cell's benches still run on the capacitance-only extraction (``kusp:extract:rc``).
    * - 28
      - A second 0.19 um cut needs 0.61 um of landing, which the 0.6 um trunk pitch cannot hold, and 0.4 um more on each track costs more area than the 1,055 um2 left under the limit.
      - medium

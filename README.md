@@ -170,7 +170,9 @@ its pin or its most central node. On the layout at 61b9e25 it gives 91 devices a
 for 447 fingers and 2,923 resistors, reads the gain 0.03 dB high and the IIP3 up to 0.03 dB low
 at the three corners against the full "rc" netlist, and costs 1.33 times the capacitance-only
 netlist in a conv run; the offset's 3 sigma reads 30 to 39 % high, as the combined fingers'
-mismatch does on the capacitance-only netlist (engineering notes, extraction).
+mismatch does on the capacitance-only netlist. The offset bench runs 1.5 to 2.9 times slower on
+it, which put a 2-core CI run with the mixer cell on it past the hour, so CI still signs off on
+the capacitance-only extraction (engineering notes, extraction).
 
 `kusp.blocks.placed.draw` is the first floorplan (every device in a
 ring of its own, two rows about one channel, 54,683 um2), whose router the mixer's floorplan extends; it

@@ -112,3 +112,17 @@ Of the reduction's steps, lumping the capacitors on each net's reference moved t
 dB, closer to the full netlist, and folding the gate nodes as well (tried, not kept) moved it
 by +0.09 dB, so the gates' series resistance stays. Merging at 4 and 60 ohm took 13 devices off
 the merge at 2 and 10 ohm and moved the gain by less than 0.001 dB.
+
+## Sign-off on the reduced netlist
+
+We tried the mixer cell on the reduced "rc" netlist in a 2-core CI run of a clean clone
+(a484c90, 2026-12-26, `taskset -c 2,3`, beside the capacitance-only run of a2e5cd6 on two other
+cores). The unit tests and the checks before the benches passed, but the offset bench, 123
+runs of a DC operating point and a transient each, ran at 2.9 times the capacitance-only pace
+while both runs shared the machine and 1.5 times once the other had ended: 101 of its runs took
+23 minutes where the capacitance-only run took 19 minutes for all 123. The other benches were not
+timed one by one. After 50 minutes the run had not finished its spec group, and the faults that
+followed took 6 minutes in the capacitance-only run, so it could not end within the hour on two
+cores. The mixer cell stays on the capacitance-only extraction (signoff/pending, kusp:extract:rc)
+until the reduction or the offset bench costs less.
+
