@@ -69,8 +69,8 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
    * - 11
      - For the corners outside CI the plan ran only the shortest bench of each block, which for the mixer is supply or offset. At ss, -40 C and 1.14 V the thresholds are highest and the supply lowest, so MS or the quad can enter triode and lose gain and IIP3. The supply bench still reads under 4 mA with a quad share over 20%, the offset bench sees a symmetric circuit, and the corner counts as closed although gain and IIP3 were never measured there.
      - high
-     - At each crossing (ss at -40 C and 1.14 V, ff at 85 C and 1.14 V, sf and fs, ss with res bcs, ff with res wcs) we run the supply, conv and twotone benches once outside CI and hold every binding row that they print to its limit.
-     - The crossings run is not made yet (``kusp:corners:crossings``).
+     - At each crossing (ss at -40 C and 1.14 V, ff at 85 C and 1.14 V, tt at 85 C and 1.14 V, sf and fs, ss with res bcs, ff with res wcs) we run the supply, conv and twotone benches once outside CI and hold every binding row that they print to its limit.
+     - The gain row fails at ff and tt at 85 C and 1.14 V and at ss at 85 C and 1.14 V with res and cap bcs; the rest of the crossings run is not made yet (``kusp:corners:crossings``).
    * - 12
      - The floor bench of row 4 kept the transistor quad, so it measured the distortion of the quad rather than the numerical floor. If derivative superposition works and the quad dominates at -80 dBc, the floor bench also shows about -80 dBc where -100 dBc is needed, and no tightening of the tolerances lets it pass. It would penalise the very cancellation that the design is built for.
      - medium
@@ -105,7 +105,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - Undivided, the 0 dBm LO puts the quad 0.22 V into triode at its peak at ss_hot. With 0.115 V per side the window was only 7% each way, inside the spread of the MIM and the gate capacitance.
      - high
      - The LO is divided by a series MIM into a shunt MIM several times the quad's gate capacitance (390 fF into 300 fF), so that the gate capacitance hardly enters the ratio.
-     - The supply bench prints the least VDS above VDSAT of the quad with the LO running. The twotone bench prints the rooms at the upper level at three corners. The crossings run is not made yet (``kusp:corners:crossings``).
+     - The supply bench prints the least VDS above VDSAT of the quad with the LO running. The twotone bench prints the rooms at the upper level at three corners. The crossings: row 11.
    * - 19
      - At the upper two-tone level the tail node dips at each LO crossing while the MS VDSAT rises, which leaves MS 0.066 to 0.072 V above VDSAT against the 0.1 V required.
      - medium
@@ -125,7 +125,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - The bias law was judged at the CI corners only, where process and temperature move the g3 zero in opposite directions. At ss -40 C and ff 85 C the zero lies 164 mV apart, and a constant VGS puts the injection or the quad into triode there.
      - high
      - The law is chosen over ss and ff at both temperature ends and at sf and fs. The MS bias is a constant-density replica whose drain is held near the tail voltage, and the loop of row 17 follows whatever current it gives.
-     - The codes' ends table includes ss -40 C 1.14 V and ff 85 C 1.14 V. The crossings run is not made yet (``kusp:corners:crossings``).
+     - The codes' ends table includes ss -40 C 1.14 V and ff 85 C 1.14 V. The crossings: row 11.
    * - 23
      - The VLO_CM replica stack carried the MS current instead of the quad current, so its quad unit ran at 1.6 times the real density and set VLO_CM 28 to 46 mV high, which left the quad with 0.009 V at ss_hot and -0.002 V at ff 85 C 1.14 V.
      - high
@@ -160,7 +160,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - One extraction serves every corner in the kit's nominal Magic style, while its hrhc style has 20 ohm vias and metals 17 % more resistive. The IF wiring is not symmetric, which gave about -4 mV of systematic IF offset on "rc".
      - medium
      - One run with the hrhc extraction joins the crossings outside CI, and IFP and IFN are drawn alike.
-     - The crossings run is not made yet (``kusp:corners:crossings``). The IF trunks are wide, the loads stand one on each side and the row A IF lines are mirror images (tests/test_symmetric.py: the IF trunks share a row A track, the IF pins are mirrored); on "rc" the IF pins are 25.9 and 26.3 ohm from the quad's drains. The injection array stands off the axis in row B, so IFN reaches it through 34.4 ohm where IFP has 25.9 ohm (sizing report, resistance study).
+     - The hrhc run is part of the crossings run (row 11). The IF trunks are wide, the loads stand one on each side and the row A IF lines are mirror images (tests/test_symmetric.py: the IF trunks share a row A track, the IF pins are mirrored); on "rc" the IF pins are 25.9 and 26.3 ohm from the quad's drains. The injection array stands off the axis in row B, so IFN reaches it through 34.4 ohm where IFP has 25.9 ohm (sizing report, resistance study).
 
 No fix changed a limit of the specification.
 Later work that changes the architecture will be reviewed in the same way before it is built.
