@@ -35,12 +35,12 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - At the lower level the IM3 products are 70 to 90 dB below the tones, a few microvolts. The default reltol admits about 0.85 mV of error on the IF nodes, and linear resampling of a 10 ps transient adds about 20 uV at the sum product, so the slope row could not be trusted.
      - high
      - The benches run with reltol near 1e-6, vntol near 1e-9 and a fixed maximum step, and resample without linear interpolation. A floor bench replaces MS and MW by a linear VCCS, and its IM3 must lie 20 dB under the smallest IM3 measured. Row 12 extends this bench.
-     - The floor test of the transconductor bench (gm_ds with its drains held), which showed that a maximum step is not enough: a step that follows the signal leaves IM3 near -105 dBc on a linear circuit, so the step is held fixed at 10 ps and the floor falls to about -162 dBc. The mixer's own floor bench is not built yet (``mixer:spec:im3_slope*``).
+     - The floor test of the transconductor bench (gm_ds with its drains held), which showed that a maximum step is not enough: a step that follows the signal leaves IM3 near -105 dBc on a linear circuit, so the step is held fixed at 10 ps and the floor falls to about -162 dBc. The mixer's own floor bench is row 12's.
    * - 5
      - Single-tone benches used the full 1 us window and the two-tone bench took 12 runs. Every spec fault re-extracted, and ``kusp check`` re-simulated all benches on its own extraction before make test ran signoff a second time. The estimate came to 64 to 98 minutes on 2 cores.
      - high
      - Each bench has its own coherent window (0.1 us for single tones). The MW-off run is made at one level at tt only, and so is the stretch noise run. Signoff runs once, from ``kusp check``, and the own re-simulation in CI is the conv bench at tt. The budget is fixed only after the first extracted two-tone run has been timed.
-     - The CI wall time is read at each landing and given in the closing notes. The first extracted two-tone run is not made yet (``mixer:spec:iip3*``).
+     - The CI wall time is read at each landing and given in the closing notes. Since the mixer cell took its layout, every signoff run makes the twotone bench's runs on its extraction.
    * - 6
      - At code 0 the DAC turned off the replica current and nothing more. The MW gate was left to discharge through the subthreshold current of MW itself, which kept cancelling about half of the a3 of MS over the measurement window.
      - medium
@@ -50,7 +50,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - The independent checks would fail a correct design. The (2/pi) gm RL estimate left out the coupling divider (-0.4 dB) and the RF current lost in the MS output conductance and the tail capacitance (-1.3 to -2.4 dB), against a 1.5 dB window. The IIP3 fit at VDS = 0.4 V with MW off gave a3 near zero (+16 dBm), while the mixer's IIP3 is set by the quad. The device gm cannot be read on the renumbered netlist that signoff simulates.
      - medium
      - The gain estimate carries both factors, taken from the operating point of the schematic. The IIP3 check compares the transconductor alone, at a fixed drain voltage, with the fit at the same VDS, at the default code and at code 0.
-     - Crosscheck tests, each with a planted factor-of-2 case: the gain crosscheck (``tests/test_crosscheck.py``, and ``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt`` against the conv bench). The IIP3 crosscheck is not built yet (``kusp:crosscheck:iip3``).
+     - Crosscheck tests, each with a planted factor-of-2 case: the gain crosscheck (``tests/test_crosscheck.py``, and ``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt`` against the conv bench). The IIP3 crosscheck (``tests/test_iip3check.py``) holds the transconductor's two-tone IIP3, MW on and off, within 2 dB of a polynomial fitted to its DC transfer.
    * - 8
      - On the extracted netlist there was no way to obtain the quad share, since the devices are renumbered there and the load resistance changes from corner to corner.
      - medium
@@ -90,7 +90,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - When the quad sets the linearity, gain times the input intercept voltage is bounded by the DC drop across the load. With 1.5 dB of gain and 1 dB of IIP3 kept for the layout the specification needs 1.90 V differential, while the first sizing gives 1.09 to 1.15 V at ss_hot. Every lever on the transconductor side trades 0.8 to 1.2 dB of IIP3 for each dB of gain.
      - high
      - The LO reaches the quad gates at about 0.23 V per side, and PMOS devices from VDDL inject part of the quad current into the IF nodes, so that the load carries less DC and the IF common mode can rise. The mixer is built at the study point B1 (coupling 300 and 100 fF, quad about 615 uA a side, load 999 ohm, injection 960u by 1u per side).
-     - The conv, supply and twotone benches on the schematic at three corners, and the three re-sizing attempts in the sizing report, which show the layout's margins out of reach together with this bias (gain at ss_hot and IIP3 at ff_cold stay short of them, ``mixer:spec:gain``, ``mixer:spec:iip3``).
+     - The conv, supply and twotone benches on the schematic at three corners, and the three re-sizing attempts in the sizing report, which show the layout's margins out of reach together with this bias (gain at ss_hot and IIP3 at ff_cold stay short of them).
    * - 16
      - The IM3 products were traced mainly to the split of the RF current at the MS drain between the quad's input conductance and the MS output conductance plus the tail capacitance, not to the quad's own steering, so a wider quad gains as much in steering as it loses in the split.
      - high
@@ -120,7 +120,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - The trim codes move the quad current while a mirrored injection stays where it is, so the IF common mode moves by the difference times the load. At bleed code 0 the quad enters triode at the LO peak at ss_hot, and at bleed code 7 or MW code 15 the injection or the quad is left within 0.04 V of VDSAT.
      - high
      - The common-mode loop of row 17 drives the injection's gates, and its stability is checked by a loop probe at every corner and at the codes' ends.
-     - The cm_loop bench at three corners (``cm_loop_pm``, held in ``tests/test_mixer_benches.py`` until the layout makes the row binding) and the codes' ends table of the sizing report.
+     - The cm_loop bench at three corners (``cm_loop_pm``, a binding row of the mixer's configuration since the mixer cell took its layout) and the codes' ends table of the sizing report.
    * - 22
      - The bias law was judged at the CI corners only, where process and temperature move the g3 zero in opposite directions. At ss -40 C and ff 85 C the zero lies 164 mV apart, and a constant VGS puts the injection or the quad into triode there.
      - high
