@@ -40,7 +40,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - Single-tone benches used the full 1 us window and the two-tone bench took 12 runs. Every spec fault re-extracted, and ``kusp check`` re-simulated all benches on its own extraction before make test ran signoff a second time. The estimate came to 64 to 98 minutes on 2 cores.
      - high
      - Each bench has its own coherent window (0.1 us for single tones). The MW-off run is made at one level at tt only, and so is the stretch noise run. Signoff runs once, from ``kusp check``, and the own re-simulation in CI is the conv bench at tt. The budget is fixed only after the first extracted two-tone run has been timed.
-     - The CI wall time is read at each landing and given in the closing notes. Since the mixer cell took its layout, every signoff run makes the twotone bench's runs on its extraction.
+     - The CI wall time is read at each landing and given in the closing notes. The twotone bench runs on the mixer's extraction in every signoff run.
    * - 6
      - At code 0 the DAC turned off the replica current and nothing more. The MW gate was left to discharge through the subthreshold current of MW itself, which kept cancelling about half of the a3 of MS over the measurement window.
      - medium
@@ -50,7 +50,7 @@ Rows 25 to 29 come from a review of the plan for wiring resistance, made after t
      - The independent checks would fail a correct design. The (2/pi) gm RL estimate left out the coupling divider (-0.4 dB) and the RF current lost in the MS output conductance and the tail capacitance (-1.3 to -2.4 dB), against a 1.5 dB window. The IIP3 fit at VDS = 0.4 V with MW off gave a3 near zero (+16 dBm), while the mixer's IIP3 is set by the quad. The device gm cannot be read on the renumbered netlist that signoff simulates.
      - medium
      - The gain estimate carries both factors, taken from the operating point of the schematic. The IIP3 check compares the transconductor alone, at a fixed drain voltage, with the fit at the same VDS, at the default code and at code 0.
-     - Crosscheck tests, each with a planted factor-of-2 case: the gain crosscheck (``tests/test_crosscheck.py``, and ``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt`` against the conv bench). The IIP3 crosscheck (``tests/test_iip3check.py``) holds the transconductor's two-tone IIP3, MW on and off, within 2 dB of a polynomial fitted to its DC transfer.
+     - Crosscheck tests, each with a planted factor-of-2 case: the gain crosscheck (``tests/test_crosscheck.py``, and ``tests/test_mixer_benches.py::test_gain_crosscheck_at_tt`` against the conv bench). The IIP3 crosscheck: ``tests/test_iip3check.py``.
    * - 8
      - On the extracted netlist there was no way to obtain the quad share, since the devices are renumbered there and the load resistance changes from corner to corner.
      - medium
